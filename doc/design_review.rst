@@ -1,0 +1,127 @@
+=====================================
+sram128x32 periphery: design review
+=====================================
+
+1. Findings and their cover
+===========================
+
+The plan was reviewed before design work by reading and arithmetic, with no
+simulation. A second reading of the plan followed and added cases R1 to R3.
+Each finding below gives the failing case, its severity, the fix that the
+design carries and the test or run that covers it. A run named as recorded was
+made once outside CI, and its result is given in section 2.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A header of 50 to 100 um is 50 to 100 ohm at ss_cold, so the 5 pC drawn
+       at each rising edge sags VDDP by 0.3 to 0.6 V and slows the decode.
+     - serious
+     - Header of 1 mm HVT PMOS in two sections (60 um small, 1 mm main), about
+       5 ohm at ss_cold. Every bench feeds VDDP through it.
+     - decode bench prints vddp_min_v beside t_clk_wl_ns; leak bench at ff_hot
+       on the full header.
+   * - DR2
+     - With SAE = chain and read, a late chain fires the sense amplifier in a
+       write or idle cycle once the WE latch reopens, so Q moves outside a read.
+     - serious
+     - SAE = chain and EN and read; WEN = EN and WE (senstim).
+     - pattern bench counts sense-enable pulses in every cycle (sense_errors),
+       with WE and CE changing at the falling edge.
+   * - DR3
+     - A constant-word pattern passes a read that never fires, because the
+       previous Q is equal.
+     - serious
+     - Rows 0, 2 .. 14, 1, 3 .. 15 with A[0] chosen so that D and Q toggle at
+       every access; written cells start at the inverse.
+     - Planted loss of sense enable for A[0] = 1, pattern bench at tt
+       (recorded run, section 2); the bench also counts a read cycle with no
+       sense-enable pulse as an error.
+   * - DR4
+     - Absent slices left off PREB make precharge-off look 0.35 ns early.
+     - minor
+     - The 24 absent slices and 24 absent latches load PREB, WEN, SAE, the
+       column select, CLAMP and the latch clocks with gate and wire estimates.
+     - Pattern bench with and without those loads, precharge-off against the
+       near-end wordline at 10% (recorded run, section 2).
+   * - DR5
+     - CLAMP rising one clock-to-Q after the edge that samples PD fights the
+       wordline of a legal write.
+     - serious
+     - At e CKEN and READY fall and the access completes; CLAMP and ISO rise
+       at e+1 and the header turns off at e+2.
+     - wake bench entry segment: a write on the edge that samples PD, then
+       release and read back.
+   * - DR6
+     - A gating latch that powers up set fires a wordline onto discharged
+       bitlines during the release cycle.
+     - serious
+     - CLAMP clears the gating latch and holds EN at 0.
+     - wake bench starts with the gating latch and the address latches forced
+       onto row 5 by .ic, and checks wl_max_v and every kept bit.
+   * - DR7
+     - SR latches power up at random, so Q shows garbage after ISO falls.
+     - minor
+     - CLAMP clears the SR latches, so Q is 0 until the first read.
+     - wake bench forces one SR latch to 1 and checks Q = 0 before the first
+       read of each wake (q_zero_errors).
+   * - DR8
+     - The delay budget used a tau that the kit does not give, so the planned
+       path reached 1.35 ns at ss_cold.
+     - serious
+     - EN is driven straight from the CLK pin, the latch clocks and senstim
+       take a separate branch, and the path is sized from measured tables.
+     - decode bench at every corner with the latch-clock and control loads.
+   * - DR9
+     - Sense enable timed from CLK left 90 to 215 mV of split.
+     - serious
+     - The sense chain starts at EN and fires at least 0.5 ns after the far-end
+       wordline.
+     - pattern bench prints split_min_mv at every corner.
+   * - DR10
+     - The offset target was below the input pair's own mismatch.
+     - serious
+     - Input pair near 3 x 0.45 um, latch pair at least 1 x 0.3 um, set from
+       gm/ID tables.
+     - saoffset bench, 50 fixed-seed samples at tt.
+   * - DR11
+     - The whole-circuit benches can exceed the CI time.
+     - serious
+     - Benches hold only the 17 latches and 8 isolation cells that they use,
+       save only the nodes they measure, and have minutes set from a timed run.
+     - pattern bench timed at tt and ss_cold, CI wall time recorded (section 2).
+   * - R1
+     - The inverse pass rewrites a neighbour column that a faulty first pass
+       corrupted, so a check only at the end passes a bank whose writes
+       destroy the other word of the row.
+     - serious
+     - Every real cell is checked after the first pass, before the inverse is
+       written, as well as at the end.
+     - pattern bench (cell_errors, two check points).
+   * - R2
+     - A reset that means "ready" turns both header sections on into an empty
+       rail with the clamps off, so a random latch can fire a wordline.
+     - serious
+     - Reset is the parked state (both sections off, CLAMP = ISO = 1,
+       CKEN = READY = 0), left only through the release order.
+     - wake bench pulses RST_N while parked; every whole-circuit bench starts
+       from reset and releases.
+   * - R3
+     - The wake bench charged 32 bitlines through the header, a quarter of
+       the bank's, so the small section looked three times faster than it is.
+     - serious
+     - The 48 columns outside the bench hang on VDDP through their own
+       precharge devices in the pattern and wake benches (not in power).
+     - pattern and wake benches (wake_first_access, pattern_100m).
+
+2. Recorded runs
+================
+
+Results of the one-off runs named above are added here as they are made.
