@@ -124,4 +124,34 @@ made once outside CI, and its result is given in section 2.
 2. Recorded runs
 ================
 
-Results of the one-off runs named above are added here as they are made.
+The one-off runs below were made on the schematic at tt with the netlists of
+this revision, outside CI.
+
+.. list-table:: Recorded runs
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - ID
+     - Run
+     - Result
+   * - DR3
+     - The patch tests/faults/dr3_lost_sense_a0.patch applied to a copy of the
+       project, then ``signoff sim signoff/sram128x32.toml pattern --corner tt
+       --at tclk_ns=10`` in that copy.
+     - errors = 112 (all read errors), against 0 without the patch. The
+       planted loss of sense enable is caught.
+   * - DR4
+     - The pattern deck written by signoff at tt, cut to 9 cycles and run in
+       ngspice with and without the loads of the absent slices and latches
+       (the CX capacitors and the 48 outside columns). PREB at 50% and the
+       near-end wordline of row 0 at 10% are measured on the first write.
+     - With the loads, PREB crosses 50% 238 ps after CLK and the wordline
+       reaches 10% at 247 ps, a margin of 8 ps. Without them the margin is
+       60 ps. The loads cost 48 ps, as the finding said, and the margin that
+       remains is too thin; it is listed in signoff/pending.
+   * - DR11
+     - ``signoff sim signoff/sram128x32.toml pattern --corner tt --at
+       tclk_ns=10`` and the same at ss_cold, one thread each.
+     - 11 min 54 s at tt and 12 min 18 s at ss_cold, after the decks moved to
+       KLU and initial conditions (26 min before). Each run holds about 2.9 GB,
+       so CI runs signoff with six jobs at once.

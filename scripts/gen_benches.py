@@ -103,6 +103,7 @@ def pattern_schedule():
         "q_zero": [],
         "ready_edges": [access["edge"] for access in accesses],
         "quiet": [],
+        "releases": [first_access(RESET_RELEASE) - 2],
     }
 
 
@@ -139,6 +140,7 @@ def wake_schedule():
         "q_zero": [start + 0.9, release + 2.9],
         "ready_edges": [access["edge"] for access in accesses],
         "quiet": [[0, start + 1], [entry + 2, first + 1]],
+        "releases": [start - 2, release],
     }
 
 
@@ -270,10 +272,6 @@ def core(with_far_columns, with_column_meter):
     return lines
 
 
-def cell_nodes():
-    return [f"xc{row}_{col}.q" for row in BENCH_ROWS for col in real_columns()]
-
-
 def initial_conditions(schedule):
     lines = ["* stored data at the start"]
     for key, value in schedule["start"].items():
@@ -299,12 +297,38 @@ def deck(title, schedule, core_lines, extra_ic, control):
 
 
 FINE = ["clk", "sae", "ready", "iso", "clamp", "vddp"] + [f"q{bit}" for bit in BENCH_BITS]
+SUPPLY_CURRENT = "i(vvdd)"
 
 
-def data_lines(bench, extra=()):
-    fine = FINE + [f"xs{bit}.dl xs{bit}.dlb" for bit in BENCH_BITS] + list(extra)
-    cells = cell_nodes()
-    vectors = " ".join(f"v({name})" for item in fine for name in item.split())
+def monitors(schedule, wordlines):
+    """Behavioural monitors that only sense nodes. Each check point gets the
+    count of real cells that differ from their expected value, and the wake
+    bench gets the highest wordline, so that the run saves a few vectors
+    instead of 256 cells and 64 wordlines."""
+    lines = ["* monitors: sense only, no load on the circuit"]
+    for number, check in enumerate(schedule["checks"]):
+        terms = []
+        for key, expected in sorted(check["cells"].items()):
+            row, col = key.split(",")
+            relation = "<" if expected else ">"
+            terms.append(f"(v(xc{row}_{col}.q){relation}0.5*vdda)")
+        lines.append(f"Bcheck{number} check{number} 0 V='" + terms[0])
+        lines += [f"+ +{term}" for term in terms[1:]]
+        lines[-1] += "'"
+    if wordlines:
+        peak = f"v({wordlines[0]})"
+        for name in wordlines[1:]:
+            peak = f"max({peak},v({name}))"
+        lines.append(f"Bwlpeak wlpeak 0 V='{peak}'")
+    return lines
+
+
+def monitor_nodes(schedule, wordlines):
+    return [f"check{number}" for number in range(len(schedule["checks"]))] + (["wlpeak"] if wordlines else [])
+
+
+def data_lines(bench, saved):
+    vectors = " ".join(f"v({name})" for name in saved) + f" {SUPPLY_CURRENT}"
     return [
         ".control",
         "set wr_singlescale",
@@ -312,34 +336,32 @@ def data_lines(bench, extra=()):
         "option numdgt=7",
         "run",
         f"wrdata {bench}_fine.txt {vectors}",
-        "linearize " + " ".join(f"v({name})" for name in cells),
-        f"wrdata {bench}_cells.txt " + " ".join(f"v({name})" for name in cells),
         ".endc",
     ]
 
 
 def save_line(names):
-    return ".save " + " ".join(f"v({name})" for name in names)
+    return ".save " + " ".join(f"v({name})" for name in names) + f" {SUPPLY_CURRENT}"
 
 
 def main():
     benches, cells = ROOT / "benches", ROOT / "cells"
 
     pattern = pattern_schedule()
-    saved = FINE + [f"xs{bit}.{side}" for bit in BENCH_BITS for side in ("dl", "dlb")] + cell_nodes()
+    measured = FINE + [f"xs{bit}.{side}" for bit in BENCH_BITS for side in ("dl", "dlb")]
+    saved = measured + monitor_nodes(pattern, [])
     (benches / "pattern.sp").write_text(deck(
         "* sram128x32 pattern bench: checkerboard and inverse through 16 words",
-        pattern, core(True, False), [], [save_line(saved)] + data_lines("pattern")))
+        pattern, core(True, False) + [""] + monitors(pattern, []), [],
+        [save_line(saved)] + data_lines("pattern", saved)))
 
     wake = wake_schedule()
     wordlines = [f"wl{row}" for row in range(ROWS)]
-    peak = ["let wlpeak = v(wl0)"] + [f"let wlpeak = (wlpeak > v({name})) * wlpeak + (wlpeak <= v({name})) * v({name})"
-                                      for name in wordlines[1:]]
-    control = data_lines("wake", extra=())
-    control = control[:5] + peak + [control[5] + " wlpeak"] + control[6:]
+    saved = measured + monitor_nodes(wake, wordlines)
     (benches / "wake.sp").write_text(deck(
         "* sram128x32 wake bench: collapsed rail, forced latches, entry on a write",
-        wake, core(True, False), forced_states(), [save_line(saved + wordlines)] + control))
+        wake, core(True, False) + [""] + monitors(wake, wordlines), forced_states(),
+        [save_line(saved)] + data_lines("wake", saved)))
 
     for name, schedule in (("pattern", pattern), ("wake", wake)):
         (benches / f"{name}_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")

@@ -42,7 +42,8 @@ def read_table(path):
 
 
 def vector(table, node):
-    for key in (f"v({node})", node):
+    branch = node[2:-1] + "#branch" if node.startswith("i(") else None
+    for key in (f"v({node})", node, branch):
         if key in table:
             return table[key]
     raise BadRun(f"no vector for {node}")
@@ -132,14 +133,16 @@ def split_min(fine, clock, accesses, supply, bits):
     return smallest * 1e3
 
 
-def cell_errors(cells, clock, checks, supply):
-    time, errors = cells["time"], 0
-    for check in checks:
+def cell_errors(fine, clock, checks):
+    """Each check point's monitor counts the real cells that differ from their
+    expected value; it is read just before the edge that the check names."""
+    time, errors = fine["time"], 0
+    for number, check in enumerate(checks):
         when = clock.edge(check["before_edge"]) - 0.1 * clock.period
-        for key, expected in check["cells"].items():
-            row, col = key.split(",")
-            level = value_at(time, vector(cells, f"xc{row}_{col}.q"), when) > supply / 2
-            errors += level != bool(expected)
+        count = value_at(time, vector(fine, f"check{number}"), when)
+        if abs(count - round(count)) > 0.01 or count < 0 or count > len(check["cells"]):
+            raise BadRun(f"check {number} reads {count:.3g}, not a count of cells")
+        errors += int(round(count))
     return errors
 
 
@@ -152,6 +155,22 @@ def q_zero_errors(fine, clock, times, supply, bits):
     """Q must be 0 after a release until the first read."""
     time = fine["time"]
     return sum(value_at(time, vector(fine, f"q{bit}"), clock.at(cycles)) > supply / 2 for cycles in times for bit in bits)
+
+
+def release_figures(fine, clock, releases, supply):
+    """Lowest VDDP just before r+1, as a share of VDD, and the highest VDD
+    current from r to r+1 (the small header section's in-rush), in mA."""
+    time, rail = fine["time"], vector(fine, "vddp")
+    current = -vector(fine, "i(vvdd)")
+    ratio, inrush = np.inf, 0.0
+    for release in releases:
+        start, main_on = clock.edge(release), clock.edge(release + 1)
+        ratio = min(ratio, value_at(time, rail, main_on - 0.02 * clock.period) / supply)
+        inside = (time >= start) & (time < main_on)
+        if not np.any(inside):
+            raise BadRun(f"no data between release edge {release} and the next")
+        inrush = max(inrush, float(np.max(current[inside])))
+    return ratio, inrush * 1e3
 
 
 def wordline_peak(fine, clock, windows):
@@ -169,7 +188,6 @@ def wordline_peak(fine, clock, windows):
 
 def judge(bench, folder, schedule, supply):
     fine = read_table(Path(folder) / f"{bench}_fine.txt")
-    cells = read_table(Path(folder) / f"{bench}_cells.txt")
     bits = sorted({int(name[3:-1]) for name in fine if name.startswith("v(q") and name[3:-1].isdigit()})
     if not bits:
         raise BadRun("no Q vectors in the data")
@@ -178,13 +196,15 @@ def judge(bench, folder, schedule, supply):
     counts = {
         "read_errors": read_errors(fine, clock, accesses, supply, bits),
         "sense_errors": sense_errors(fine, clock, accesses, supply, schedule["edges"]),
-        "cell_errors": cell_errors(cells, clock, schedule["checks"], supply),
+        "cell_errors": cell_errors(fine, clock, schedule["checks"]),
         "ready_errors": ready_errors(fine, clock, schedule["ready_edges"], supply),
         "q_zero_errors": q_zero_errors(fine, clock, schedule["q_zero"], supply, bits),
     }
     figures = dict(counts)
     figures["errors"] = sum(counts.values())
     figures["split_min_mv"] = split_min(fine, clock, accesses, supply, bits)
+    if schedule.get("releases"):
+        figures["vddp_r1_ratio"], figures["inrush_ma"] = release_figures(fine, clock, schedule["releases"], supply)
     if schedule["quiet"]:
         figures["wl_max_v"] = wordline_peak(fine, clock, schedule["quiet"])
     return figures

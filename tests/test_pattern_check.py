@@ -63,15 +63,23 @@ def waveforms(splits=(0.25, 0.25), q_values=(1, 0), sae_edges=(2, 3), extra_sae=
     if wl_glitch:
         at, height = wl_glitch
         wlpeak = np.where(np.abs(time - at) < 50e-12, height, wlpeak)
-    fine = {"time": time, "v(clk)": clk, "v(sae)": sae, "v(ready)": ready, "v(wlpeak)": wlpeak}
+    # VDDP reaches 1.71 V (0.95 VDD) before edge 2; the VDD source delivers a
+    # 12 mA pulse in the release cycle and a 30 mA one a cycle later
+    vddp = np.where(time < 20e-9, 1.71, SUPPLY)
+    supply_current = np.zeros_like(time)
+    supply_current[np.abs(time - 14e-9) < 0.1e-9] = -12e-3
+    supply_current[np.abs(time - 24e-9) < 0.1e-9] = -30e-3
+    fine = {"time": time, "v(clk)": clk, "v(sae)": sae, "v(ready)": ready, "v(wlpeak)": wlpeak,
+            "v(vddp)": vddp, "vvdd#branch": supply_current}
     for bit in BITS:
         fine[f"v(q{bit})"] = q
         fine[f"v(xs{bit}.dl)"] = dl
         fine[f"v(xs{bit}.dlb)"] = dlb
-    coarse = np.arange(0, 65e-9, 0.2e-9)
-    stored = {"time": coarse, "v(xc0_48.q)": np.full_like(coarse, cells[0] * SUPPLY),
-              "v(xc0_49.q)": np.full_like(coarse, cells[1] * SUPPLY)}
-    return fine, stored
+    # the monitor counts wrong cells against {"0,48": 1, "0,49": 0}; from the
+    # check's edge on it reads 2, so a reading taken after the edge would differ
+    wrong = (cells[0] != 1) + (cells[1] != 0)
+    fine["v(check0)"] = np.where(time < 60e-9, float(wrong), 2.0)
+    return fine
 
 
 def write(folder, bench, table, kind):
@@ -82,9 +90,7 @@ def write(folder, bench, table, kind):
 
 
 def run(tmp_path, plan=None, **options):
-    fine, cells = waveforms(**options)
-    write(tmp_path, "pattern", fine, "fine")
-    write(tmp_path, "pattern", cells, "cells")
+    write(tmp_path, "pattern", waveforms(**options), "fine")
     return pattern_check.judge("pattern", tmp_path, plan or schedule(), SUPPLY)
 
 
@@ -146,9 +152,7 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_file(tmp_path):
-    fine, cells = waveforms()
-    write(tmp_path, "pattern", fine, "fine")
-    write(tmp_path, "pattern", cells, "cells")
+    write(tmp_path, "pattern", waveforms(), "fine")
     path = tmp_path / "pattern_fine.txt"
     path.write_text(path.read_text().replace("e-", "x-", 3))
     with pytest.raises(pattern_check.BadRun):
@@ -161,9 +165,27 @@ def test_too_few_clock_edges(tmp_path):
 
 
 def test_missing_vector(tmp_path):
-    fine, cells = waveforms()
+    fine = waveforms()
     del fine["v(sae)"]
     write(tmp_path, "pattern", fine, "fine")
-    write(tmp_path, "pattern", cells, "cells")
+    with pytest.raises(pattern_check.BadRun):
+        pattern_check.judge("pattern", tmp_path, schedule(), SUPPLY)
+
+
+def test_rail_and_inrush_at_release(tmp_path):
+    figures = run(tmp_path, schedule(releases=[0]))
+    assert figures["vddp_r1_ratio"] == pytest.approx(0.95, abs=1e-3)
+    assert figures["inrush_ma"] == pytest.approx(12, abs=0.1)
+
+
+def test_worst_release_in_either_order(tmp_path):
+    assert run(tmp_path, schedule(releases=[0, 1]))["inrush_ma"] == pytest.approx(30, abs=0.1)
+    assert run(tmp_path, schedule(releases=[1, 0]))["inrush_ma"] == pytest.approx(30, abs=0.1)
+
+
+def test_monitor_that_is_no_count(tmp_path):
+    fine = waveforms()
+    fine["v(check0)"] = np.full_like(fine["time"], 0.5)
+    write(tmp_path, "pattern", fine, "fine")
     with pytest.raises(pattern_check.BadRun):
         pattern_check.judge("pattern", tmp_path, schedule(), SUPPLY)

@@ -43,13 +43,60 @@ The sequencer follows one order. At the edge that samples PD high (e), CKEN and 
 
 ## 4. Results
 
-RESULTS_TABLE
+The table below gives the first-cut figures of every row of the specification. Every figure comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/sram128x32.toml BENCH --corner CORNER` with `--at tclk_ns=10` where the row sets it, on the netlists of this revision. CI runs every row at every corner, and its report (build/signoff/sram128x32/spec/table.md) holds the figures of the other corners.
+
+| Row | Limit | Value | Corner | From | Bench |
+|---|---|---|---|---|---|
+| wl_delay | at most 1.3 ns | 0.305 ns | tt | schematic | decode |
+| pattern_100m, pattern_tt | 0 errors | 0 | tt, ss_cold | schematic | pattern |
+| bitline_split | at least 150 mV | 1639 mV (tt), 1538 mV (ss_cold) | tt, ss_cold | schematic | pattern |
+| wake_first_access | 0 errors | 0 | tt | schematic | wake |
+| wake_wl_quiet | at most 0.2 V | 0.033 V | tt | schematic | wake |
+| pd_leakage | at most 5 uA | 0.046 uA | ff_hot | schematic | leak |
+| sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
+| power_100m | at most 4.0 mW | 2.26 mW | tt | schematic | power |
+| model_decode_agreement | at most 10% | not built | | | model |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations | see the specification | not built | | | seq_tb, seq_flow |
+| wake_rail_r1 (own) | at least 0.95 VDD | 0.9995 VDD | tt | schematic | wake |
+| wake_inrush (own) | at most 20 mA | 10.9 mA | tt | schematic | wake |
+
+The decoder meets wl_delay on the schematic with a wide margin. The specification holds that row on the extracted core, which is not drawn yet. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires 0.5 ns after the far-end wordline. The pattern bench at ss_cold took 12 min 18 s on one thread and the one at tt 11 min 54 s. Other bench figures at tt: VDDP sags to 1.747 V at a rising edge (decode), the per-column energy is 0.215 pJ a cycle (power), and the in-rush at release is 10.9 mA (wake).
 
 ## 5. Decoder sizing
 
 The sizing table below is printed by `python3 scripts/size_decoder.py` from the tt table of `tables/le_tt.csv`.
 
-SIZING_TABLE
+```
+tau 14.97 ps; wordline 112.6 fF and 200 ohm; wire 0.2 fF/um
+best stage effort rho = 3.35 from the inverter's p
+CLK NAND2 input 31.0 fF (budget 31.0 fF within the 50 fF pin); EN carries 35.3 fF besides the predecoders
+
+Stage count (timed path, polarity kept):
+  N =  6   f =  2.72   D =  296.4 ps
+  N =  8   f =  1.96   D =  305.1 ps
+  N = 10   f =  1.63   D =  332.1 ps
+
+Timed path, CLK pin to far-end wordline
+  G = 0.445   B = 249.9   H = 3.63   F = 404   N = 6   f = 2.719
+  D = 296 ps of gates + 18 ps of wire = 315 ps
+
+Address path, latch output buffer to far-end wordline
+  G = 0.629   B = 46.4   H = 37.69   F = 1098   N = 7   f = 2.719
+```
+
+| path    | stage  | cell       | gate     | edge |     g |  Cin fF | Cout fF |    gh |  Wn um |   N fingers |  Wp um |   P fingers |
+|---------|--------|------------|----------|------|-------|---------|---------|-------|--------|-------------|--------|-------------|
+| timed   | cnand  | clkgen     | nand2_lo | fall |  0.89 |   31.01 |    94.7 |  2.72 | 14.800 |  4 x 3.700 |  7.400 |  2 x 3.700 |
+| timed   | cinv   | clkgen     | inv_hi   | rise |  0.80 |   94.67 |   323.7 |  2.72 | 15.560 |  4 x 3.890 | 62.240 | 16 x 3.890 |
+| timed   | pnand  | predec2to4 | nand3_lo | fall |  1.00 |   24.03 |    65.5 |  2.72 | 12.600 |  7 x 1.800 |  4.200 |  3 x 1.400 |
+| timed   | pinv   | predec2to4 | inv_hi   | rise |  0.80 |   65.53 |   224.1 |  2.72 | 10.770 |  6 x 1.795 | 43.120 | 22 x 1.960 |
+| timed   | rnand  | rowdrv8    | nand3_lo | fall |  1.00 |   12.08 |    32.9 |  2.72 |  6.350 |  5 x 1.270 |  2.110 |  2 x 1.055 |
+| timed   | rinv   | rowdrv8    | inv_hi   | rise |  0.80 |   32.94 |   112.6 |  2.72 |  5.420 |  4 x 1.355 | 21.675 | 15 x 1.445 |
+| address | lbuf1  | latch      | inv      | avg  |  1.00 |    2.99 |     8.1 |  2.72 |  0.785 |  1 x 0.785 |  1.575 |  1 x 1.575 |
+| address | lbuf2  | latch      | inv      | avg  |  1.00 |    8.13 |    22.1 |  2.72 |  2.140 |  1 x 2.140 |  4.280 |  2 x 2.140 |
+| address | lbuf3  | latch      | inv      | avg  |  1.00 |   22.09 |    60.1 |  2.72 |  5.820 |  2 x 2.910 | 11.640 |  3 x 3.880 |
+
+Widths are per input; NAND inputs each have their own N and P devices.
 
 ## 6. Use
 

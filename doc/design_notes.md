@@ -19,3 +19,16 @@ Each note records a design failure met while building the circuit, with its caus
 ## 3. Whole-circuit benches
 
 1. **Pattern bench of 26 minutes (tt).** The first pattern run took 26 min on one thread, of which about 2 min was gmin stepping for an operating point that the bench does not need, since it starts parked. The whole-circuit decks now use KLU and start from their initial conditions (uic). On a 12-cycle cut of the deck this took 1 min 50 s against 6 min 45 s.
+2. **Precharge released only 8 ps before the near-end wordline (tt, pattern deck cut to 9 cycles).** With the absent slices and the 48 outside columns on PREB, PREB crosses 50% 238 ps after CLK and the near-end wordline of row 0 reaches 10% at 247 ps. Without those loads the margin is 60 ps. The cause is the PREB path from the CLK pin (a minimum inverter, the CKP buffer, the NOR2 and the driver) into about 0.5 pF. It is not fixed in this revision and is listed in signoff/pending. The way out is a stronger CKB and CKP branch within the CLK pin budget, or smaller precharge devices, since restore takes 0.99 ns of the 1.67 ns allowed at tt.
+
+## 4. Header and sequencer
+
+1. **Small header section too slow at 40 um (ss_cold, header deck).** It took 8.3 ns to bring 10 pF to 0.95 VDD, too close to r+1. It was widened to 60 um.
+2. **60 um still too slow with the whole periphery (ss_cold and ff_hot, leak deck started collapsed).** Precharge turns on when CLK falls in the release cycle and charges the collapsed bitlines through the small section alone, so VDDP was 0.94 VDD at r+1 at ss_cold and 0.93 VDD at ff_hot. The section is now 120 um, which gives 0.99 VDD with a 12.8 mA in-rush at ff_hot.
+3. **Main section near its limit at 800 um (ff_hot).** It measured 7.96 ohm, because the hot corner loses mobility. It is now 1 mm, and the leakage this costs is about 30 pA/um.
+4. **Gate-driver leakage (ff_hot).** An off SVT PMOS leaks about 92 nA/um, more than the whole header. The driver PMOS are HVT.
+5. **Yosys check failed on kit cells.** Without `read_liberty -lib` the kit cells had no pin directions. The synthesis script reads the Liberty first.
+6. **ABC mapped logic onto an lpflow isolation buffer.** The `lpflow_*` and `probe_*` cells are excluded from mapping.
+7. **CLAMP too slow from a dfstp_1 (tt).** It took 1.8 ns from the clock into 200 fF. The CLAMP flip-flop is a dfstp_4, which gives 0.71 ns.
+8. **Supply node cut off in ngspice (ff_hot, leak bench).** On a subcircuit call with about 100 or more nodes, ngspice 45 cut a node named like a parameter (`vdd`) off its devices, so the VDD current read exactly 0. Bench supply nodes are named `vdd_rail` and `vdda_rail`.
+9. **Reset released two edges late in the first bench schedules.** The sequencer synchronises the release of RST_N over two edges, so the release edge r is the third edge after RST_N rises. The bench generator now places the first access at r+2 from that edge.
