@@ -24,7 +24,7 @@ made once outside CI, and its result is given in section 2.
      - A header of 50 to 100 um is 50 to 100 ohm at ss_cold, so the 5 pC drawn
        at each rising edge sags VDDP by 0.3 to 0.6 V and slows the decode.
      - serious
-     - Header of 1 mm HVT PMOS in two sections (60 um small, 1 mm main), about
+     - Header of HVT PMOS in two sections (120 um small, 1 mm main), about
        5 ohm at ss_cold. Every bench feeds VDDP through it.
      - decode bench prints vddp_min_v beside t_clk_wl_ns; leak bench at ff_hot
        on the full header.
@@ -154,4 +154,5 @@ this revision, outside CI.
        tclk_ns=10`` and the same at ss_cold, one thread each.
      - 11 min 54 s at tt and 12 min 18 s at ss_cold, after the decks moved to
        KLU and initial conditions (26 min before). Each run holds about 2.9 GB,
-       so CI runs signoff with six jobs at once.
+       so CI runs signoff with six jobs at once. The whole of ``.ci/run`` on a
+       clean clone took 1474 s of wall time with 8 cores.

@@ -60,6 +60,8 @@ The table below gives the first-cut figures of every row of the specification. E
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.9995 VDD | tt | schematic | wake |
 | wake_inrush (own) | at most 20 mA | 10.9 mA | tt | schematic | wake |
 
+The CI run of this revision (`signoff run signoff/sram128x32.toml`, every corner of each row, schematic netlists) met every built row at every corner it runs. Its worst figures: t_clk_wl_ns 0.416 ns (decode, ss_cold); errors 0 in pattern at tt, ff_hot, fs_hot, sf_cold and ss_cold, and 0 at ss_cold with a 6.667 ns clock (the 150 MHz stretch row); split_min_mv 1339 mV (pattern, fs_hot); wake errors 0 and wl_max_v 0.034 V (wake, ff_hot); VDDP at r+1 0.989 VDD (wake, ff_hot); in-rush 10.9 mA (wake, tt). The whole of `.ci/run` took 1474 s of wall time on a clean clone with 8 cores (six benches at a time).
+
 The decoder meets wl_delay on the schematic with a wide margin. The specification holds that row on the extracted core, which is not drawn yet. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires 0.5 ns after the far-end wordline. The pattern bench at ss_cold took 12 min 18 s on one thread and the one at tt 11 min 54 s. Other bench figures at tt: VDDP sags to 1.747 V at a rising edge (decode), the per-column energy is 0.215 pJ a cycle (power), and the in-rush at release is 10.9 mA (wake).
 
 ## 5. Decoder sizing
