@@ -104,7 +104,10 @@ made once outside CI, and its result is given in section 2.
      - serious
      - Every real cell is checked after the first pass, before the inverse is
        written, as well as at the end.
-     - pattern bench (cell_errors, two check points).
+     - pattern bench (cell_errors, two check points). In the CI run at tt the
+       first monitor reads 128 at the start, where every written cell holds
+       the inverse, and falls by 8 with each write of the first pass, so it
+       counts cells in ngspice and not only in the tests.
    * - R2
      - A reset that means "ready" turns both header sections on into an empty
        rail with the clamps off, so a random latch can fire a wordline.

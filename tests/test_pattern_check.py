@@ -179,8 +179,12 @@ def test_rail_and_inrush_at_release(tmp_path):
 
 
 def test_worst_release_in_either_order(tmp_path):
-    assert run(tmp_path, schedule(releases=[0, 1]))["inrush_ma"] == pytest.approx(30, abs=0.1)
-    assert run(tmp_path, schedule(releases=[1, 0]))["inrush_ma"] == pytest.approx(30, abs=0.1)
+    # release 0: 0.95 VDD at r+1 and 12 mA; release 1: 1.0 VDD and 30 mA
+    assert run(tmp_path, schedule(releases=[1]))["vddp_r1_ratio"] == pytest.approx(1.0, abs=1e-3)
+    for order in ([0, 1], [1, 0]):
+        figures = run(tmp_path, schedule(releases=order))
+        assert figures["vddp_r1_ratio"] == pytest.approx(0.95, abs=1e-3)
+        assert figures["inrush_ma"] == pytest.approx(30, abs=0.1)
 
 
 def test_monitor_that_is_no_count(tmp_path):

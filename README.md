@@ -43,7 +43,7 @@ The sequencer follows one order. At the edge that samples PD high (e), CKEN and 
 
 ## 4. Results
 
-The table below gives the first-cut figures of every row of the specification. Every figure comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/sram128x32.toml BENCH --corner CORNER` with `--at tclk_ns=10` where the row sets it, on the netlists of this revision. CI runs every row at every corner, and its report (build/signoff/sram128x32/spec/table.md) holds the figures of the other corners.
+The table below gives the first-cut figures of every row of the specification. Every figure comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/sram128x32.toml BENCH --corner CORNER` with `--at tclk_ns=10` where the row sets it, on the netlists of this revision. The CI run named below gave the same figures at the same corners. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split and the wake rows; ff_hot for pd_leakage; tt for sa_offset_sigma and power_100m), and its report (build/signoff/sram128x32/spec/table.md) holds the figures of the other corners.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|
