@@ -9,9 +9,9 @@ CORNER  ?= tt
 GENERATED := cells/sram128x32.spice benches/pattern.sp benches/wake.sp benches/power.sp \
              benches/pattern_schedule.json benches/wake_schedule.json
 
-.PHONY: all seq netlists sizing characterise header test pattern signoff clean
+.PHONY: all seq netlists sizing layout characterise header test pattern signoff crossings clean
 
-all: seq netlists sizing
+all: seq netlists sizing layout
 
 # ==== Sequencer and isolation, synthesised to kit cells ========================
 seq: $(SEQ)/sram_seq.spice $(SEQ)/sram_iso.spice
@@ -24,7 +24,7 @@ $(SEQ)/%.spice: $(SEQ)/%.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $@
 
 # ==== Typed-out netlists =======================================================
-netlists: $(GENERATED) cells/header.spice
+netlists: $(GENERATED) cells/header.spice cells/rowdec.spice
 
 $(GENERATED) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
@@ -32,16 +32,27 @@ $(GENERATED) &: scripts/gen_benches.py
 cells/header.spice: scripts/gen_header.py
 	$(PYTHON) scripts/gen_header.py
 
+cells/rowdec.spice: scripts/gen_rowdec.py scripts/size_decoder.py
+	$(PYTHON) scripts/gen_rowdec.py
+
 # ==== Decoder sizing ===========================================================
 sizing: tables/decoder_sizes.csv
 
 tables/decoder_sizes.csv: scripts/size_decoder.py tables/le_tt.csv tables/le_ss_cold.csv
 	$(PYTHON) scripts/size_decoder.py --csv $@
 
+# ==== Drawn core ===============================================================
+LAYOUT := build/gds/rowdrv8.gds build/gds/predec2to4.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice
+	$(PYTHON) layout/draw_core.py --out build/gds
+
 # Logical-effort and gm/ID tables: minutes of ngspice, so not part of all.
 characterise:
-	$(PYTHON) scripts/lechar.py tt
-	$(PYTHON) scripts/lechar.py ss_cold
+	$(PYTHON) scripts/lechar.py --corner tt
+	$(PYTHON) scripts/lechar.py --corner ss_cold
 	$(PYTHON) scripts/gmid.py
 
 # ==== Checks ===================================================================
@@ -53,6 +64,26 @@ pattern: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# ==== Crossings of the corner ranges ===========================================
+# Outside CI: each block's shortest bench once at every crossing of
+# benches/crossings.toml, two jobs at a time by default. The drawn blocks' own
+# benches (signoff/rowdrv8.toml, signoff/predec2to4.toml) are added to that
+# file and to CROSSING_BENCHES when their configurations land.
+CROSSING_BENCHES ?= decode column cellmargin saoffset leak
+CROSSINGS        ?= build/crossings
+CROSSING_JOBS    ?= 2
+
+# The summary is written even when a bench cannot run, and the exit status is
+# signoff's.
+crossings: all
+	mkdir -p $(CROSSINGS)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out $(CROSSINGS)/run \
+		> $(CROSSINGS)/sim.log 2>&1; status=$$?; cat $(CROSSINGS)/sim.log; \
+	{ echo "# Crossings"; echo; \
+	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) (drawn cells extracted, the rest schematic)"; echo; \
+	  cat $(CROSSINGS)/sim.log; echo; cat $(CROSSINGS)/run/spec/table.md; } > $(CROSSINGS)/summary.md; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ decode bench: CLK to far-end wordline through the full row decoder
 
 .param tclk_ns=10
 .param edge_ps=80
+.param wire_scale=1
 
 .include ../cells/rowdec.spice
 .include wlload.spice
@@ -63,10 +64,10 @@ Xla5 a5 lck lckb a5t a5c vddp 0 latch
 Xla6 a6 lck lckb a6t a6c vddp 0 latch
 Xlce ce lck lckb cet cec vddp 0 latch
 
-Xck  clk cet cken clamp en lck lckb ckp vddp 0 clkgen
+Xck  clk cet cken clamp en lck lckb vddp 0 clkgen
 
-* senstim in a read, for its load on EN and CKP and its current at the edge
-Xst  en ckp 0 vddp preb wen sae vddp 0 senstim
+* senstim in a read, for its load on EN and CLK and its current at the edge
+Xst  en clk 0 vddp preb wen sae vddp 0 senstim
 
 * ==== Control-line loads (estimates) ==========================================
 * latch clocks: 34 absent latches at 1.0 fF of gate each and 300 um of line
@@ -89,9 +90,53 @@ CCET cet 0 5f
 * stub of EN to senstim; the line to the predecoders is in rowdec
 CEN  en   0 2f
 * 32 column slices and their lines
-CPREB preb 0 500f
 CWEN  wen  0 250f
 CSAE  sae  0 250f
+
+* PREB runs along 32 slices of two precharge cells each, 6.4 um a slice
+.subckt preb_slice PIN POUT VDDP VSS
+RW   PIN POUT {2.56*wire_scale}
+CW   POUT VSS {1.28f*wire_scale}
+Xp0  bl0 blb0 POUT VDDP precharge
+Xp1  bl1 blb1 POUT VDDP precharge
+CB0  bl0  VSS 65f
+CB1  blb0 VSS 65f
+CB2  bl1  VSS 65f
+CB3  blb1 VSS 65f
+.ends preb_slice
+
+Xps0 preb preb_1 vddp 0 preb_slice
+Xps1 preb_1 preb_2 vddp 0 preb_slice
+Xps2 preb_2 preb_3 vddp 0 preb_slice
+Xps3 preb_3 preb_4 vddp 0 preb_slice
+Xps4 preb_4 preb_5 vddp 0 preb_slice
+Xps5 preb_5 preb_6 vddp 0 preb_slice
+Xps6 preb_6 preb_7 vddp 0 preb_slice
+Xps7 preb_7 preb_8 vddp 0 preb_slice
+Xps8 preb_8 preb_9 vddp 0 preb_slice
+Xps9 preb_9 preb_10 vddp 0 preb_slice
+Xps10 preb_10 preb_11 vddp 0 preb_slice
+Xps11 preb_11 preb_12 vddp 0 preb_slice
+Xps12 preb_12 preb_13 vddp 0 preb_slice
+Xps13 preb_13 preb_14 vddp 0 preb_slice
+Xps14 preb_14 preb_15 vddp 0 preb_slice
+Xps15 preb_15 preb_16 vddp 0 preb_slice
+Xps16 preb_16 preb_17 vddp 0 preb_slice
+Xps17 preb_17 preb_18 vddp 0 preb_slice
+Xps18 preb_18 preb_19 vddp 0 preb_slice
+Xps19 preb_19 preb_20 vddp 0 preb_slice
+Xps20 preb_20 preb_21 vddp 0 preb_slice
+Xps21 preb_21 preb_22 vddp 0 preb_slice
+Xps22 preb_22 preb_23 vddp 0 preb_slice
+Xps23 preb_23 preb_24 vddp 0 preb_slice
+Xps24 preb_24 preb_25 vddp 0 preb_slice
+Xps25 preb_25 preb_26 vddp 0 preb_slice
+Xps26 preb_26 preb_27 vddp 0 preb_slice
+Xps27 preb_27 preb_28 vddp 0 preb_slice
+Xps28 preb_28 preb_29 vddp 0 preb_slice
+Xps29 preb_29 preb_30 vddp 0 preb_slice
+Xps30 preb_30 preb_31 vddp 0 preb_slice
+Xps31 preb_31 preb_32 vddp 0 preb_slice
 
 * ==== Row decoder and wordlines ===============================================
 Xrow a1t a1c a2t a2c a3t a3c a4t a4c a5t a5c a6t a6c en clamp
@@ -164,11 +209,12 @@ Xwl61 wl61 wlf61 0 wl_c64
 Xwl62 wl62 wlf62 0 wl_c64
 Xwl63 wl63 wlf63 vdda 0 wl_rc64
 
-.save v(clk) v(en) v(lck) v(lckb) v(vddp) i(vclk) v(wlf0) v(wlf63) v(wlf21) v(wlf42)
+.save v(clk) v(en) v(lck) v(lckb) v(vddp) i(vclk) v(preb) v(wlf0) v(wlf63) v(wlf21) v(wlf42)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wl16) v(wl17) v(wl18) v(wl19) v(wl20) v(wl21) v(wl22) v(wl23) v(wl24) v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(wl31) v(wl32) v(wl33) v(wl34) v(wl35) v(wl36) v(wl37) v(wl38) v(wl39) v(wl40) v(wl41) v(wl42) v(wl43) v(wl44) v(wl45) v(wl46) v(wl47) v(wl48) v(wl49) v(wl50) v(wl51) v(wl52) v(wl53) v(wl54) v(wl55) v(wl56) v(wl57) v(wl58) v(wl59) v(wl60) v(wl61) v(wl62) v(wl63)
 
 * ==== Measures ================================================================
 .csparam vhalf={vdd/2}
+.csparam vtenth={0.1*vdd}
 .csparam vfull={vdd}
 .csparam period={tclk_ns*1e-9}
 .csparam tfirst={0.5*tclk_ns*1e-9}
@@ -187,6 +233,33 @@ meas tran d5 trig v(clk) val=$&vhalf rise=6 targ v(wlf21) val=$&vhalf rise=2 > /
 compose delays values $&d0 $&d1 $&d2 $&d3 $&d4 $&d5
 let t_clk_wl_ns = vecmax(delays) * 1e9
 echo "t_clk_wl_ns = $&t_clk_wl_ns"
+
+* precharge off ahead of the selected row, every access: PREB at 90% of
+* VDDP against the selected near-end wordline at 10% of VDD
+let preb_ratio = v(preb) / v(vddp)
+let margins = vector(6)
+let k = 0
+while k < 6
+  let start = tfirst + k * period - 0.3e-9
+  let stop = start + 0.5 * period
+  meas tran tpre when preb_ratio=0.9 rise=1 from=$&start to=$&stop > /dev/null
+  if k eq 0 or k eq 2
+    meas tran twl when v(wl0)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 1
+    meas tran twl when v(wl63)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 3 or k eq 5
+    meas tran twl when v(wl21)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 4
+    meas tran twl when v(wl42)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
+  end
+  let margins[k] = twl - tpre
+  let k = k + 1
+end
+let precharge_off_margin_ps = vecmin(margins) * 1e12
+echo "precharge_off_margin_ps = $&precharge_off_margin_ps"
 
 * lowest VDDP once the rail has settled
 let settled = tfirst - 1e-9

@@ -10,6 +10,7 @@ SRAM128X32 POWER-DOWN LEAKAGE THROUGH THE HEADER
 .include ../cells/sram128x32.spice
 
 .param tclk_ns=10
+.param wire_scale=1
 
 * ==== Array loads =============================================================
 * Estimates until the array is drawn. The 64 cells on a bitline pair are folded
@@ -24,14 +25,14 @@ XM2 BL  VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=3
 XM3 BLB VSS VDDA VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=3.8976 pd=22.72 ps=45.44
 XM4 BLB VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=3.8976 pd=22.72 ps=45.44
 * wire, 154 um of metal 2 at an estimated 0.18 fF/um
-CW1 BL  VSS 28f
-CW2 BLB VSS 28f
+CW1 BL  VSS {28f*wire_scale}
+CW2 BLB VSS {28f*wire_scale}
 .ends bl_array64
 
-* Wordline: 128 access gates and 205 um of strapped poly (estimate). The
-* wordline clamps hold it at VSS, so the wire resistance is left out.
+* Wordline: 128 access gates (51.2 fF) and 205 um of strapped poly (estimate).
+* The wordline clamps hold it at VSS, so the wire resistance is left out.
 .subckt wl_array64 WL VSS
-CW WL VSS 125f
+CW WL VSS {51.2f+73.8f*wire_scale}
 .ends wl_array64
 
 * ==== Supplies ================================================================

@@ -6,25 +6,26 @@
 .param vdd=1.8
 .param diff_mv=0
 .param split_cm=0.125
+.param wire_scale=1
 
 * ==== Supply ==================================================================
 vdd_src vdd_node 0 {vdd}
 rvddp   vdd_node vddp 1
 
 * ==== Column loads (estimates) ================================================
-* Each bitline stands for 64 cells and wire (60 fF) and is held by a source
-* through 1 kohm, so that the kickback of the latch reaches the inputs much as
-* it would from a cell.
+* Each bitline stands for 64 cells and wire (60 fF, of which the 28 fF of wire
+* scales with wire_scale) and is held by a source through 1 kohm, so that the
+* kickback of the latch reaches the inputs much as it would from a cell.
 vbl0  bl0_src  0 {vdd - split_cm + diff_mv / 2000}
 vblb0 blb0_src 0 {vdd - split_cm - diff_mv / 2000}
 rbl0  bl0_src  bl0  1k
 rblb0 blb0_src blb0 1k
-cbl0  bl0  0 60f
-cblb0 blb0 0 60f
+cbl0  bl0  0 {32f+28f*wire_scale}
+cblb0 blb0 0 {32f+28f*wire_scale}
 rbl1  vddp bl1  1k
 rblb1 vddp blb1 1k
-cbl1  bl1  0 60f
-cblb1 blb1 0 60f
+cbl1  bl1  0 {32f+28f*wire_scale}
+cblb1 blb1 0 {32f+28f*wire_scale}
 
 * ==== Column select and idle write driver =====================================
 vcs  cs_src  0 0

@@ -5,7 +5,8 @@
 * (204.8 um) with 200 ohm of strapped poly and 0.3 fF/um of wire, neighbours
 * on both sides included (61.4 fF). Both models below are a ladder of 8 pi
 * segments of 25 ohm and 7.68 fF, with the cells of a segment split between its
-* two ends.
+* two ends. The parameter wire_scale, which every deck sets, multiplies the wire
+* R and C and leaves the gate loads alone.
 
 * ==== Four cells of access gates ===============================================
 * The BL device of each cell sits between a precharged bitline (VDDA) and a
@@ -27,23 +28,23 @@ XB3 VDDA WL VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 p
 .subckt wl_rc64 NEAR FAR VDDA VSS
 
 * wire
-R1 NEAR n1  25
-R2 n1   n2  25
-R3 n2   n3  25
-R4 n3   n4  25
-R5 n4   n5  25
-R6 n5   n6  25
-R7 n6   n7  25
-R8 n7   FAR 25
-C0 NEAR VSS 3.84f
-C1 n1   VSS 7.68f
-C2 n2   VSS 7.68f
-C3 n3   VSS 7.68f
-C4 n4   VSS 7.68f
-C5 n5   VSS 7.68f
-C6 n6   VSS 7.68f
-C7 n7   VSS 7.68f
-C8 FAR  VSS 3.84f
+R1 NEAR n1  {25*wire_scale}
+R2 n1   n2  {25*wire_scale}
+R3 n2   n3  {25*wire_scale}
+R4 n3   n4  {25*wire_scale}
+R5 n4   n5  {25*wire_scale}
+R6 n5   n6  {25*wire_scale}
+R7 n6   n7  {25*wire_scale}
+R8 n7   FAR {25*wire_scale}
+C0 NEAR VSS {3.84f*wire_scale}
+C1 n1   VSS {7.68f*wire_scale}
+C2 n2   VSS {7.68f*wire_scale}
+C3 n3   VSS {7.68f*wire_scale}
+C4 n4   VSS {7.68f*wire_scale}
+C5 n5   VSS {7.68f*wire_scale}
+C6 n6   VSS {7.68f*wire_scale}
+C7 n7   VSS {7.68f*wire_scale}
+C8 FAR  VSS {3.84f*wire_scale}
 
 * cells, near end first
 XG0  NEAR VDDA VSS wl_cells4
@@ -71,21 +72,21 @@ XG15 FAR  VDDA VSS wl_cells4
 * wire (6.40 + 7.68 fF), an end node half that, 112.6 fF in all.
 
 .subckt wl_c64 NEAR FAR VSS
-R1 NEAR n1  25
-R2 n1   n2  25
-R3 n2   n3  25
-R4 n3   n4  25
-R5 n4   n5  25
-R6 n5   n6  25
-R7 n6   n7  25
-R8 n7   FAR 25
-C0 NEAR VSS 7.04f
-C1 n1   VSS 14.08f
-C2 n2   VSS 14.08f
-C3 n3   VSS 14.08f
-C4 n4   VSS 14.08f
-C5 n5   VSS 14.08f
-C6 n6   VSS 14.08f
-C7 n7   VSS 14.08f
-C8 FAR  VSS 7.04f
+R1 NEAR n1  {25*wire_scale}
+R2 n1   n2  {25*wire_scale}
+R3 n2   n3  {25*wire_scale}
+R4 n3   n4  {25*wire_scale}
+R5 n4   n5  {25*wire_scale}
+R6 n5   n6  {25*wire_scale}
+R7 n6   n7  {25*wire_scale}
+R8 n7   FAR {25*wire_scale}
+C0 NEAR VSS {3.20f+3.84f*wire_scale}
+C1 n1   VSS {6.40f+7.68f*wire_scale}
+C2 n2   VSS {6.40f+7.68f*wire_scale}
+C3 n3   VSS {6.40f+7.68f*wire_scale}
+C4 n4   VSS {6.40f+7.68f*wire_scale}
+C5 n5   VSS {6.40f+7.68f*wire_scale}
+C6 n6   VSS {6.40f+7.68f*wire_scale}
+C7 n7   VSS {6.40f+7.68f*wire_scale}
+C8 FAR  VSS {3.20f+3.84f*wire_scale}
 .ends wl_c64

@@ -5,24 +5,24 @@
 * table (tables/decoder_sizes.csv) or the pin budget of scripts/size_decoder.py
 * and are checked against them.
 
-.subckt clkgen CLK CE CKEN CLAMP EN LCK LCKB CKP VDDP VSS
+.subckt clkgen CLK CE CKEN CLAMP EN LCK LCKB VDDP VSS
 
 * ==== EN driver ================================================================
 * Two stages straight from the CLK pin, skewed for the rising edge of EN. CLK
 * is on the NMOS nearest the output, so G has settled the inner node.
 
-Xcnand_pa ENB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ half strength, EN falls late
-Xcnand_pb ENB G   VDDP VDDP sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ half strength
-Xcnand_na ENB CLK cnand_m1 VSS sky130_fd_pr__nfet_01v8 w=14.8 l=0.15 nf=4 ad=2.146 as=2.331 pd=15.96 ps=23.46 $ path effort, CLK pin budget
-Xcnand_nb cnand_m1 G VSS VSS sky130_fd_pr__nfet_01v8 w=14.8 l=0.15 nf=4 ad=1.554 as=3.219 pd=15.64 ps=23.94 $ path effort
-Xcinv_na  EN  ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=15.56 l=0.15 nf=4 ad=2.256 as=3.384 pd=16.72 ps=25.08 $ quarter of the PMOS
-Xcinv_pa  EN  ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=62.24 l=0.15 nf=16 ad=9.025 as=10.15 pd=66.88 ps=75.24 $ path effort, 12 NAND3 and wire
+Xcnand_pa ENB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength, EN falls late
+Xcnand_pb ENB G VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength
+Xcnand_na ENB CLK cnand_m1 VSS sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.795 as=1.95 pd=13.54 ps=19.83 $ path effort, CLK pin budget
+Xcnand_nb cnand_m1 G VSS VSS sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.3 as=2.693 pd=13.22 ps=20.31 $ path effort
+Xcinv_na EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=13.46 l=0.15 nf=4 ad=1.952 as=2.927 pd=14.62 ps=21.93 $ quarter of the PMOS
+Xcinv_pa EN ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=53.83 l=0.15 nf=14 ad=7.806 as=8.918 pd=57.89 ps=66.16 $ path effort, 12 NAND3 and wire
 
-* ==== Senstim clock ============================================================
+* ==== Local clock ==============================================================
 Xckb_na CKB CLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum on the CLK pin
 Xckb_pa CKB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum on the CLK pin
-XM3  CKP CKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ senstim input and gating latch
-XM4  CKP CKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ senstim input and gating latch
+XM3  CKP CKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch-clock NOR2 and gating latch
+XM4  CKP CKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ latch-clock NOR2 and gating latch
 
 * ==== Gating latch =============================================================
 * Holds CE and CKEN through the high phase. CLAMP blocks the input, pulls the
@@ -57,14 +57,15 @@ XM24 G    SB    g_m  VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=
 XM25 g_m  CLAMP VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58 $ untimed
 
 * ==== Latch clocks =============================================================
-* LCKB = not (CLK or EN), so the latches close on the rising CLK and reopen
-* only after EN has fallen. The EN NMOS only holds LCKB low between the
-* falling CLK and the falling EN.
+* LCKB = not (CKP or EN), so the latches close two gates after the rising CLK
+* and reopen only after EN has fallen. Closing is not timed because the
+* inputs hold until the falling edge. The EN NMOS only holds LCKB low between
+* the falling CKP and the falling EN.
 
-Xlnor_na LCKB CLK VSS    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ closes the latches, CLK pin budget
-Xlnor_nb LCKB EN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holder, minimum load on EN
-Xlnor_pb LCKB EN  lnor_m VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42 $ reopening is untimed
-Xlnor_pa lnor_m CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58 $ reopening is untimed
+XM28 LCKB   CKP VSS    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ closes the latches
+XM29 LCKB   EN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holder, minimum load on EN
+XM30 LCKB   EN  lnor_m VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42 $ reopening is untimed
+XM31 lnor_m CKP VDDP   VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58 $ reopening is untimed
 XM26 LCK LCKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the PMOS
 XM27 LCK LCKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 41 latches and 300 um of line
 

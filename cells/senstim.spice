@@ -2,7 +2,7 @@
 * senstim.spice        sense timing, precharge and write enables
 * ------------------------------------------------------------------------------
 
-.subckt senstim EN CKP WET WEC PREB WEN SAE VDDP VSS
+.subckt senstim EN CLK WET WEC PREB WEN SAE VDDP VSS
 
 * ==== Delay chain from EN =====================================================
 * Long-channel inverters (l = 0.55 um) give the delay in few stages, about
@@ -56,22 +56,20 @@ XW5P WEN   wen2  VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 
 XW6P WEN   wen2  VDDP VDDP sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XW5N WEN   wen2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ==== Precharge: PREB = CKP or chain ==========================================
-* Two gates from CKP, so that precharge is off before the near-end wordline
-* rises. The driver carries 64 precharge cells and their line (about 0.5 pF).
-XP1P p1    CKP   VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42
-XP2P prebb chain p1   VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42
-XP1N prebb CKP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2N prebb chain VSS  VSS  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP4P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP5P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP6P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP7P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP8P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP9P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP10P PREB  prebb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3N PREB  prebb VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP4N PREB  prebb VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ==== Precharge: PREB = CLK or chain ==========================================
+* Four stages straight from the CLK pin, sized by path effort so that every
+* precharge device is off before the near-end wordline rises. The falling
+* chain holds precharge off until the wordline is down. Devices named
+* X<stage>_<n|p><input> carry widths from tables/decoder_sizes.csv.
+Xprenor_pa  pnor_m CLK   VDDP   VDDP sky130_fd_pr__pfet_01v8 w=8.67 l=0.15 nf=3 ad=1.676 as=1.676 pd=12.72 ps=12.72 $ reopens precharge, untimed
+Xprenor_pb  prebb  chain pnor_m VDDP sky130_fd_pr__pfet_01v8 w=8.67 l=0.15 nf=3 ad=1.676 as=1.676 pd=12.72 ps=12.72 $ chain nearest the output, it falls last
+Xprenor_na  prebb  CLK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=4.33 l=0.15 nf=2 ad=0.6279 as=1.256 pd=4.91 ps=9.82 $ path effort, CLK pin budget
+Xprenor_nb  prebb  chain VSS    VSS  sky130_fd_pr__nfet_01v8 w=4.33 l=0.15 nf=2 ad=0.6279 as=1.256 pd=4.91 ps=9.82 $ holds PREB high after CLK falls
+Xprebuf1_pa preb1  prebb VDDP   VDDP sky130_fd_pr__pfet_01v8 w=21.36 l=0.15 nf=6 ad=3.097 as=4.13 pd=23.1 ps=30.8 $ path effort
+Xprebuf1_na preb1  prebb VSS    VSS  sky130_fd_pr__nfet_01v8 w=5.34 l=0.15 nf=2 ad=0.7742 as=1.548 pd=5.92 ps=11.84 $ quarter of the PMOS
+Xprebuf2_pa preb2  preb1 VDDP   VDDP sky130_fd_pr__pfet_01v8 w=26.95 l=0.15 nf=7 ad=4.466 as=4.466 pd=33.12 ps=33.12 $ half strength
+Xprebuf2_na preb2  preb1 VSS    VSS  sky130_fd_pr__nfet_01v8 w=26.95 l=0.15 nf=7 ad=4.466 as=4.466 pd=33.12 ps=33.12 $ path effort
+Xpreinv_pa  PREB   preb2 VDDP   VDDP sky130_fd_pr__pfet_01v8 w=104.355 l=0.15 nf=27 ad=15.7 as=15.7 pd=116.3 ps=116.4 $ path effort, 64 precharge cells and line
+Xpreinv_na  PREB   preb2 VSS    VSS  sky130_fd_pr__nfet_01v8 w=26.11 l=0.15 nf=7 ad=4.327 as=4.327 pd=32.16 ps=32.16 $ quarter of the PMOS
 
 .ends senstim

@@ -124,6 +124,21 @@ made once outside CI, and its result is given in section 2.
        precharge devices in the pattern and wake benches (not in power).
      - pattern and wake benches (wake_first_access, pattern_100m).
 
+   * - R4
+     - Precharge is still on as the selected wordline rises. The PREB branch
+       (minimum CKB, CKP, the NOR2 and a 32 um driver) was never sized
+       against the timed path, so the precharge devices fight the selected
+       cell on a read and the write driver on a write.
+     - serious
+     - The PREB branch is sized by path effort as a race against the timed
+       path: a NOR2 of CLK and chain and three inverters, from 13 um of the
+       CLK pin. The latch-clock NOR2 moved off the pin onto CKP, and the EN
+       NAND2 gave up 5 fF of the pin budget.
+     - Own row precharge_off_margin on the decode bench, at least 50 ps at
+       every corner on the extracted core, with PREB loaded by 64 precharge
+       cells and their line; planted fault decode_precharge_from_en.patch.
+       Before and after in section 2.
+
 2. Recorded runs
 ================
 

@@ -36,7 +36,7 @@ CORNERS = {
 # ==== Gates ====================================================================
 # Widths per input in um.  The unit inverter is 0.84/1.68; a skewed gate halves
 # the device that drives its unfavoured edge.  Inputs other than the measured
-# one (nearest the output) are held high.
+# one (nearest the output) are held high, or low in a NOR.
 GATES = {
     #  name        kind     wn     wp     edges
     "inv":      ("inv",   0.84,  1.68, ("avg", "rise", "fall")),
@@ -46,13 +46,14 @@ GATES = {
     "nand2_lo": ("nand2", 1.68,  0.84, ("fall",)),
     "nand3":    ("nand3", 2.52,  1.68, ("avg", "rise", "fall")),
     "nand3_lo": ("nand3", 2.52,  0.84, ("fall",)),
+    "nor2_lo":  ("nor2",  0.84,  1.68, ("fall",)),
 }
 
 # Shaping inverter ahead of each gate: a skewed gate is driven by the opposite
 # skew, as on the wordline path, so that its input edge is a favoured one.
 SHAPER = {"inv": "inv", "nand2": "inv", "nand3": "inv",
           "inv_hi": "inv_lo", "inv_lo": "inv_hi",
-          "nand2_lo": "inv_hi", "nand3_lo": "inv_hi"}
+          "nand2_lo": "inv_hi", "nand3_lo": "inv_hi", "nor2_lo": "inv_hi"}
 
 FANOUTS = (1, 2, 3, 4, 5, 6)
 LENGTH = 0.15
@@ -88,6 +89,11 @@ def gate_subckt(name, kind, wn, wp):
     if kind == "inv":
         lines.append(mos("P", "Y", "A", "VDDP", "VDDP", "pfet_01v8", wp))
         lines.append(mos("N", "Y", "A", "VSS", "VSS", "nfet_01v8", wn))
+    elif kind == "nor2":
+        lines.append(mos("P0", "Y", "A", "S1", "VDDP", "pfet_01v8", wp, s_shared=True))
+        lines.append(mos("P1", "S1", "VSS", "VDDP", "VDDP", "pfet_01v8", wp, d_shared=True))
+        lines.append(mos("N0", "Y", "A", "VSS", "VSS", "nfet_01v8", wn))
+        lines.append(mos("N1", "Y", "VSS", "VSS", "VSS", "nfet_01v8", wn))
     else:
         count = {"nand2": 2, "nand3": 3}[kind]
         gates = ["A"] + ["VDDP"] * (count - 1)

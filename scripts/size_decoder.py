@@ -41,16 +41,26 @@ ROWS_PER_LINE   = 16              # row NAND3 inputs on one predecode line
 EN_FANOUT       = 12              # predecoder NAND3 inputs on EN
 ADDR_FANOUT     = 2               # predecoder NAND3 inputs on one address rail
 
-# Side branches of clkgen on the CLK pin, sized by hand in the netlist
-# (per input, um): the LCK NOR2 and the first CKP inverter.
-LCK_NOR_WN      = 6.00
-LCK_NOR_WP      = 3.00
-LCK_NOR_EN_WN   = 0.42
+# The first CKB inverter hangs on the CLK pin at minimum size (per input, um).
 CKB_WN          = 0.42
 CKB_WP          = 0.84
 
+# Precharge branch: the PREB NOR2 takes this much input width on the CLK pin,
+# and the rest of the pin goes to the EN NAND2.
+PRE_PIN_UM      = 13.00
+PREB_CELLS      = 64              # precharge cells on PREB
+PRE_GATE_UM     = 1.50 + 1.50 + 0.84
+PREB_LINE_UM    = 64 * 3.2        # PREB along the column pitch
+
+# PREB is timed at 90% of its swing, not at 50%, so the branch keeps four
+# stages even where two are a few ps faster to 50%. Four leave the driver an
+# effort below 2 and so a shorter tail into 0.35 pF.
+PRE_STAGES      = (4,)
+EN_LCK_NOR_UM   = 0.42 + 3.00     # latch-clock NOR2 input on EN
+
 # Largest finger in each cell; rowdrv8 must fit 2.4 um of row pitch.
-FINGER_MAX = {"rowdrv8": 1.50, "predec2to4": 2.00, "clkgen": 4.00, "latch": 4.00}
+FINGER_MAX = {"rowdrv8": 1.45, "predec2to4": 2.00, "clkgen": 4.00, "latch": 4.00,
+              "senstim": 4.00}
 
 
 class SizingError(RuntimeError):
@@ -112,15 +122,33 @@ def timed_stages(pairs):
 
 
 def lck_nor_en_ff(table):
-    cin = table[("inv", "avg")]["cin_ff_um"]
-    return (LCK_NOR_EN_WN + LCK_NOR_WP) * cin
+    return EN_LCK_NOR_UM * table[("inv", "avg")]["cin_ff_um"]
+
+
+def pre_pin_ff(table):
+    return PRE_PIN_UM * table[("inv", "avg")]["cin_ff_um"]
 
 
 def clk_nand_budget(table):
-    """CLK pin limit less the side branches and the wire in clkgen."""
+    """CLK pin limit less the precharge branch, CKB and the wire in clkgen."""
     cin = table[("inv", "avg")]["cin_ff_um"]
-    side = (LCK_NOR_WN + LCK_NOR_WP + CKB_WN + CKB_WP) * cin + CLK_WIRE_UM * WIRE_FF_UM
+    side = (CKB_WN + CKB_WP) * cin + pre_pin_ff(table) + CLK_WIRE_UM * WIRE_FF_UM
     return CLK_PIN_FF - CLK_PIN_MARGIN - side
+
+
+def preb_load_ff(table):
+    """Gates of every precharge cell and the PREB line."""
+    return PREB_CELLS * PRE_GATE_UM * table[("inv", "avg")]["cin_ff_um"] + PREB_LINE_UM * WIRE_FF_UM
+
+
+def precharge_stages(count):
+    """CLK pin to PREB: a NOR2 with chain, then inverters, PREB rising with CLK."""
+    stages = [Stage("prenor", "senstim", "nor2_lo", "fall", note="CLK and chain")]
+    for k in range(count - 2):
+        gate, edge = ("inv_hi", "rise") if k % 2 == 0 else ("inv_lo", "fall")
+        stages.append(Stage(f"prebuf{k + 1}", "senstim", gate, edge))
+    stages.append(Stage("preinv", "senstim", "inv_hi", "rise", note="drives PREB"))
+    return stages
 
 
 def lookup(table, gate, edge):
@@ -261,6 +289,14 @@ def size(table):
     _, pairs, f, timed = min(options, key=lambda item: item[0])
     assign_widths(timed, table)
 
+    precharge_options = []
+    for count in PRE_STAGES:
+        stages = precharge_stages(count)
+        fp = solve_effort(stages, table, pre_pin_ff(table), preb_load_ff(table), 0.0)
+        precharge_options.append((delay_ps(stages, tau), count, fp, stages))
+    _, _, f_pre, precharge = min(precharge_options, key=lambda item: item[0])
+    assign_widths(precharge, table)
+
     pnand = next(s for s in timed if s.name == "pnand")
     buffers = address_buffers(table, f, pnand.cin)
     assign_widths(buffers, table)
@@ -270,13 +306,17 @@ def size(table):
         "tau": tau, "rho": rho, "load": load, "cin_clk": cin_clk, "budget": budget,
         "en_extra": en_extra, "timed": timed, "address": buffers + shared, "f": f,
         "options": [(d, len(s), fo) for d, _, fo, s in options],
+        "precharge": precharge, "f_pre": f_pre, "pre_load": preb_load_ff(table),
+        "pre_cin": pre_pin_ff(table),
+        "pre_options": [(d, n, fo) for d, n, fo, _ in precharge_options],
     }
 
 
 # ==== Report ===================================================================
 def table_rows(result):
     rows = []
-    for path, stages in (("timed", result["timed"]), ("address", result["address"][:-4])):
+    for path, stages in (("timed", result["timed"]), ("address", result["address"][:-4]),
+                         ("precharge", result["precharge"])):
         for stage in stages:
             rows.append({
                 "path": path, "stage": stage.name, "cell": stage.cell, "gate": stage.gate,
@@ -313,14 +353,28 @@ def report(result):
             wire = wire_delay_ps(stages)
             out.append(f"  D = {effort:.0f} ps of gates + {wire:.0f} ps of wire = {effort + wire:.0f} ps")
         out.append("")
-    header = (f"| {'path':7} | {'stage':6} | {'cell':10} | {'gate':8} | {'edge':4} | {'g':>5} | "
+    precharge = result["precharge"]
+    G, B, H, F = path_figures(precharge, result["pre_load"])
+    out.append("Precharge branch, CLK pin to PREB")
+    out.append(f"  PREB {result['pre_load']:.1f} fF from {PREB_CELLS} precharge cells and "
+               f"{PREB_LINE_UM:.0f} um; NOR2 input {result['pre_cin']:.1f} fF of the CLK pin")
+    for d, n, f in result["pre_options"]:
+        out.append(f"  N = {n:2d}   f = {f:5.2f}   D = {d:6.1f} ps")
+    out.append(f"  G = {G:.3f}   B = {B:.1f}   H = {H:.2f}   F = {F:.0f}   N = {len(precharge)}   "
+               f"f = {result['f_pre']:.3f}")
+    pre_delay = delay_ps(precharge, result["tau"])
+    near = delay_ps(result["timed"], result["tau"])
+    out.append(f"  race: PREB at 50% after {pre_delay:.0f} ps, near-end wordline at 50% after "
+               f"{near:.0f} ps, {near - pre_delay:.0f} ps apart")
+    out.append("")
+    header = (f"| {'path':9} | {'stage':7} | {'cell':10} | {'gate':8} | {'edge':4} | {'g':>5} | "
               f"{'Cin fF':>7} | {'Cout fF':>7} | {'gh':>5} | {'Wn um':>6} | {'N fingers':>11} | "
               f"{'Wp um':>6} | {'P fingers':>11} |")
     out.append(header)
     out.append("|" + "|".join("-" * (len(part)) for part in header.split("|")[1:-1]) + "|")
     for row in table_rows(result):
         out.append(
-            f"| {row['path']:7} | {row['stage']:6} | {row['cell']:10} | {row['gate']:8} | "
+            f"| {row['path']:9} | {row['stage']:7} | {row['cell']:10} | {row['gate']:8} | "
             f"{row['edge']:4} | {row['g']:5.2f} | {row['cin_ff']:7.2f} | {row['cout_ff']:7.1f} | "
             f"{row['effort']:5.2f} | {row['wn_um']:6.3f} | {row['nf_n']:2d} x {row['wfn_um']:5.3f} | "
             f"{row['wp_um']:6.3f} | {row['nf_p']:2d} x {row['wfp_um']:5.3f} |")

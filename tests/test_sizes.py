@@ -15,8 +15,8 @@ from lechar import read_table  # noqa: E402
 
 GRID = 0.005
 TABLE = ROOT / "tables" / "le_tt.csv"
-CELLS = ("clkgen", "predec2to4", "rowdrv8", "latch")
-INPUTS = {"inv": "a", "nand2": "ab", "nand3": "abc"}
+CELLS = ("clkgen", "predec2to4", "rowdrv8", "latch", "senstim")
+INPUTS = {"inv": "a", "nand2": "ab", "nand3": "abc", "nor2": "ab"}
 
 # X<stage>[_<group>]_<n|p><input>
 SIZED = re.compile(r"^x(?P<stage>[a-z]+\d*)(?:_(?P<group>[a-z0-9]+))?_(?P<pol>[np])(?P<input>[a-z])$")
@@ -71,9 +71,6 @@ def expected():
 def side_branches():
     """Devices on the CLK pin that the pin budget counts: {(stage, pol, input): w}."""
     return {
-        ("lnor", "n", "a"): size_decoder.LCK_NOR_WN,
-        ("lnor", "p", "a"): size_decoder.LCK_NOR_WP,
-        ("lnor", "n", "b"): size_decoder.LCK_NOR_EN_WN,
         ("ckb", "n", "a"): size_decoder.CKB_WN,
         ("ckb", "p", "a"): size_decoder.CKB_WP,
     }
@@ -126,7 +123,7 @@ def test_netlist_matches_sizing(cell, stages):
 
 def test_every_stage_is_checked(stages):
     assert {cell for cell, *_ in stages.values()} == set(CELLS)
-    assert {"cnand", "cinv", "pnand", "pinv", "rnand", "rinv", "lbuf1"} <= set(stages)
+    assert {"cnand", "cinv", "pnand", "pinv", "rnand", "rinv", "lbuf1", "prenor", "preinv"} <= set(stages)
 
 
 def test_latch_has_both_outputs(stages):
@@ -134,27 +131,40 @@ def test_latch_has_both_outputs(stages):
     assert {k[2] for k in found if k[1] == "lbuf1"} == {"q", "qb"}
 
 
+def bump(text, device, key, change):
+    """Change one parameter of one device line; the result must differ."""
+    pattern = re.compile(rf"^({device} .*? {key}=)([0-9.]+)", re.M)
+    planted = pattern.sub(lambda m: m[1] + f"{change(float(m[2])):g}", text, count=1)
+    assert planted != text
+    return planted
+
+
 def test_planted_width_is_caught(stages):
     text = (ROOT / "cells" / "rowdrv8.spice").read_text()
-    planted = text.replace("w=21.675", "w=21.7", 1)
-    assert planted != text
+    planted = bump(text, "Xrinv_pa", "w", lambda w: w + 0.025)
     problems = mismatches("rowdrv8", planted, stages)
     assert len(problems) == 1 and "rinv" in problems[0]
 
 
 def test_planted_finger_and_missing_input_are_caught(stages):
     text = (ROOT / "cells" / "predec2to4.spice").read_text()
-    fingers = text.replace("w=12.6 l=0.15 nf=7", "w=12.6 l=0.15 nf=6", 1)
-    assert any("nf=6" in p for p in mismatches("predec2to4", fingers, stages))
+    fingers = bump(text, "Xpnand_na", "nf", lambda nf: nf - 1)
+    assert any("nf=" in p and "pnand" in p for p in mismatches("predec2to4", fingers, stages))
     missing = "\n".join(line for line in text.splitlines() if not line.startswith("Xpnand_nc"))
     assert any("missing" in p for p in mismatches("predec2to4", missing, stages))
 
 
 def test_planted_pin_budget_device_is_caught(stages):
     text = (ROOT / "cells" / "clkgen.spice").read_text()
-    planted = re.sub(r"^(Xlnor_na .*?) w=6 ", r"\1 w=8 ", text, count=1, flags=re.M)
-    assert planted != text
-    assert any("lnor" in p for p in mismatches("clkgen", planted, stages))
+    planted = bump(text, "Xckb_na", "w", lambda w: 2 * w)
+    assert any("ckb" in p for p in mismatches("clkgen", planted, stages))
+
+
+def test_planted_precharge_branch_is_caught(stages):
+    text = (ROOT / "cells" / "senstim.spice").read_text()
+    planted = bump(text, "Xprenor_na", "w", lambda w: w / 2)
+    problems = mismatches("senstim", planted, stages)
+    assert len(problems) == 1 and "prenor" in problems[0]
 
 
 def test_committed_csv_is_current(tmp_path):

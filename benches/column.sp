@@ -1,0 +1,371 @@
+column bench: one column pair written and read at 100 MHz
+* ------------------------------------------------------------------------------
+* column.sp        one column pair through write and read
+* ------------------------------------------------------------------------------
+* Row 56 and bit 31 (columns 62 and 63), at the far ends of the predecode lines
+* and of the wordline. The selected cell starts at 1 and is written 0, read,
+* written 1 and read again.
+
+.param tclk_ns=10
+.param edge_ps=80
+.param wire_scale=1
+
+.include ../build/seq/sram_iso.spice
+.include ../cells/colslice.spice
+.include ../cells/rowdec.spice
+.include wlload.spice
+.include arrayload.spice
+
+* ==== Supplies and header =====================================================
+* Supply nodes are not named vdd or vdda, since ngspice can cut a node that
+* shares a parameter's name off its devices.
+VVDD  vdd_rail  0 {vdd}
+VVDDA vdda_rail 0 {vdda}
+VSL0  sleep0_src 0 0
+VSL1  sleep1_src 0 0
+RSL0  sleep0_src sleep0 300
+RSL1  sleep1_src sleep1 300
+Xhdr  sleep0 sleep1 vdd_rail vddp 0 header
+
+* CKEN, CLAMP and ISO come from the sequencer on VDD
+VCKEN cken_src  0 {vdd}
+RCKEN cken_src  cken 300
+VCLMP clamp_src 0 0
+RCLMP clamp_src clamp 300
+VISO  iso_src   0 0
+RISO  iso_src   iso 300
+
+* ==== Inputs ==================================================================
+* Rising edges at 1 to 4 cycles. Every input changes at the falling edge
+* before the access, through 100 ohm with 80 ps edges.
+.param tr={edge_ps*1e-12}
+.param period={tclk_ns*1e-9}
+
+VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {0.5*period-tr} {period})
+RCLK clk_src clk 100
+
+* write 0, read, write 1, read
+VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0)
+VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {2.5*period} 0 {2.5*period+tr} {vdd} {3.5*period} {vdd} {3.5*period+tr} 0)
+VD31 d31_src 0 PWL(0 0 {2.5*period} 0 {2.5*period+tr} {vdd})
+* A = 112: row 56 and A[0] = 0
+VAHI a_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd})
+VALO alow_src 0 0
+RCE  ce_src   ce  100
+RWE  we_src   we  100
+RD31 d31_src  d31 100
+RA0  alow_src a0  100
+RA1  alow_src a1  100
+RA2  alow_src a2  100
+RA3  alow_src a3  100
+RA4  a_src    a4  100
+RA5  a_src    a5  100
+RA6  a_src    a6  100
+
+* ==== Latches, clocks and timing =============================================
+Xla0  a0  lck lckb a0t a0c vddp 0 latch
+Xla1  a1  lck lckb a1t a1c vddp 0 latch
+Xla2  a2  lck lckb a2t a2c vddp 0 latch
+Xla3  a3  lck lckb a3t a3c vddp 0 latch
+Xla4  a4  lck lckb a4t a4c vddp 0 latch
+Xla5  a5  lck lckb a5t a5c vddp 0 latch
+Xla6  a6  lck lckb a6t a6c vddp 0 latch
+Xlce  ce  lck lckb cet cec vddp 0 latch
+Xlwe  we  lck lckb wet wec vddp 0 latch
+Xld31 d31 lck lckb d31t d31c vddp 0 latch
+
+Xck clk cet cken clamp en lck lckb vddp 0 clkgen
+Xst en clk wet wec preb wen sae vddp 0 senstim
+
+* ==== Loads of the parts outside the bench (estimates) =======================
+* 31 column slices: gates on each control pin and 6.4 um of line a slice at
+* 0.2 fF/um. Their precharge devices and bitlines are the far columns below.
+CXPREB preb 0 {31*1.3f*wire_scale}
+CXCS   a0t  0 {31*(4.49f+1.3f*wire_scale)}
+CXCSB  a0c  0 {31*(4.53f+1.3f*wire_scale)}
+CXWEN  wen  0 {31*(4.13f+1.3f*wire_scale)}
+CXSAE  sae  0 {31*(2.74f+1.3f*wire_scale)}
+CXCLMP clamp 0 {31*(2.5f+1.3f*wire_scale)}
+* 31 latches on the latch clocks
+CXLCK  lck  0 {31*(1.5f+1.0f*wire_scale)}
+CXLCKB lckb 0 {31*(1.5f+1.0f*wire_scale)}
+* address lines, 60 um from latch to predecoder
+CA1T a1t 0 {12f*wire_scale}
+CA1C a1c 0 {12f*wire_scale}
+CA2T a2t 0 {12f*wire_scale}
+CA2C a2c 0 {12f*wire_scale}
+CA3T a3t 0 {12f*wire_scale}
+CA3C a3c 0 {12f*wire_scale}
+CA4T a4t 0 {12f*wire_scale}
+CA4C a4c 0 {12f*wire_scale}
+CA5T a5t 0 {12f*wire_scale}
+CA5C a5c 0 {12f*wire_scale}
+CA6T a6t 0 {12f*wire_scale}
+CA6C a6c 0 {12f*wire_scale}
+* stub of EN to senstim; the line to the predecoders is in rowdec
+CEN en 0 {2f*wire_scale}
+
+* the 62 other columns, charged through their own precharge devices
+Xfar48 preb vddp 0 far_columns48
+Xfar14 preb vddp 0 far_columns14
+
+.subckt far_columns14 PREB VDDP VSS
+XM1 BLX  PREB VDDP VDDP sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=14 ad=6.09 as=6.09 pd=50.12 ps=50.12
+XM2 BLBX PREB VDDP VDDP sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=14 ad=6.09 as=6.09 pd=50.12 ps=50.12
+XM3 BLX  PREB BLBX VDDP sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 nf=14 ad=3.41 as=3.41 pd=31.64 ps=31.64
+CB1 BLX  VSS {14*(37f+28f*wire_scale)}
+CB2 BLBX VSS {14*(37f+28f*wire_scale)}
+.ends far_columns14
+
+* ==== Row decode and wordlines ===============================================
+Xrow a1t a1c a2t a2c a3t a3c a4t a4c a5t a5c a6t a6c en clamp
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63
++ vddp 0 rowdec
+
+* rows 0 to 47 as lumped gates
+Xwl0  wl0  wlf0  0 wl_c64
+Xwl1  wl1  wlf1  0 wl_c64
+Xwl2  wl2  wlf2  0 wl_c64
+Xwl3  wl3  wlf3  0 wl_c64
+Xwl4  wl4  wlf4  0 wl_c64
+Xwl5  wl5  wlf5  0 wl_c64
+Xwl6  wl6  wlf6  0 wl_c64
+Xwl7  wl7  wlf7  0 wl_c64
+Xwl8  wl8  wlf8  0 wl_c64
+Xwl9  wl9  wlf9  0 wl_c64
+Xwl10 wl10 wlf10 0 wl_c64
+Xwl11 wl11 wlf11 0 wl_c64
+Xwl12 wl12 wlf12 0 wl_c64
+Xwl13 wl13 wlf13 0 wl_c64
+Xwl14 wl14 wlf14 0 wl_c64
+Xwl15 wl15 wlf15 0 wl_c64
+Xwl16 wl16 wlf16 0 wl_c64
+Xwl17 wl17 wlf17 0 wl_c64
+Xwl18 wl18 wlf18 0 wl_c64
+Xwl19 wl19 wlf19 0 wl_c64
+Xwl20 wl20 wlf20 0 wl_c64
+Xwl21 wl21 wlf21 0 wl_c64
+Xwl22 wl22 wlf22 0 wl_c64
+Xwl23 wl23 wlf23 0 wl_c64
+Xwl24 wl24 wlf24 0 wl_c64
+Xwl25 wl25 wlf25 0 wl_c64
+Xwl26 wl26 wlf26 0 wl_c64
+Xwl27 wl27 wlf27 0 wl_c64
+Xwl28 wl28 wlf28 0 wl_c64
+Xwl29 wl29 wlf29 0 wl_c64
+Xwl30 wl30 wlf30 0 wl_c64
+Xwl31 wl31 wlf31 0 wl_c64
+Xwl32 wl32 wlf32 0 wl_c64
+Xwl33 wl33 wlf33 0 wl_c64
+Xwl34 wl34 wlf34 0 wl_c64
+Xwl35 wl35 wlf35 0 wl_c64
+Xwl36 wl36 wlf36 0 wl_c64
+Xwl37 wl37 wlf37 0 wl_c64
+Xwl38 wl38 wlf38 0 wl_c64
+Xwl39 wl39 wlf39 0 wl_c64
+Xwl40 wl40 wlf40 0 wl_c64
+Xwl41 wl41 wlf41 0 wl_c64
+Xwl42 wl42 wlf42 0 wl_c64
+Xwl43 wl43 wlf43 0 wl_c64
+Xwl44 wl44 wlf44 0 wl_c64
+Xwl45 wl45 wlf45 0 wl_c64
+Xwl46 wl46 wlf46 0 wl_c64
+Xwl47 wl47 wlf47 0 wl_c64
+
+* rows 48 to 63: 48 cells lumped, 14 cells of gate (0.80 fF each) and the two
+* real cells of the bench at the far end
+Xwl48 wl48 wlf48 0 wl_c48
+Xwl49 wl49 wlf49 0 wl_c48
+Xwl50 wl50 wlf50 0 wl_c48
+Xwl51 wl51 wlf51 0 wl_c48
+Xwl52 wl52 wlf52 0 wl_c48
+Xwl53 wl53 wlf53 0 wl_c48
+Xwl54 wl54 wlf54 0 wl_c48
+Xwl55 wl55 wlf55 0 wl_c48
+Xwl56 wl56 wlf56 0 wl_c48
+Xwl57 wl57 wlf57 0 wl_c48
+Xwl58 wl58 wlf58 0 wl_c48
+Xwl59 wl59 wlf59 0 wl_c48
+Xwl60 wl60 wlf60 0 wl_c48
+Xwl61 wl61 wlf61 0 wl_c48
+Xwl62 wl62 wlf62 0 wl_c48
+Xwl63 wl63 wlf63 0 wl_c48
+CG48 wlf48 0 11.2f
+CG49 wlf49 0 11.2f
+CG50 wlf50 0 11.2f
+CG51 wlf51 0 11.2f
+CG52 wlf52 0 11.2f
+CG53 wlf53 0 11.2f
+CG54 wlf54 0 11.2f
+CG55 wlf55 0 11.2f
+CG56 wlf56 0 11.2f
+CG57 wlf57 0 11.2f
+CG58 wlf58 0 11.2f
+CG59 wlf59 0 11.2f
+CG60 wlf60 0 11.2f
+CG61 wlf61 0 11.2f
+CG62 wlf62 0 11.2f
+CG63 wlf63 0 11.2f
+
+* ==== Column pair ============================================================
+* The selected cell reaches its bitlines through ammeters for its read current.
+Vcell_bl  bl62  cbl62  0
+Vcell_blb blb62 cblb62 0
+Xc48_62 bl62 blb62 wlf48 vdda_rail 0 bitcell
+Xc48_63 bl63 blb63 wlf48 vdda_rail 0 bitcell
+Xc49_62 bl62 blb62 wlf49 vdda_rail 0 bitcell
+Xc49_63 bl63 blb63 wlf49 vdda_rail 0 bitcell
+Xc50_62 bl62 blb62 wlf50 vdda_rail 0 bitcell
+Xc50_63 bl63 blb63 wlf50 vdda_rail 0 bitcell
+Xc51_62 bl62 blb62 wlf51 vdda_rail 0 bitcell
+Xc51_63 bl63 blb63 wlf51 vdda_rail 0 bitcell
+Xc52_62 bl62 blb62 wlf52 vdda_rail 0 bitcell
+Xc52_63 bl63 blb63 wlf52 vdda_rail 0 bitcell
+Xc53_62 bl62 blb62 wlf53 vdda_rail 0 bitcell
+Xc53_63 bl63 blb63 wlf53 vdda_rail 0 bitcell
+Xc54_62 bl62 blb62 wlf54 vdda_rail 0 bitcell
+Xc54_63 bl63 blb63 wlf54 vdda_rail 0 bitcell
+Xc55_62 bl62 blb62 wlf55 vdda_rail 0 bitcell
+Xc55_63 bl63 blb63 wlf55 vdda_rail 0 bitcell
+Xc56_62 cbl62 cblb62 wlf56 vdda_rail 0 bitcell
+Xc56_63 bl63 blb63 wlf56 vdda_rail 0 bitcell
+Xc57_62 bl62 blb62 wlf57 vdda_rail 0 bitcell
+Xc57_63 bl63 blb63 wlf57 vdda_rail 0 bitcell
+Xc58_62 bl62 blb62 wlf58 vdda_rail 0 bitcell
+Xc58_63 bl63 blb63 wlf58 vdda_rail 0 bitcell
+Xc59_62 bl62 blb62 wlf59 vdda_rail 0 bitcell
+Xc59_63 bl63 blb63 wlf59 vdda_rail 0 bitcell
+Xc60_62 bl62 blb62 wlf60 vdda_rail 0 bitcell
+Xc60_63 bl63 blb63 wlf60 vdda_rail 0 bitcell
+Xc61_62 bl62 blb62 wlf61 vdda_rail 0 bitcell
+Xc61_63 bl63 blb63 wlf61 vdda_rail 0 bitcell
+Xc62_62 bl62 blb62 wlf62 vdda_rail 0 bitcell
+Xc62_63 bl63 blb63 wlf62 vdda_rail 0 bitcell
+Xc63_62 bl62 blb62 wlf63 vdda_rail 0 bitcell
+Xc63_63 bl63 blb63 wlf63 vdda_rail 0 bitcell
+
+* rows 0 to 47
+Xbr62 bl62 blb62 vdda_rail 0 bl_rest48
+Xbr63 bl63 blb63 vdda_rail 0 bl_rest48
+
+Xs31 bl62 blb62 bl63 blb63 preb a0t a0c wen sae clamp d31t d31c qi31 vddp 0 colslice
+Xi31 qi31 iso q31 vdd_rail 0 sram_iso
+CQ31 q31 0 10f
+
+* ==== Initial state ==========================================================
+* Checkerboard, but the selected cell holds 1 so that the first write flips it.
+* The sense latch starts at Q = 1, so that the first read must move it.
+.ic v(xc48_62.qb)={vdda} v(xc48_62.q)=0
+.ic v(xc48_63.q)={vdda} v(xc48_63.qb)=0
+.ic v(xc49_62.q)={vdda} v(xc49_62.qb)=0
+.ic v(xc49_63.qb)={vdda} v(xc49_63.q)=0
+.ic v(xc50_62.qb)={vdda} v(xc50_62.q)=0
+.ic v(xc50_63.q)={vdda} v(xc50_63.qb)=0
+.ic v(xc51_62.q)={vdda} v(xc51_62.qb)=0
+.ic v(xc51_63.qb)={vdda} v(xc51_63.q)=0
+.ic v(xc52_62.qb)={vdda} v(xc52_62.q)=0
+.ic v(xc52_63.q)={vdda} v(xc52_63.qb)=0
+.ic v(xc53_62.q)={vdda} v(xc53_62.qb)=0
+.ic v(xc53_63.qb)={vdda} v(xc53_63.q)=0
+.ic v(xc54_62.qb)={vdda} v(xc54_62.q)=0
+.ic v(xc54_63.q)={vdda} v(xc54_63.qb)=0
+.ic v(xc55_62.q)={vdda} v(xc55_62.qb)=0
+.ic v(xc55_63.qb)={vdda} v(xc55_63.q)=0
+.ic v(xc56_62.q)={vdda} v(xc56_62.qb)=0
+.ic v(xc56_63.q)={vdda} v(xc56_63.qb)=0
+.ic v(xc57_62.q)={vdda} v(xc57_62.qb)=0
+.ic v(xc57_63.qb)={vdda} v(xc57_63.q)=0
+.ic v(xc58_62.qb)={vdda} v(xc58_62.q)=0
+.ic v(xc58_63.q)={vdda} v(xc58_63.qb)=0
+.ic v(xc59_62.q)={vdda} v(xc59_62.qb)=0
+.ic v(xc59_63.qb)={vdda} v(xc59_63.q)=0
+.ic v(xc60_62.qb)={vdda} v(xc60_62.q)=0
+.ic v(xc60_63.q)={vdda} v(xc60_63.qb)=0
+.ic v(xc61_62.q)={vdda} v(xc61_62.qb)=0
+.ic v(xc61_63.qb)={vdda} v(xc61_63.q)=0
+.ic v(xc62_62.qb)={vdda} v(xc62_62.q)=0
+.ic v(xc62_63.q)={vdda} v(xc62_63.qb)=0
+.ic v(xc63_62.q)={vdda} v(xc63_62.qb)=0
+.ic v(xc63_63.qb)={vdda} v(xc63_63.q)=0
+.ic v(xs31.xsa.a)=0 v(xs31.xsa.b)={vdd}
+
+* ==== Analysis ================================================================
+.save v(clk) v(wlf56) v(sae) v(preb) v(vddp) v(q31) v(bl62) v(blb62)
+.save v(xs31.dl) v(xs31.dlb) i(vcell_bl) i(vcell_blb)
+.save v(xc56_62.q) v(xc56_62.qb) v(xc56_63.q) v(xc56_63.qb)
+
+* KLU more than halves the run time with the extracted decoder cells.
+.option klu
+.csparam vhalf={vdd/2}
+.csparam cycle={tclk_ns*1e-9}
+.csparam tstop={5*tclk_ns*1e-9}
+
+.control
+tran 40p $&tstop
+
+* wordline and sense enable of each read
+meas tran wl_read0  when v(wlf56)=$&vhalf rise=2 > /dev/null
+meas tran wl_read1  when v(wlf56)=$&vhalf rise=4 > /dev/null
+meas tran sae_read0 when v(sae)=$&vhalf rise=1 > /dev/null
+meas tran sae_read1 when v(sae)=$&vhalf rise=2 > /dev/null
+let t_wl_sae_ns = min(sae_read0 - wl_read0, sae_read1 - wl_read1) * 1e9
+
+* split toward the stored value: BLB side high for a 0, BL side for a 1
+let split = v(xs31.dlb) - v(xs31.dl)
+meas tran split_read0 find split at=$&sae_read0 > /dev/null
+meas tran split_read1 find split at=$&sae_read1 > /dev/null
+let split_mv = min(split_read0, -split_read1) * 1e3
+
+* cell current and bitline capacitance from wordline at 50% to sense enable
+meas tran charge0 integ i(vcell_bl)  from=$&wl_read0 to=$&sae_read0 > /dev/null
+meas tran charge1 integ i(vcell_blb) from=$&wl_read1 to=$&sae_read1 > /dev/null
+meas tran bl_start0 find v(bl62)  at=$&wl_read0 > /dev/null
+meas tran bl_end0   find v(bl62)  at=$&sae_read0 > /dev/null
+meas tran bl_start1 find v(blb62) at=$&wl_read1 > /dev/null
+meas tran bl_end1   find v(blb62) at=$&sae_read1 > /dev/null
+let i_read_ua = min(charge0 / (sae_read0 - wl_read0), charge1 / (sae_read1 - wl_read1)) * 1e6
+let c_bitline_ff = max(charge0 / (bl_start0 - bl_end0), charge1 / (bl_start1 - bl_end1)) * 1e15
+
+* writes: wordline at 50% to the cell's nodes crossing. A write that fails
+* leaves the crossing unfound, so each starts from -1 and counts as an error.
+let edge_write0 = cycle
+let edge_write1 = 3 * cycle
+let end_write0 = 2 * cycle - 0.1e-9
+let end_write1 = 4 * cycle - 0.1e-9
+meas tran wl_write0 when v(wlf56)=$&vhalf rise=1 > /dev/null
+meas tran wl_write1 when v(wlf56)=$&vhalf rise=3 > /dev/null
+let flip_write0 = -1
+let flip_write1 = -1
+meas tran flip_write0 when v(xc56_62.q)=v(xc56_62.qb) cross=1 from=$&edge_write0 to=$&end_write0 > /dev/null
+meas tran flip_write1 when v(xc56_62.q)=v(xc56_62.qb) cross=1 from=$&edge_write1 to=$&end_write1 > /dev/null
+
+* ==== Errors ==================================================================
+* a write that did not flip the cell, a read that left Q wrong, sense enable
+* in a write cycle, and the half-selected cell of column 63 disturbed
+let cell = v(xc56_62.q) - v(xc56_62.qb)
+let neighbour = v(xc56_63.q) - v(xc56_63.qb)
+let q_check0 = 3 * cycle - 0.1e-9
+let q_check1 = 5 * cycle - 0.1e-9
+meas tran cell_write0 find cell at=$&end_write0 > /dev/null
+meas tran cell_write1 find cell at=$&end_write1 > /dev/null
+meas tran q_read0 find v(q31) at=$&q_check0 > /dev/null
+meas tran q_read1 find v(q31) at=$&q_check1 > /dev/null
+meas tran sae_write0 max v(sae) from=$&edge_write0 to=$&end_write0 > /dev/null
+meas tran sae_write1 max v(sae) from=$&edge_write1 to=$&end_write1 > /dev/null
+meas tran neighbour_end find neighbour at=$&q_check1 > /dev/null
+let errors = (flip_write0 lt 0) + (flip_write1 lt 0) + (cell_write0 gt 0) + (cell_write1 lt 0)
+let errors = errors + (q_read0 gt vhalf) + (q_read1 lt vhalf)
+let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf) + (neighbour_end lt 0)
+
+echo "errors = $&errors"
+echo "split_mv = $&split_mv"
+echo "i_read_ua = $&i_read_ua"
+echo "c_bitline_ff = $&c_bitline_ff"
+echo "t_wl_sae_ns = $&t_wl_sae_ns"
+if flip_write0 gt 0 and flip_write1 gt 0
+  let t_write_ns = max(flip_write0 - wl_write0, flip_write1 - wl_write1) * 1e9
+  echo "t_write_ns = $&t_write_ns"
+end
+.endc
+
+.end
