@@ -67,21 +67,22 @@ signoff: all
 
 # ==== Crossings of the corner ranges ===========================================
 # Outside CI: each block's shortest bench once at every crossing of
-# benches/crossings.toml, two jobs at a time by default. The drawn blocks' own
-# benches (signoff/rowdrv8.toml, signoff/predec2to4.toml) are added to that
-# file and to CROSSING_BENCHES when their configurations land.
-CROSSING_BENCHES ?= decode column cellmargin saoffset leak
+# benches/crossings.toml, two jobs at a time by default, the drawn blocks' own
+# benches among them.
+CROSSING_BENCHES ?= decode column cellmargin saoffset leak rowdrv8_delay predec_delay
 CROSSINGS        ?= build/crossings
 CROSSING_JOBS    ?= 2
+CROSSING_SAMPLES ?= 50
 
 # The summary is written even when a bench cannot run, and the exit status is
 # signoff's.
 crossings: all
 	mkdir -p $(CROSSINGS)
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out $(CROSSINGS)/run \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) \
+		--samples $(CROSSING_SAMPLES) --out $(CROSSINGS)/run \
 		> $(CROSSINGS)/sim.log 2>&1; status=$$?; cat $(CROSSINGS)/sim.log; \
 	{ echo "# Crossings"; echo; \
-	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) (drawn cells extracted, the rest schematic)"; echo; \
+	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples $(CROSSING_SAMPLES) (drawn cells extracted, the rest schematic)"; echo; \
 	  cat $(CROSSINGS)/sim.log; echo; cat $(CROSSINGS)/run/spec/table.md; } > $(CROSSINGS)/summary.md; \
 	exit $$status
 

@@ -142,8 +142,8 @@ made once outside CI, and its result is given in section 2.
 2. Recorded runs
 ================
 
-The one-off runs below were made on the schematic at tt with the netlists of
-this revision, outside CI.
+The one-off runs below were made once, outside CI. Each names the netlists
+and the corner it used.
 
 .. list-table:: Recorded runs
    :header-rows: 1
@@ -174,3 +174,18 @@ this revision, outside CI.
        KLU and initial conditions (26 min before). Each run holds about 2.9 GB,
        so CI runs signoff with six jobs at once. The whole of ``.ci/run`` on a
        clean clone took 1474 s of wall time with 8 cores.
+   * - R4
+     - ``signoff sim signoff/sram128x32.toml decode --corner C`` at each of the
+       five corners, with the decode bench of this revision (PREB on 64
+       precharge cells and their line, precharge_off_margin measured from
+       PREB at 90% of VDDP to the selected near-end wordline at 10% of VDD).
+       Before: the landed netlists, schematic. After: this revision, with
+       predec2to4 and rowdrv8 extracted. Fault: the patch
+       tests/faults/decode_precharge_from_en.patch applied to a copy, ff_hot.
+     - Before, margin -63.5 ps (tt), -85.2 ps (ss_cold), -63.6 ps (ff_hot),
+       -84.2 ps (sf_cold) and -62.4 ps (fs_hot), so every precharge device
+       was still on as the row opened. After, 125.1 ps (tt), 200.2 ps
+       (ss_cold), 94.3 ps (ff_hot), 170.4 ps (sf_cold) and 168.2 ps (fs_hot).
+       A first resize with 9 um of the pin gave 45.9 ps at ff_hot on the
+       schematic, so the branch took 13 um. The planted fault gives 19.4 ps at
+       ff_hot and is caught.

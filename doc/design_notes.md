@@ -16,10 +16,15 @@ Each note records a design failure met while building the circuit, with its caus
 3. **Decode bench of six minutes (tt).** A 5 ps transient step took 6 min 14 s. A 20 ps step takes about 2 min and moves t_clk_wl_ns by 2 ps (0.304 to 0.306 ns).
 4. **Input latches close after EN rises (tt, decode bench).** LCK reaches 50% 54 ps after EN at tt (72 ps at ss_cold), because the latch clock is two stages from the shared CLK pin. The input hold time is therefore about 0.2 ns after the rising edge. This is inside the interface rule that inputs change only from the falling edge, so the latch clock was left as it is.
 
+5. **Precharge still on as the selected row opened (every corner, decode bench).** With PREB on the 64 precharge cells of the bank and their line, PREB reached 90% of VDDP 62 to 85 ps after the selected near-end wordline reached 10% of VDD. The PREB branch (a minimum CKB inverter, CKP, the NOR2 and a 32 um driver) had never been sized against the timed path. It is now a NOR2 of CLK and chain and three inverters, sized by path effort in scripts/size_decoder.py from its own share of the CLK pin. To make room on the pin, the latch-clock NOR2 takes CKP instead of CLK, which is harmless because the inputs hold until the falling edge.
+6. **First resized PREB branch 46 ps ahead at ff_hot (schematic, decode bench).** With 9 um of the CLK pin, the branch cleared 65 ps at tt but only 45.9 ps at ff_hot. The branch now takes 13 um, the EN NAND2 gives up 5 fF, and the stage count stays at four so that the driver works at a small effort. The margin on the extracted core is now 94 ps at ff_hot and 125 ps at tt.
+7. **Row driver no longer fitted its row (layout script).** Moving 5 fF of the pin from the EN NAND2 rescaled the timed path, and the row NAND3 came out at four NMOS fingers of 1.48 um, which leaves no room for the gate contacts in a 2.4 um row. FINGER_MAX of rowdrv8 is now 1.45 um, which gives five fingers of 1.185 um.
+8. **Extracted core doubled the memory of the whole-circuit benches (tt, pattern and wake).** The extracted rowdrv8 and predec2to4 list every finger as its own device, about 3,000 more, and each whole-circuit run grew from about 2.9 GB to 5 GB. A pattern run was stopped by the kernel for lack of memory while four other benches ran. CI now runs signoff with four jobs at once instead of six.
+
 ## 3. Whole-circuit benches
 
 1. **Pattern bench of 26 minutes (tt).** The first pattern run took 26 min on one thread, of which about 2 min was gmin stepping for an operating point that the bench does not need, since it starts parked. The whole-circuit decks now use KLU and start from their initial conditions (uic). On a 12-cycle cut of the deck this took 1 min 50 s against 6 min 45 s.
-2. **Precharge released only 8 ps before the near-end wordline (tt, pattern deck cut to 9 cycles).** With the absent slices and the 48 outside columns on PREB, PREB crosses 50% 238 ps after CLK and the near-end wordline of row 0 reaches 10% at 247 ps. Without those loads the margin is 60 ps. The cause is the PREB path from the CLK pin (a minimum inverter, the CKP buffer, the NOR2 and the driver) into about 0.5 pF. It is not fixed in this revision and is listed in signoff/pending. The way out is a stronger CKB and CKP branch within the CLK pin budget, or smaller precharge devices, since restore takes 0.99 ns of the 1.67 ns allowed at tt.
+2. **Precharge released only 8 ps before the near-end wordline (tt, pattern deck cut to 9 cycles).** With the absent slices and the 48 outside columns on PREB, PREB crosses 50% 238 ps after CLK and the near-end wordline of row 0 reaches 10% at 247 ps. Without those loads the margin is 60 ps. The cause is the PREB path from the CLK pin (a minimum inverter, the CKP buffer, the NOR2 and the driver) into about 0.5 pF. The branch was later resized (section 2, note 5).
 
 ## 4. Header and sequencer
 
