@@ -84,7 +84,8 @@ made once outside CI, and its result is given in section 2.
      - serious
      - The sense chain starts at EN and fires at least 0.5 ns after the far-end
        wordline.
-     - pattern bench prints split_min_mv at every corner.
+     - pattern bench prints split_min_mv at every corner; column bench
+       (own row column_split) on one column pair at every corner.
    * - DR10
      - The offset target was below the input pair's own mismatch.
      - serious
@@ -173,7 +174,10 @@ and the corner it used.
      - 11 min 54 s at tt and 12 min 18 s at ss_cold, after the decks moved to
        KLU and initial conditions (26 min before). Each run holds about 2.9 GB,
        so CI runs signoff with six jobs at once. The whole of ``.ci/run`` on a
-       clean clone took 1474 s of wall time with 8 cores.
+       clean clone took 1474 s of wall time with 8 cores. With the extracted
+       core each whole-circuit run holds about 5 GB, so CI now runs four
+       jobs at once, and ``.ci/run`` on a clean clone of commit 80c01d6 took
+       5395 s, of which the spec check took 4501 s.
    * - R4
      - ``signoff sim signoff/sram128x32.toml decode --corner C`` at each of the
        five corners, with the decode bench of this revision (PREB on 64
@@ -189,3 +193,170 @@ and the corner it used.
        A first resize with 9 um of the pin gave 45.9 ps at ff_hot on the
        schematic, so the branch took 13 um. The planted fault gives 19.4 ps at
        ff_hot and is caught.
+
+3. Crossings of the ranges
+==========================
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's ranges, with benches/crossings.toml (``make crossings`` runs the
+same set). The drawn predec2to4 and rowdrv8 are extracted and the other blocks
+are schematic. High passives are the kit's high resistor and capacitor corners
+with the estimated wire loads at 1.15 times, low ones the low corners at 0.85
+times. The supplies-apart crossings take ss at -40 C and ff at 105 C with
+nominal passives. The crossings are listed in the table below.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 16 12 9 9 8 8 12
+
+   * - Name
+     - Transistors, temperature
+     - VDD
+     - VDDA
+     - Passives
+     - Wire scale
+     - Purpose
+   * - ss_cold_high
+     - ss, -40 C
+     - 1.62 V
+     - 1.62 V
+     - high
+     - 1.15
+     - slow and cold
+   * - ff_hot_low_1v62
+     - ff, 105 C
+     - 1.62 V
+     - 1.62 V
+     - low
+     - 0.85
+     - fast and hot at low supply
+   * - ss_cold_low
+     - ss, -40 C
+     - 1.62 V
+     - 1.62 V
+     - low
+     - 0.85
+     - passives against transistors
+   * - ff_hot_high_1v98
+     - ff, 105 C
+     - 1.98 V
+     - 1.98 V
+     - high
+     - 1.15
+     - passives against transistors
+   * - ss_cold_vdda_low, ff_hot_vdda_low
+     - ss, -40 C and ff, 105 C
+     - 1.98 V
+     - 1.62 V
+     - nominal
+     - 1.0
+     - supplies apart
+   * - ss_cold_vdda_high, ff_hot_vdda_high
+     - ss, -40 C and ff, 105 C
+     - 1.62 V
+     - 1.98 V
+     - nominal
+     - 1.0
+     - supplies apart
+
+The runs were ``signoff sim benches/crossings.toml BENCH --corner CROSSING``
+for decode, column, leak, rowdrv8_delay and predec_delay, and the same with
+``--samples 20`` for cellmargin and saoffset (50 samples for saoffset at
+ss_cold_high). Every block met every row at every crossing, so no case was
+added as a row or listed. The figures are given in the table below, with the
+limits of the rows in the last line.
+
+.. list-table:: Figures at the crossings
+   :header-rows: 1
+   :widths: 18 10 10 10 10 10 10 10 10
+
+   * - Crossing
+     - t_clk_wl_ns
+     - precharge margin, ps
+     - column split_mv
+     - cell flips, fails
+     - offset sigma, mV
+     - i_header_ua
+     - t_pc_wl_ns
+     - t_en_p_ns
+   * - ss_cold_high
+     - 0.509
+     - 201.4
+     - 1525.9
+     - 0, 0
+     - 6.98 (50)
+     - 0.0008
+     - 0.187
+     - 0.138
+   * - ff_hot_low_1v62
+     - 0.389
+     - 142.9
+     - 1556.9
+     - 0, 0
+     - 6.79
+     - 0.0299
+     - 0.139
+     - 0.109
+   * - ss_cold_low
+     - 0.491
+     - 199.1
+     - 1583.1
+     - 0, 0
+     - 5.66
+     - 0.0008
+     - 0.175
+     - 0.134
+   * - ff_hot_high_1v98
+     - 0.306
+     - 95.2
+     - 1750.5
+     - 0, 0
+     - 7.90
+     - 0.0464
+     - 0.112
+     - 0.088
+   * - ss_cold_vdda_low
+     - 0.332
+     - 113.6
+     - 1710.8
+     - 0, 0
+     - 6.26
+     - 0.0018
+     - 0.124
+     - 0.096
+   * - ff_hot_vdda_low
+     - 0.300
+     - 94.3
+     - 1761.8
+     - 0, 0
+     - 7.90
+     - 0.0464
+     - 0.108
+     - 0.087
+   * - ss_cold_vdda_high
+     - 0.500
+     - 200.2
+     - 1574.9
+     - 0, 0
+     - 5.66
+     - 0.0008
+     - 0.181
+     - 0.136
+   * - ff_hot_vdda_high
+     - 0.397
+     - 143.5
+     - 1544.1
+     - 0, 0
+     - 6.80
+     - 0.0299
+     - 0.144
+     - 0.110
+   * - Limit
+     - at most 1.3
+     - at least 50
+     - at least 150
+     - 0, 0
+     - at most 15
+     - at most 5
+     - at most 0.27
+     - at most 0.20

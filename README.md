@@ -43,7 +43,42 @@ The sequencer follows one order. At the edge that samples PD high (e), CKEN and 
 
 ## 4. Results
 
-RESULTS_PLACEHOLDER
+The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of this revision (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split and the wake rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch row), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
+
+| Row | Limit | Worst value | Corner | From | Bench |
+|---|---|---|---|---|---|
+| wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted core | decode |
+| pattern_100m | 0 errors | 0 | every corner | extracted core | pattern |
+| pattern_tt | 0 errors | 0 | tt | extracted core | pattern |
+| bitline_split | at least 150 mV | 1331 mV | fs_hot | extracted core | pattern |
+| wake_first_access | 0 errors | 0 | every corner | extracted core | wake |
+| wake_wl_quiet | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
+| pd_leakage | at most 5 uA | 0.046 uA | ff_hot | extracted core | leak |
+| sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
+| power_100m | at most 4.0 mW | 2.41 mW | tt | extracted core | power |
+| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | extracted core | pattern |
+| model_decode_agreement, model_pfail_100m_slow | see the specification | not built | | | model |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations | see the specification | not built | | | seq_tb, seq_flow |
+| precharge_off_margin (own) | at least 50 ps | 94.3 ps | ff_hot | extracted core | decode |
+| column_split (own) | at least 150 mV | 1337 mV | fs_hot | extracted core | column |
+| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
+| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
+| wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
+| wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
+
+The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic` on a copy of this revision whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance.
+
+| Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge margin, extracted | precharge margin, schematic |
+|---|---|---|---|---|
+| tt | 0.358 ns | 0.310 ns | 125.1 ps | 79.5 ps |
+| ss_cold | 0.500 ns | 0.423 ns | 200.2 ps | 127.3 ps |
+| ff_hot | 0.300 ns | 0.262 ns | 94.3 ps | 62.5 ps |
+| sf_cold | 0.450 ns | 0.382 ns | 170.4 ps | 106.9 ps |
+| fs_hot | 0.444 ns | 0.382 ns | 168.2 ps | 112.1 ps |
+
+Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
+
+The CI run above was `.ci/run` on a clean clone of commit 80c01d6 with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF OPEN on signoff/sram128x32.toml with only the rows of signoff/pending open and the planted faults caught, and 85 tests passed. It took 5395 s of wall time, over the 30-minute aim. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time, so the spec check alone took 4501 s.
 
 ## 5. Decoder sizing
 
