@@ -236,12 +236,17 @@ echo "t_clk_wl_ns = $&t_clk_wl_ns"
 
 * precharge off ahead of the selected row, every access: PREB at 90% of
 * VDDP against the selected near-end wordline at 10% of VDD
+* A failed meas keeps its old value, so each result is cleared first and a
+* missing one withholds the figure.
 let preb_ratio = v(preb) / v(vddp)
 let margins = vector(6)
+let measured = 1
 let k = 0
 while k < 6
   let start = tfirst + k * period - 0.3e-9
   let stop = start + 0.5 * period
+  let tpre = -1
+  let twl = -1
   meas tran tpre when preb_ratio=0.9 rise=1 from=$&start to=$&stop > /dev/null
   if k eq 0 or k eq 2
     meas tran twl when v(wl0)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
@@ -255,11 +260,18 @@ while k < 6
   if k eq 4
     meas tran twl when v(wl42)=$&vtenth rise=1 from=$&start to=$&stop > /dev/null
   end
+  if tpre < 0 or twl < 0
+    let measured = 0
+  end
   let margins[k] = twl - tpre
   let k = k + 1
 end
 let precharge_off_margin_ps = vecmin(margins) * 1e12
-echo "precharge_off_margin_ps = $&precharge_off_margin_ps"
+if measured
+  echo "precharge_off_margin_ps = $&precharge_off_margin_ps"
+else
+  echo "precharge_off_margin_ps withheld: a PREB or wordline crossing was not found"
+end
 
 * lowest VDDP once the rail has settled
 let settled = tfirst - 1e-9

@@ -11,12 +11,12 @@
 * Two stages straight from the CLK pin, skewed for the rising edge of EN. CLK
 * is on the NMOS nearest the output, so G has settled the inner node.
 
-Xcnand_pa ENB CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength, EN falls late
-Xcnand_pb ENB G VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength
-Xcnand_na ENB CLK cnand_m1 VSS sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.795 as=1.95 pd=13.54 ps=19.83 $ path effort, CLK pin budget
-Xcnand_nb cnand_m1 G VSS VSS sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.3 as=2.693 pd=13.22 ps=20.31 $ path effort
-Xcinv_na EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=13.46 l=0.15 nf=4 ad=1.952 as=2.927 pd=14.62 ps=21.93 $ quarter of the PMOS
-Xcinv_pa EN ENB VDDP VDDP sky130_fd_pr__pfet_01v8 w=53.83 l=0.15 nf=14 ad=7.806 as=8.918 pd=57.89 ps=66.16 $ path effort, 12 NAND3 and wire
+Xcnand_pa ENB      CLK VDDP     VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength, EN falls late
+Xcnand_pb ENB      G   VDDP     VDDP sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.8975 as=1.795 pd=6.77 ps=13.54 $ half strength
+Xcnand_na ENB      CLK cnand_m1 VSS  sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.795 as=1.95 pd=13.54 ps=19.83 $ path effort, CLK pin budget
+Xcnand_nb cnand_m1 G   VSS      VSS  sky130_fd_pr__nfet_01v8 w=12.38 l=0.15 nf=4 ad=1.3 as=2.693 pd=13.22 ps=20.31 $ path effort
+Xcinv_na  EN       ENB VSS      VSS  sky130_fd_pr__nfet_01v8 w=13.46 l=0.15 nf=4 ad=1.952 as=2.927 pd=14.62 ps=21.93 $ quarter of the PMOS
+Xcinv_pa  EN       ENB VDDP     VDDP sky130_fd_pr__pfet_01v8 w=53.83 l=0.15 nf=14 ad=7.806 as=8.918 pd=57.89 ps=66.16 $ path effort, 12 NAND3 and wire
 
 * ==== Local clock ==============================================================
 Xckb_na CKB CLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum on the CLK pin

@@ -78,7 +78,7 @@ The decode bench gives the figures of the decoder at every corner in the table b
 
 Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
-The CI run above was `.ci/run` on a clean clone of commit 80c01d6 with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF OPEN on signoff/sram128x32.toml with only the rows of signoff/pending open and the planted faults caught, and 85 tests passed. It took 5395 s of wall time, over the 30-minute aim. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time, so the spec check alone took 4501 s.
+The CI run above was `.ci/run` on a clean clone of commit 80c01d6 with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF OPEN on signoff/sram128x32.toml with only the rows of signoff/pending open and the planted faults caught, and 85 tests passed. It took 5395 s of wall time, over the 30-minute aim. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time, so the spec check alone took 4501 s. A later commit aligned the netlist columns, corrected the note on junction areas in the drawn cells' netlists, and made the decode bench withhold precharge_off_margin_ps when a crossing is not found. After it, `make test`, `signoff run` on both drawn cells and the decode bench at tt were run again with the same figures, and the whole CI was not.
 
 ## 5. Decoder sizing
 

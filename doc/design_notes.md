@@ -26,6 +26,8 @@ Each note records a design failure met while building the circuit, with its caus
 1. **Pattern bench of 26 minutes (tt).** The first pattern run took 26 min on one thread, of which about 2 min was gmin stepping for an operating point that the bench does not need, since it starts parked. The whole-circuit decks now use KLU and start from their initial conditions (uic). On a 12-cycle cut of the deck this took 1 min 50 s against 6 min 45 s.
 2. **Precharge released only 8 ps before the near-end wordline (tt, pattern deck cut to 9 cycles).** With the absent slices and the 48 outside columns on PREB, PREB crosses 50% 238 ps after CLK and the near-end wordline of row 0 reaches 10% at 247 ps. Without those loads the margin is 60 ps. The cause is the PREB path from the CLK pin (a minimum inverter, the CKP buffer, the NOR2 and the driver) into about 0.5 pF. The branch was later resized (section 2, note 5).
 
+3. **Column bench over its time limit (sf_cold).** Once predec2to4 and rowdrv8 were simulated from their extraction, one column run took over 5 minutes at sf_cold and timed out. The bench now uses KLU and a 40 ps print step, and takes 108 to 134 s with figures within 0.3% of the slower run.
+
 ## 4. Header and sequencer
 
 1. **Small header section too slow at 40 um (ss_cold, header deck).** It took 8.3 ns to bring 10 pF to 0.95 VDD, too close to r+1. It was widened to 60 um.
