@@ -9,16 +9,16 @@ CORNER  ?= tt
 GENERATED := cells/sram128x32.spice benches/pattern.sp benches/wake.sp benches/power.sp \
              benches/pattern_schedule.json benches/wake_schedule.json
 
-.PHONY: all seq netlists sizing layout characterise header test pattern signoff crossings clean
+.PHONY: all seq netlists sizing layout characterise header test pattern model signoff crossings timing plots clean
 
 all: seq netlists sizing layout
 
 # ==== Sequencer and isolation, synthesised to kit cells ========================
 seq: $(SEQ)/sram_seq.spice $(SEQ)/sram_iso.spice
 
-$(SEQ)/sram_seq.v $(SEQ)/sram_iso.v: rtl/sram_seq.sv rtl/sram_iso.sv scripts/seq_synth.ys
+$(SEQ)/sram_seq.v $(SEQ)/sram_iso.v &: rtl/sram_seq.sv rtl/sram_iso.sv scripts/seq_synth.tcl
 	mkdir -p $(SEQ)
-	TMPDIR=/tmp yosys -q -s scripts/seq_synth.ys
+	TMPDIR=/tmp yosys -q -c scripts/seq_synth.tcl
 
 $(SEQ)/%.spice: $(SEQ)/%.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $@
@@ -62,6 +62,9 @@ test:
 pattern: all
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --at tclk_ns=10
 
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -85,6 +88,23 @@ crossings: all
 	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples $(CROSSING_SAMPLES) (drawn cells extracted, the rest schematic)"; echo; \
 	  cat $(CROSSINGS)/sim.log; echo; cat $(CROSSINGS)/run/spec/table.md; } > $(CROSSINGS)/summary.md; \
 	exit $$status
+
+# ==== Timing parameters and datasheet plots ===================================
+# Bisections on the column and input-latch benches at the worst corner, two
+# ngspice runs at a time. Each minimum is run once at the other corners and
+# bisected again where it misses. It takes about an hour, so it is not part of
+# all. The wake rows and the plots are read from a sign-off folder.
+TIMING_CORNER ?= ss_cold
+TIMING_OUT    ?= build/timing
+SIGNOFF_RUN   ?= build/signoff/sram128x32
+
+timing: all
+	$(PYTHON) scripts/timing_sweep.py --corner $(TIMING_CORNER) --check-corners \
+		--out $(TIMING_OUT) --signoff-dir $(SIGNOFF_RUN)
+
+# PLOT_LABEL names the run in each figure's footnote; the folder by default.
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_RUN) $(if $(PLOT_LABEL),--label "$(PLOT_LABEL)")
 
 clean:
 	rm -rf build

@@ -9,6 +9,8 @@ column bench: one column pair written and read at 100 MHz
 .param tclk_ns=10
 .param edge_ps=80
 .param wire_scale=1
+* CLK high time from 50% to 50%; 0 keeps half the cycle
+.param thigh_ns=0
 
 .include ../build/seq/sram_iso.spice
 .include ../cells/colslice.spice
@@ -40,8 +42,9 @@ RISO  iso_src   iso 300
 * before the access, through 100 ohm with 80 ps edges.
 .param tr={edge_ps*1e-12}
 .param period={tclk_ns*1e-9}
+.param high={thigh_ns > 0 ? thigh_ns*1e-9 : 0.5*period}
 
-VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {0.5*period-tr} {period})
+VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {high-tr} {period})
 RCLK clk_src clk 100
 
 * write 0, read, write 1, read
@@ -362,6 +365,13 @@ echo "split_mv = $&split_mv"
 echo "i_read_ua = $&i_read_ua"
 echo "c_bitline_ff = $&c_bitline_ff"
 echo "t_wl_sae_ns = $&t_wl_sae_ns"
+
+* clock to Q of each read, in seconds; a read that leaves Q alone prints none
+let edge_read0 = 2 * cycle
+let edge_read1 = 4 * cycle
+meas tran clk_q_read0 trig v(clk) val=$&vhalf rise=2 targ v(q31) val=$&vhalf fall=1 td=$&edge_read0
+meas tran clk_q_read1 trig v(clk) val=$&vhalf rise=4 targ v(q31) val=$&vhalf rise=1 td=$&edge_read1
+
 if flip_write0 gt 0 and flip_write1 gt 0
   let t_write_ns = max(flip_write0 - wl_write0, flip_write1 - wl_write1) * 1e9
   echo "t_write_ns = $&t_write_ns"

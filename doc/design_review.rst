@@ -58,7 +58,8 @@ made once outside CI, and its result is given in section 2.
      - At e CKEN and READY fall and the access completes; CLAMP and ISO rise
        at e+1 and the header turns off at e+2.
      - wake bench entry segment: a write on the edge that samples PD, then
-       release and read back.
+       release and read back; seq_tb checks every output of the order at
+       every edge against its own model (rows seq_bench and seq_reset).
    * - DR6
      - A gating latch that powers up set fires a wordline onto discharged
        bitlines during the release cycle.
@@ -116,7 +117,9 @@ made once outside CI, and its result is given in section 2.
      - Reset is the parked state (both sections off, CLAMP = ISO = 1,
        CKEN = READY = 0), left only through the release order.
      - wake bench pulses RST_N while parked; every whole-circuit bench starts
-       from reset and releases.
+       from reset and releases; seq_tb asserts reset while parked, during the
+       park and release orders and while running, on the RTL and on the
+       synthesised netlist (rows seq_bench and seq_reset).
    * - R3
      - The wake bench charged 32 bitlines through the header, a quarter of
        the bank's, so the small section looked three times faster than it is.
@@ -167,7 +170,7 @@ and the corner it used.
      - With the loads, PREB crosses 50% 238 ps after CLK and the wordline
        reaches 10% at 247 ps, a margin of 8 ps. Without them the margin is
        60 ps. The loads cost 48 ps, as the finding said, and the margin that
-       remains is too thin; it is listed in signoff/pending.
+       remained was too thin. It became case R4, fixed below.
    * - DR11
      - ``signoff sim signoff/sram128x32.toml pattern --corner tt --at
        tclk_ns=10`` and the same at ss_cold, one thread each.

@@ -156,6 +156,26 @@ def power_schedule():
             "start": {f"{row},{col}": checkerboard(row, col) for row in BENCH_ROWS for col in real_columns()}}
 
 
+def access_energy(schedule, first, last):
+    """Energy of the bank per write and per read, each cycle of the window on
+    its own, with the outside columns counted as in p_mw."""
+    outside = (COLUMNS - 2 * len(BENCH_BITS)) / (2 * len(BENCH_BITS))
+    measures, terms = [], {"write": [], "read": []}
+    for access in schedule["accesses"]:
+        edge = access["edge"]
+        if not first <= edge < last:
+            continue
+        name = f"{access['op']}{edge}"
+        cycle = f"from={tick(edge + 1)} to={tick(edge + 2)}"
+        measures += [f".meas tran qv_{name} integ i(VVDD) {cycle}",
+                     f".meas tran qa_{name} integ i(VVDDA) {cycle}",
+                     f".meas tran qc_{name} integ i(VCOL) {cycle}"]
+        terms[access["op"]].append(f"-qv_{name}*vdd-qa_{name}*vdda+qc_{name}*vdd*{outside:g}")
+    for op, parts in terms.items():
+        measures.append(f".meas tran e_{op}_pj param='({'+'.join(f'({part})' for part in parts)})/{len(parts)}*1e12'")
+    return measures
+
+
 def real_columns():
     return [column(bit, a0) for bit in BENCH_BITS for a0 in (0, 1)]
 
@@ -377,7 +397,7 @@ def main():
         f".meas tran p_bench_mw param='-(q_vdd*vdd+q_vdda*vdda)/({last - first}*tclk_ns*1n)*1e3'",
         f".meas tran p_mw param='p_bench_mw+q_col*vdd*{(COLUMNS - 2 * len(BENCH_BITS)) / (2 * len(BENCH_BITS)):g}"
         f"/({last - first}*tclk_ns*1n)*1e3'",
-    ]
+    ] + access_energy(power, first, last)
     (benches / "power.sp").write_text(deck(
         "* sram128x32 power bench: write and read alternating",
         power, core(False, True), [], [save_line(["clk", "vddp"])] + measures))

@@ -147,18 +147,21 @@ def measures(h):
     ])
 
 
-def deck(gate, corner):
+def deck(gate, corner, includes=None):
+    """Chain deck. Includes, if given, stand in for the kit library call and
+    must set the models, .temp and .param vdd themselves."""
     process, vdd, temp = CORNERS[corner]
     kind, wn, wp, _ = GATES[gate]
     sn, sp = shaper_widths(gate)
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     t1, t2 = T_RISE_NS, T_FALL_NS
     edge = EDGE_PS / 1000.0
-    parts = [
-        f"logical-effort characterisation of {gate} at {corner}",
-        f".lib {library} {process}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+    parts = [f"logical-effort characterisation of {gate} at {corner}"]
+    if includes:
+        parts += [f".include {path}" for path in includes]
+    else:
+        parts += [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}"]
+    parts += [
         gate_subckt("dut", kind, wn, wp),
         gate_subckt("shaper", "inv", sn, sp),
         "VDDP VDDP 0 {vdd}",
@@ -203,10 +206,10 @@ def expected_names():
     return [f"{kind}_h{h}" for h in FANOUTS for kind in ("dfall", "drise", "qfall", "qrise")]
 
 
-def simulate(gate, corner, folder):
+def simulate(gate, corner, folder, includes=None, vdd=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck(gate, corner))
+    (folder / "deck.sp").write_text(deck(gate, corner, includes))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, check=False)
     log = result.stdout + result.stderr
@@ -214,7 +217,7 @@ def simulate(gate, corner, folder):
     if result.returncode != 0:
         raise CharError(f"ngspice exited {result.returncode} for {gate}; see {folder / 'run.log'}")
     values = parse_measures(log, expected_names())
-    vdd = CORNERS[corner][1]
+    vdd = CORNERS[corner][1] if vdd is None else vdd
     _, wn, wp, _ = GATES[gate]
     delays = {
         "rise": [values[f"drise_h{h}"] for h in FANOUTS],

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bench.py        access timing and read-failure model, one corner
+# ------------------------------------------------------------------------------
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise as ch  # noqa: E402
+import equations as eq  # noqa: E402
+from decode import GATES, PIN_GATES, Sources, decode_delay  # noqa: E402
+from equations import ModelError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CYCLES_NS     = range(3, 21)
+CYCLE_100M_NS = 10
+JOBS          = 2                 # ngspice runs at once
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not set: {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise ModelError(f"{name} does not name a file: {os.environ[name]}")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in ch.lechar.CORNERS:
+        raise ModelError(f"unknown corner {corner}")
+    return {
+        "header": str(Path(os.environ["SIGNOFF_HEADER"]).resolve()),
+        "netlist": str(Path(os.environ["SIGNOFF_NETLIST"]).resolve()),
+        "corner": corner,
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
+    }
+
+
+def figure(name, number):
+    print(f"{name} = {number:.6g}", flush=True)
+
+
+# ==== Simulations ==============================================================
+def simulate(setup):
+    """Every deck of the model, two ngspice runs at a time, longest first."""
+    folder = setup["folder"]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        decode = pool.submit(ch.decode, setup, folder / "decode")
+        gates = {name: pool.submit(ch.gate, name, setup, folder / "le" / name)
+                 for name in sorted(GATES, key=lambda g: ("nand3" not in g, g))}
+        edge_ps = ch.bench_edge_ps()
+        pins = {name: pool.submit(ch.pin_gate, name, setup, folder / "le" / f"{name}_pin", edge_ps)
+                for name in PIN_GATES}
+        offsets = pool.submit(ch.offsets, setup, folder / "offset")
+        cells = pool.submit(ch.cell_currents, setup, folder / "cells")
+        noise = pool.submit(ch.noise, setup, folder / "noise")
+        results = {
+            "decode": decode.result(),
+            "gates": {name: future.result() for name, future in gates.items()},
+            "pins": {name: future.result() for name, future in pins.items()},
+            "offsets": offsets.result(),
+            "cells": cells.result(),
+            "noise": noise.result(),
+        }
+    return results
+
+
+# ==== Model ====================================================================
+def main():
+    start = time.monotonic()
+    setup = environment()
+    results = simulate(setup)
+
+    # decode delay and its agreement
+    tau, table = ch.fit(results["gates"], results["pins"])
+    sources = Sources(ROOT, Path(setup["netlist"]).read_text())
+    model = decode_delay(sources, table, tau)
+    t_model = model["delay"]
+    t_sim = results["decode"]["t_clk_wl"]
+    error_pct = 100.0 * abs(t_model - t_sim) / t_sim
+
+    # bitline split at sense enable
+    t_clk_sae = results["decode"]["t_clk_sae"]
+    t_wl_sae = t_clk_sae - t_model
+    if t_wl_sae <= 0:
+        raise ModelError(f"SAE ({t_clk_sae * 1e9:.3f} ns) comes before the modelled wordline")
+    column = ch.bitline(setup, setup["folder"] / "bitline", t_wl_sae)
+    i_read, c_bitline = column["i_read"], column["c_bitline"]
+    cells = results["cells"]
+    i_sigma = i_read * eq.sample_sigma(cells) / (sum(cells) / len(cells))
+    split = eq.bitline_split(i_read, t_wl_sae, c_bitline)
+    spread = eq.split_sigma(split, i_read, i_sigma)
+
+    # sense offset and noise
+    offsets = results["offsets"]
+    offset_mean = sum(offsets) / len(offsets)
+    offset_sigma = eq.sample_sigma(offsets)
+    noise, t_decide = results["noise"]["noise"], results["noise"]["t_decide"]
+    sigma = eq.combined_sigma(spread, offset_sigma, noise)
+
+    # failure against cycle time, 50% duty
+    decode = results["decode"]
+    t_high_min = eq.minimum_high_time(decode["t_clk_chain"], decode["t_clk_en_fall"], t_decide)
+    curve, residuals = {}, {}
+    for cycle in CYCLES_NS:
+        half = cycle * 0.5e-9
+        drop = eq.bitline_drop(i_read, half, c_bitline, setup["vdd"])
+        window = eq.restore_window(half, decode["t_clk_pre_on"], decode["t_clk_pre_off"])
+        residuals[cycle] = eq.residual(drop, window, column["tau_restore"])
+        margin = eq.sense_margin(split, residuals[cycle], offset_mean)
+        curve[cycle] = eq.log10_fail_at(half, t_high_min, margin, sigma)
+
+    # figures
+    figure("tau_ps", tau * 1e12)
+    figure("t_clk_wl_model_ns", t_model * 1e9)
+    figure("t_clk_wl_sim_ns", t_sim * 1e9)
+    figure("decode_err_pct", error_pct)
+    figure("t_clk_sae_ns", t_clk_sae * 1e9)
+    figure("t_wl_sae_ns", t_wl_sae * 1e9)
+    figure("i_read_ua", i_read * 1e6)
+    figure("i_read_sigma_ua", i_sigma * 1e6)
+    figure("c_bitline_ff", c_bitline * 1e15)
+    figure("split_100m_mv", split * 1e3)
+    figure("t_clk_chain_ns", decode["t_clk_chain"] * 1e9)
+    figure("t_clk_en_fall_ns", decode["t_clk_en_fall"] * 1e9)
+    figure("t_clk_pre_on_ns", decode["t_clk_pre_on"] * 1e9)
+    figure("t_clk_pre_off_ns", decode["t_clk_pre_off"] * 1e9)
+    figure("tau_restore_ps", column["tau_restore"] * 1e12)
+    figure("residual_100m_mv", residuals[CYCLE_100M_NS] * 1e3)
+    figure("offset_mean_mv", offset_mean * 1e3)
+    figure("offset_sigma_mv", offset_sigma * 1e3)
+    figure("offset_samples", len(offsets))
+    figure("noise_mv", noise * 1e3)
+    figure("t_decide_ns", t_decide * 1e9)
+    figure("t_high_min_ns", t_high_min * 1e9)
+    figure("log10_pfail_100m", curve[CYCLE_100M_NS])
+    for cycle, value in curve.items():
+        figure(f"log10_pfail_t{cycle}ns", value)
+
+    parts = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in model["parts"].items())
+    print(f"decode path through {model['line']} (ps): {parts}", file=sys.stderr)
+    print(f"model run took {time.monotonic() - start:.0f} s at {setup['corner']}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,476 @@
+# ------------------------------------------------------------------------------
+# characterise.py        same-corner decks of the model and their measures
+# ------------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import netlist as nl
+from equations import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import lechar  # noqa: E402
+
+SPICEINIT       = lechar.SPICEINIT
+OFFSET_SAMPLES  = 20              # amplifiers, each with its own mismatch
+CELL_SAMPLES    = 200             # bit cells, each with its own mismatch
+OFFSET_BOUND_MV = 150.0
+OFFSET_STEPS    = 14
+
+
+# ==== Running ==================================================================
+def parse(text, names):
+    """Measures by name from an ngspice log. Any error or missing name raises."""
+    try:
+        return lechar.parse_measures(text, [name.lower() for name in names])
+    except lechar.CharError as exc:
+        raise ModelError(str(exc)) from None
+
+
+def run(folder, text, names):
+    """Run one deck with ngspice in batch mode and return its measures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited {result.returncode} in {folder}")
+    return parse(log, names)
+
+
+def deck(title, setup, body):
+    """Title, the run's header and netlist, then the body."""
+    header, netlist = setup["header"], setup["netlist"]
+    return "\n".join([title, f".include {header}", f".include {netlist}", body.strip(), ".end"]) + "\n"
+
+
+# ==== Logical effort ===========================================================
+def gate(name, setup, folder):
+    """Delays against fanout and input capacitance of one gate, from lechar's chains."""
+    try:
+        return lechar.simulate(name, setup["corner"], folder,
+                               includes=[setup["header"], setup["netlist"]], vdd=setup["vdd"])
+    except lechar.CharError as exc:
+        raise ModelError(f"{name}: {exc}") from None
+
+
+# The first stage is driven from the CLK pin, whose edge in the decode bench is
+# sharper than the gate-driven edges of the chains, so it is characterised again
+# with that edge straight on its input. Its rows carry the edge as pin_<edge>.
+def pin_deck(name, setup, edge_ps):
+    kind, wn, wp, _ = lechar.GATES[name]
+    t1, t2, edge = lechar.T_RISE_NS, lechar.T_FALL_NS, edge_ps / 1000.0
+    parts = [lechar.gate_subckt("dut", kind, wn, wp), "VDDP VDDP 0 {vdd}",
+             f"VIN in 0 PWL(0 0 {t1}n 0 {t1 + edge:.4f}n {{vdd}} {t2}n {{vdd}} {t2 + edge:.4f}n 0)"]
+    for h in lechar.FANOUTS:
+        chain = [line for line in lechar.chain(h).splitlines()
+                 if not line.startswith((f"Xh{h}s", f"Xh{h}dd"))]
+        parts += [f"Vh{h}in in h{h}_a 0"] + chain
+    parts += [lechar.measures(h) for h in lechar.FANOUTS]
+    parts += [".option method=gear", f".tran 1p {lechar.T_STOP_NS}n"]
+    return deck(f"{name} driven by a {edge_ps:g} ps pin edge", setup, "\n".join(parts))
+
+
+def pin_gate(name, setup, folder, edge_ps):
+    values = run(folder, pin_deck(name, setup, edge_ps), lechar.expected_names())
+    _, wn, wp, _ = lechar.GATES[name]
+    delays = {"rise": [values[f"drise_h{h}"] for h in lechar.FANOUTS],
+              "fall": [values[f"dfall_h{h}"] for h in lechar.FANOUTS]}
+    charge = [(values[f"qrise_h{h}"] - values[f"qfall_h{h}"]) / 2.0 for h in lechar.FANOUTS]
+    cin = [q / setup["vdd"] / h / (wn + wp) * 1e15 for q, h in zip(charge, lechar.FANOUTS)]
+    return delays, sum(cin) / len(cin)
+
+
+def bench_edge_ps(source=ROOT / "benches" / "decode.sp"):
+    """The decode bench's input edge, .param edge_ps."""
+    match = re.search(r"^\.param\s+edge_ps\s*=\s*([0-9.]+)\s*$", Path(source).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ModelError(f"{source} sets no edge_ps")
+    return float(match.group(1))
+
+
+def fit(measured, pin_measured):
+    """(tau in s, {(gate, edge): row}) from the chains and the pin-driven gates."""
+    try:
+        tau, rows = lechar.fit_table(measured)
+        table = {(row["gate"], row["edge"]): row for row in rows}
+        for name, (delays, cin) in pin_measured.items():
+            for edge in lechar.GATES[name][3]:
+                slope, intercept, r2 = lechar.fit_line(lechar.FANOUTS, delays[edge])
+                table[(name, f"pin_{edge}")] = {"gate": name, "edge": f"pin_{edge}", "g": slope / tau,
+                                                "p": intercept / tau, "cin_ff_um": cin, "r2": r2}
+    except lechar.CharError as exc:
+        raise ModelError(str(exc)) from None
+    return tau, table
+
+
+# ==== Decode bench =============================================================
+# KLU, as in the column bench, cuts the run by more than a third with the
+# extracted cells and leaves t_clk_wl_ns unchanged.
+SAE_SETUP = """
+.save v(sae) v(xst.chain)
+.option klu
+"""
+
+ACCESSES = range(1, 7)
+
+
+def _edge_measures(name, target, edge):
+    return "\n".join(f"meas tran {name}{k} trig v(clk) val=$&vhalf {edge}={k} "
+                     f"targ v({target}) val=$&vhalf {edge}={k} > /dev/null" for k in ACCESSES)
+
+
+def _vector(vector, name):
+    return f"compose {vector} values " + " ".join(f"$&{name}{k}" for k in ACCESSES)
+
+
+SAE_MEASURES = f"""
+* CLK to sense enable, worst of the six reads
+{_edge_measures("sae", "sae", "rise")}
+{_vector("saedelays", "sae")}
+let t_clk_sae_ns = vecmax(saedelays) * 1e9
+echo "t_clk_sae_ns = $&t_clk_sae_ns"
+
+* the delay chain at the sense-enable gate (latest) and EN falling after the
+* falling CLK (earliest): the gate fires only while both are high
+{_edge_measures("chain", "xst.chain", "rise")}
+{_edge_measures("enfall", "en", "fall")}
+{_vector("chaindelays", "chain")}
+{_vector("enfalls", "enfall")}
+let t_clk_chain_ns = vecmax(chaindelays) * 1e9
+let t_clk_en_fall_ns = vecmin(enfalls) * 1e9
+echo "t_clk_chain_ns = $&t_clk_chain_ns"
+echo "t_clk_en_fall_ns = $&t_clk_en_fall_ns"
+
+* precharge on after the falling CLK (latest) and off after the rising CLK
+* (earliest), over the same six accesses
+{_edge_measures("pon", "preb", "fall")}
+{_edge_measures("poff", "preb", "rise")}
+{_vector("prechargeon", "pon")}
+{_vector("prechargeoff", "poff")}
+let t_clk_pre_on_ns = vecmax(prechargeon) * 1e9
+let t_clk_pre_off_ns = vecmin(prechargeoff) * 1e9
+echo "t_clk_pre_on_ns = $&t_clk_pre_on_ns"
+echo "t_clk_pre_off_ns = $&t_clk_pre_off_ns"
+"""
+
+
+def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
+    """The decode bench with absolute includes and the sense-enable measures added."""
+    lines = Path(source).read_text().splitlines()
+    if not lines:
+        raise ModelError(f"{source} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {(Path(source).parent / words[1]).resolve()}"
+        elif words and words[0].lower() == ".end":
+            continue
+        body.append(line)
+    ends = [i for i, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise ModelError(f"{source} has no control block")
+    body[ends[-1]:ends[-1]] = SAE_MEASURES.strip().splitlines()
+    control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
+    body[control:control] = SAE_SETUP.strip().splitlines()
+    return deck(lines[0], setup, "\n".join(body))
+
+
+def decode(setup, folder):
+    names = ["t_clk_wl_ns", "t_clk_sae_ns", "t_clk_chain_ns", "t_clk_en_fall_ns",
+             "t_clk_pre_on_ns", "t_clk_pre_off_ns"]
+    values = run(folder, decode_deck(setup), names)
+    return {name[:-3]: values[name] * 1e-9 for name in names}
+
+
+# ==== Bitline ==================================================================
+BITLINE = """
+.param wire_scale=1
+.param window={window}
+.include {root}/cells/colslice.spice
+.include {root}/benches/wlload.spice
+.include {root}/benches/arrayload.spice
+
+* ==== Supplies =================================================================
+VVDD  vdd_rail  0 {{vdd}}
+VVDDA vdda_rail 0 {{vdda}}
+RHDR  vdd_rail  vddp 5
+
+* ==== Inputs ===================================================================
+* Precharge goes off at 1 ns, row 0 is open from 1.2 to 3.2 ns through its PC
+* input, and precharge restores the bitline from 3.6 ns.
+VPREB preb_src 0 PWL(0 0 1n 0 1.08n {{vdd}} 3.6n {{vdd}} 3.68n 0)
+RPREB preb_src preb 100
+VPC   pc_src   0 PWL(0 0 1.2n 0 1.28n {{vdd}} 3.2n {{vdd}} 3.28n 0)
+VPAB  pab_src  0 {{vdd}}
+VPLO  plow_src 0 0
+RPA0  pab_src  pa0 100
+RPB0  pab_src  pb0 100
+RPA1  plow_src pa1 100
+RPA2  plow_src pa2 100
+RPA3  plow_src pa3 100
+RPB1  plow_src pb1 100
+RPC   pc_src   pc  100
+VCS   cs  0 0
+VCSB  csb 0 {{vdd}}
+VLOW  low 0 0
+
+* ==== Row driver and wordlines =================================================
+Xdrv pa0 pa1 pa2 pa3 pb0 pb1 pc low wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vddp 0 rowdrv8
+Xwl0 wl0 wlf0 0 wl_c48
+CG0  wlf0 0 12.0f
+Xwl1 wl1 wlf1 0 wl_c64
+Xwl2 wl2 wlf2 0 wl_c64
+Xwl3 wl3 wlf3 0 wl_c64
+Xwl4 wl4 wlf4 0 wl_c64
+Xwl5 wl5 wlf5 0 wl_c64
+Xwl6 wl6 wlf6 0 wl_c64
+Xwl7 wl7 wlf7 0 wl_c64
+
+* ==== Cell and column ==========================================================
+Vcell_bl  bl0  cbl0  0
+Vcell_blb blb0 cblb0 0
+Xcell cbl0 cblb0 wlf0 vdda_rail 0 bitcell
+Xrest0 bl0 blb0 vdda_rail 0 bl_rest48
+Xrest1 bl1 blb1 vdda_rail 0 bl_rest48
+CJ0  bl0  0 8.7f
+CJ1  blb0 0 8.7f
+CJ2  bl1  0 8.7f
+CJ3  blb1 0 8.7f
+Xcol bl0 blb0 bl1 blb1 preb cs csb low low low low low q vddp 0 colslice
+CQ   q 0 10f
+
+.ic v(xcell.q)=0 v(xcell.qb)={{vdda}}
+.ic v(xcol.xsa.a)={{vdd}} v(xcol.xsa.b)=0
+.save v(wlf0) v(bl0) v(preb) v(vddp) i(vcell_bl)
+
+.csparam vhalf={{vdd/2}}
+.csparam span={{window}}
+.csparam step={restore_step}
+.control
+tran 5p 5n
+meas tran t_open when v(wlf0)=$&vhalf rise=1
+let t_sense = t_open + span
+meas tran charge integ i(vcell_bl) from=$&t_open to=$&t_sense
+meas tran bl_open find v(bl0) at=$&t_open
+meas tran bl_sense find v(bl0) at=$&t_sense
+let i_read_ua = charge / span * 1e6
+let c_bitline_ff = charge / (bl_open - bl_sense) * 1e15
+echo "i_read_ua = $&i_read_ua"
+echo "c_bitline_ff = $&c_bitline_ff"
+
+* restore as a time constant from the bitline's shortfall at PREB 50% and later
+meas tran t_restore when v(preb)=$&vhalf fall=1
+let t_later = t_restore + step
+let shortfall = v(vddp) - v(bl0)
+meas tran short_start find shortfall at=$&t_restore
+meas tran short_later find shortfall at=$&t_later
+let tau_restore_ps = step / ln(short_start / short_later) * 1e12
+echo "short_start_v = $&short_start"
+echo "short_later_v = $&short_later"
+echo "tau_restore_ps = $&tau_restore_ps"
+.endc
+"""
+RESTORE_STEP    = 0.2e-9
+
+
+def bitline(setup, folder, window):
+    """Mean read current and bitline capacitance over a window from the wordline at 50%."""
+    body = BITLINE.format(root=ROOT, window=f"{window:.6g}", restore_step=f"{RESTORE_STEP:.6g}")
+    values = run(folder, deck("bitline read of one cell at the far end of row 0", setup, body),
+                 ["i_read_ua", "c_bitline_ff", "short_start_v", "short_later_v", "tau_restore_ps"])
+    if values["i_read_ua"] <= 0 or values["c_bitline_ff"] <= 0:
+        raise ModelError(f"bitline deck gave {values}")
+    if not values["short_start_v"] > values["short_later_v"] > 0:
+        raise ModelError("the bitline restore is not a decay; no time constant can be taken")
+    return {"i_read": values["i_read_ua"] * 1e-6, "c_bitline": values["c_bitline_ff"] * 1e-15,
+            "tau_restore": values["tau_restore_ps"] * 1e-12}
+
+
+# ==== Cell current spread ======================================================
+def cell_current_deck(setup, count=CELL_SAMPLES):
+    parts = [
+        ".param MC_MM_SWITCH=1",
+        f".include {ROOT}/cells/bitcell.spice",
+        "",
+        "* ==== Cells with their own mismatch ============================================",
+        "* Each cell holds 0 and reads into a bitline held at VDDA with its wordline at VDD.",
+        "VWL   wl   0 {vdd}",
+        "VVDDA vdda_rail 0 {vdda}",
+    ]
+    for k in range(count):
+        parts.append(f"VB{k} b{k} 0 {{vdda}}")
+        parts.append(f"X{k} b{k} vdda_rail wl vdda_rail 0 bitcell")
+        parts.append(f".nodeset v(x{k}.q)=0 v(x{k}.qb)={{vdda}}")
+    parts += [".control", "op"]
+    for k in range(count):
+        parts += [f"let cell{k} = i(vb{k})", f"echo \"cell{k} = $&cell{k}\""]
+    parts += [".endc"]
+    return deck("read current of bit cells with mismatch", setup, "\n".join(parts))
+
+
+def cell_currents(setup, folder, count=CELL_SAMPLES):
+    values = run(folder, cell_current_deck(setup, count), [f"cell{k}" for k in range(count)])
+    currents = [-values[f"cell{k}"] for k in range(count)]
+    if any(i <= 0 for i in currents):
+        raise ModelError("a cell draws no read current; its state was lost")
+    return currents
+
+
+# ==== Sense amplifier offset ===================================================
+def offset_deck(setup, count=OFFSET_SAMPLES):
+    parts = [
+        ".param MC_MM_SWITCH=1",
+        ".param split_cm=0.125",
+        *[f".param diff{k}=0" for k in range(count)],
+        "",
+        "* ==== Shared controls ===========================================================",
+        "VVDD  vdd_node 0 {vdd}",
+        "RVDDP vdd_node vddp 1",
+        "VCS   cs  0 0",
+        "VCSB  csb 0 {vdd}",
+        "VWEN  wen 0 0",
+        "VDT   dt  0 0",
+        "VDC   dc  0 0",
+        "VSAE   sae_src   0 pulse(0 {vdd} 0.4n 80p 80p 2n 4n)",
+        "VCLAMP clamp_src 0 pulse({vdd} 0 0.15n 80p 80p 4n 8n)",
+        "",
+        "* ==== Amplifiers, each with its own mismatch ====================================",
+        "* Inputs and loads as in the offset search bench: 60 fF bitlines behind 1 kohm,",
+        "* the mux and the idle write driver on DL and DLB.",
+    ]
+    for k in range(count):
+        parts += [
+            f"VBL{k}  bl{k}_src  0 {{vdd - split_cm + diff{k} / 2000}}",
+            f"VBLB{k} blb{k}_src 0 {{vdd - split_cm - diff{k} / 2000}}",
+            f"RBL{k}  bl{k}_src  bl{k}  1k",
+            f"RBLB{k} blb{k}_src blb{k} 1k",
+            f"CBL{k}  bl{k}  0 60f",
+            f"CBLB{k} blb{k} 0 60f",
+            f"ROL{k}  vddp ol{k}  1k",
+            f"ROLB{k} vddp olb{k} 1k",
+            f"COL{k}  ol{k}  0 60f",
+            f"COLB{k} olb{k} 0 60f",
+            f"RSAE{k} sae_src sae{k} 200",
+            f"RCLAMP{k} clamp_src clamp{k} 300",
+            f"XMUX{k} bl{k} blb{k} ol{k} olb{k} dl{k} dlb{k} cs csb vddp 0 colmux2",
+            f"XWD{k}  dl{k} dlb{k} dt dc wen vddp 0 wdrv",
+            f"XSA{k}  dl{k} dlb{k} sae{k} clamp{k} q{k} vddp 0 senseamp",
+        ]
+    parts.append(".save " + " ".join(f"v(xsa{k}.outp) v(xsa{k}.outn)" for k in range(count)))
+    parts += ["", "* ==== Bisection of every amplifier at once =====================================",
+              "* The decision is read 0.6 ns after SAE, DL winning (outn low) meaning that the",
+              "* applied difference is above the offset. A run keeps its mismatch across reset.",
+              ".control"]
+    for k in range(count):
+        parts += [f"let low{k} = -{OFFSET_BOUND_MV:g}", f"let high{k} = {OFFSET_BOUND_MV:g}",
+                  f"let mid{k} = 0", f"let end{k} = 0"]
+    parts += ["let step = 0", f"while step < {OFFSET_STEPS}"]
+    for k in range(count):
+        parts += [f"  let mid{k} = (low{k} + high{k}) / 2", f"  alterparam diff{k} = $&mid{k}"]
+    parts += ["  reset", "  tran 5p 1.0n"]
+    for k in range(count):
+        parts += [
+            f"  let swing{k} = v(xsa{k}.outp) - v(xsa{k}.outn)",
+            f"  let end{k} = swing{k}[length(swing{k}) - 1]",
+            f"  if end{k} > 0",
+            f"    let high{k} = mid{k}",
+            "  else",
+            f"    let low{k} = mid{k}",
+            "  end",
+        ]
+    parts += ["  let step = step + 1", "end"]
+    for k in range(count):
+        parts += [
+            f"let offset{k} = (low{k} + high{k}) / 2",
+            f"if abs(offset{k}) < {OFFSET_BOUND_MV - 1:g}",
+            f"  echo \"offset{k} = $&offset{k}\"",
+            "else",
+            f"  echo \"offset search {k} hit its bound\"",
+            "end",
+        ]
+    parts.append(".endc")
+    return deck("sense amplifier offsets with mismatch", setup, "\n".join(parts))
+
+
+def offsets(setup, folder, count=OFFSET_SAMPLES):
+    values = run(folder, offset_deck(setup, count), [f"offset{k}" for k in range(count)])
+    return [values[f"offset{k}"] * 1e-3 for k in range(count)]
+
+
+# ==== Sense amplifier noise and decision time ==================================
+NOISE = """
+.param split_cm=0.125
+.param diff_mv=20
+
+* ==== Decision ================================================================
+* One amplifier fires on a 20 mV difference for its decision time.
+VVDD  vdd_node 0 {{vdd}}
+RVDDP vdd_node vddp 1
+VDL   dl_src  0 {{vdd - split_cm + diff_mv / 2000}}
+VDLB  dlb_src 0 {{vdd - split_cm - diff_mv / 2000}}
+RDL   dl_src  dl  1k
+RDLB  dlb_src dlb 1k
+CDL   dl  0 60f
+CDLB  dlb 0 60f
+VSAE  sae_src 0 pulse(0 {{vdd}} 0.4n 80p 80p 2n 4n)
+RSAE  sae_src sae 200
+VCLAMP clamp_src 0 pulse({{vdd}} 0 0.15n 80p 80p 4n 8n)
+RCLAMP clamp_src clamp 300
+XT dl dlb sae clamp qt vddp 0 senseamp
+
+* ==== Noise ===================================================================
+* ngspice has no periodic noise analysis, so the noise of this clocked circuit
+* is an estimate. The amplifier's own tail and input pair are copied from the
+* netlist and biased as at the start of integration, SAE high and both drains
+* held near VDDP through noiseless resistors. Their input-referred density is
+* integrated up to 1 / (2 t_decide). The latch, which only amplifies what the
+* pair has integrated, is left out.
+.subckt sa_front DL DLB SAE x1 x2 VSS
+{front}
+.ends sa_front
+VNDL  ndl  0 {{vdd - split_cm}} ac 1
+VNDLB ndlb 0 {{vdd - split_cm}}
+VNSAE nsae 0 {{vdd}}
+RNX1  vddp nx1 1k noisy=0
+RNX2  vddp nx2 1k noisy=0
+XN ndl ndlb nsae nx1 nx2 0 sa_front
+
+.csparam vhalf={{vdd/2}}
+.control
+tran 2p 1.2n
+meas tran t_fire when v(sae)=$&vhalf rise=1
+let separation = abs(v(xt.outp) - v(xt.outn))
+meas tran t_done when separation=$&vhalf rise=1
+let t_decide_ps = (t_done - t_fire) * 1e12
+echo "t_decide_ps = $&t_decide_ps"
+let bandwidth = 1 / (2 * (t_done - t_fire))
+noise v(nx1, nx2) vndl dec 20 1e3 $&bandwidth
+let noise_uv = inoise_total * 1e6
+echo "noise_uv = $&noise_uv"
+.endc
+"""
+FRONT = ("XM0", "XM1", "XM2")
+
+
+def noise_deck(setup):
+    amplifier = nl.subckt(nl.read(setup["netlist"]), "senseamp")
+    front = [line for line in amplifier[1:] if line.split()[0].upper() in FRONT]
+    if len(front) != len(FRONT):
+        raise ModelError("the tail and input pair (XM0 to XM2) are not all in senseamp")
+    body = NOISE.format(front="\n".join(front))
+    return deck("sense amplifier noise estimate and decision time", setup, body)
+
+
+def noise(setup, folder):
+    values = run(folder, noise_deck(setup), ["t_decide_ps", "noise_uv"])
+    if values["t_decide_ps"] <= 0 or values["noise_uv"] <= 0:
+        raise ModelError(f"noise deck gave {values}")
+    return {"noise": values["noise_uv"] * 1e-6, "t_decide": values["t_decide_ps"] * 1e-12}

@@ -39,3 +39,10 @@ Each note records a design failure met while building the circuit, with its caus
 7. **CLAMP too slow from a dfstp_1 (tt).** It took 1.8 ns from the clock into 200 fF. The CLAMP flip-flop is a dfstp_4, which gives 0.71 ns.
 8. **Supply node cut off in ngspice (ff_hot, leak bench).** On a subcircuit call with about 100 or more nodes, ngspice 45 cut a node named like a parameter (`vdd`) off its devices, so the VDD current read exactly 0. Bench supply nodes are named `vdd_rail` and `vdda_rail`.
 9. **Reset released two edges late in the first bench schedules.** The sequencer synchronises the release of RST_N over two edges, so the release edge r is the third edge after RST_N rises. The bench generator now places the first access at r+2 from that edge.
+
+## 5. Model and timing
+
+1. **Modelled decode 6.5% above the transistors (ss_cold, model bench).** The first stage, the CLK NAND2, took the g and p fitted on a chain of gates, whose input edges are slower than the 80 ps edge at the CLK pin. The NAND2 is now characterised with the decode bench's own pin edge, and the error fell to 2.7%. The other corners are within 4%.
+2. **Mismatch samples with one seed each (model bench).** The header's `.option seed` wins over a second one in the deck, and ngspice warns about the repeat, so every run drew the same sample. The model places its 20 sense amplifiers and 200 cells as instances of one run, each with its own draw.
+3. **Minimum CLK high time of 2.34 ns in the model against 1.555 ns on transistors (ss_cold).** The model first counted CLK to SAE at the amplifier and the decision after it, as if EN gated SAE at its output. EN gates the sense-enable NAND3 ahead of its three buffers, so the pulse starts when the chain reaches that gate and is cut when EN falls there. The model now takes the chain at the gate, less CLK falling to EN falling, plus the decision time, and gives 1.594 ns (`make timing`, column bench, passes at 1.555 ns and fails at 1.484 ns).
+4. **Clock to Q of 3.2 ns at the minimum cycle (ss_cold, column bench at 4.5 ns).** With a low phase of 2.25 ns the bitlines are not fully restored, the split falls to 1071 mV and the read of a 1 is late. The minimum cycle is set by the low time, and the datasheet states it.

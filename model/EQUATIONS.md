@@ -1,0 +1,83 @@
+# Access timing and read-failure model
+
+## 1. Decode delay
+
+The model predicts the delay from CLK at 50% to the far end of the selected wordline at 50% from the logical effort of the six gates on the timed path and the RC of the three wires between them. The gates are characterised at the corner of the run, and the stage sizes, loads and wires are read from the netlists, so the model follows the circuit as drawn.
+
+Each stage adds
+
+$$d_i = \tau \left( g_i h_i + p_i \right), \qquad h_i = \frac{C_{out,i}}{C_{in,i}}, \qquad C_{in,i} = (W_n + W_p)\, c_{in},$$
+
+where $W_n$ and $W_p$ are the widths of the stage's devices on its path input and $c_{in}$ is the characterised input capacitance per micrometre of the gate. Each wire adds the 50% delay of its RC ladder,
+
+$$t_w = \ln 2 \cdot \sum_k C_k \sum_{j \le \min(k, m)} R_j ,$$
+
+taken to tap $m$. For the eight-segment wordline, whose end nodes carry half a segment, this comes to 0.35 RC against the 0.38 RC of a continuous line. The decode delay is the sum over the path, and the worst of the twelve predecode lines is reported:
+
+$$t_{CLK\text{-}WL} = \max_{\text{lines}} \Big( \sum_i d_i + t_{w,EN} + t_{w,line} + t_{w,WL} \Big).$$
+
+The stages of the timed path are listed below.
+
+| Stage | Cell | Gate | Output edge | Load |
+|---|---|---|---|---|
+| cnand | clkgen | nand2_lo | fall | EN driver input |
+| cinv | clkgen | inv_hi | rise | EN line, 12 predecoder inputs, side gates |
+| pnand | predec2to4 | nand3_lo | fall | output inverter and drawn wiring |
+| pinv | predec2to4 | inv_hi | rise | predecode line, 16 row NAND3 inputs |
+| rnand | rowdrv8 | nand3_lo | fall | wordline driver and drawn wiring |
+| rinv | rowdrv8 | inv_hi | rise | 64-cell wordline, 112.6 fF and 200 ohm |
+
+Here $g$, $p$ and $\tau$ are fitted to $d = \tau (g h + p)$ over fanouts 1 to 6, and the plain inverter defines $\tau$. The first stage is characterised with the decode bench's 80 ps edge straight on its input, because the CLK pin is sharper than a gate-driven edge. The drawn wiring of predec2to4 and rowdrv8 is the capacitance of their extracted nets, coupling counted as to ground.
+
+## 2. Bitline split
+
+The selected cell discharges its bitline from the far-end wordline at 50% until SAE at 50%:
+
+$$V_{split} = \frac{I_{read}\, t_{WL\text{-}SAE}}{C_{bl}}, \qquad \sigma_{split} = V_{split} \frac{\sigma_I}{I_{read}}, \qquad t_{WL\text{-}SAE} = t_{CLK\text{-}SAE} - t_{CLK\text{-}WL}.$$
+
+$I_{read}$ and $C_{bl}$ are averaged over that window on one cell at the far end of row 0. The relative spread $\sigma_I / I_{read}$ is taken from 200 cells with their own mismatch.
+
+## 3. Sense enable and precharge
+
+SAE is the AND of the delay chain and EN, and EN falls $t_{CLK\text{-}EN,fall}$ after the falling CLK. The gate therefore passes a pulse of width $t_{high} + t_{CLK\text{-}EN,fall} - t_{CLK\text{-}chain}$, and a read takes place only when that pulse lasts for the amplifier's decision:
+
+$$t_{high} \ge t_{high,min} = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_{decide}.$$
+
+Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses), and $t_{decide}$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart on a 20 mV difference, which is longer than the decision on the full split.
+
+Below $t_{high,min}$ no read takes place and the failure probability is 1. The bitline that a read has dropped by $V_{drop} = \min(I_{read} t_{high} / C_{bl},\ V_{DD})$ is restored in the low phase for
+
+$$t_{pre} = t_{low} - t_{CLK\text{-}PRE,on} + t_{CLK\text{-}PRE,off},$$
+
+and what is left of it opposes the next read of the other value:
+
+$$V_{res} = V_{drop}\, e^{-t_{pre} / \tau_{pre}} .$$
+
+## 4. Read failure
+
+A bit fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
+
+$$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
+
+The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$.
+
+## 5. Figures
+
+The figures printed by the model bench are listed below. Every one of them is from the model or from the short decks that it runs at the same corner, with predec2to4 and rowdrv8 extracted and the other cells schematic.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| t_clk_wl_model_ns | ns | modelled decode delay |
+| t_clk_wl_sim_ns | ns | decode bench on transistors at the same corner |
+| decode_err_pct | % | difference of the two over the transistors' value |
+| t_clk_sae_ns, t_wl_sae_ns | ns | CLK to SAE (decode bench), wordline to SAE |
+| i_read_ua, i_read_sigma_ua | uA | cell read current and its mismatch sigma |
+| c_bitline_ff | fF | bitline capacitance |
+| split_100m_mv | mV | split at SAE |
+| t_clk_chain_ns, t_clk_en_fall_ns | ns | CLK rising to the delay chain at the SAE gate, CLK falling to EN falling (decode bench) |
+| t_clk_pre_on_ns, t_clk_pre_off_ns | ns | CLK to precharge on and off (decode bench) |
+| tau_restore_ps, residual_100m_mv | ps, mV | restore time constant, residue at 100 MHz |
+| offset_mean_mv, offset_sigma_mv, offset_samples | mV | sense offset over the samples |
+| noise_mv, t_decide_ns | mV, ns | noise estimate and decision time |
+| t_high_min_ns | ns | shortest CLK high time that reads |
+| log10_pfail_100m, log10_pfail_tNns | log10 | failure probability per bit at 10 ns and at N ns, 50% duty |
