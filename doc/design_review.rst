@@ -180,7 +180,10 @@ and the corner it used.
        clean clone took 1474 s of wall time with 8 cores. With the extracted
        core each whole-circuit run holds about 5 GB, so CI now runs four
        jobs at once, and ``.ci/run`` on a clean clone of commit 80c01d6 took
-       5395 s, of which the spec check took 4501 s.
+       5395 s, of which the spec check took 4501 s. With the model bench at
+       five corners, the sequencer's testbench and flow and four faults,
+       ``.ci/run`` on a clean clone of commit 7fb0e6d took 9243 s, of which
+       the spec check took 6279 s.
    * - R4
      - ``signoff sim signoff/sram128x32.toml decode --corner C`` at each of the
        five corners, with the decode bench of this revision (PREB on 64

@@ -45,7 +45,7 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of this revision (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split and the wake rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch row), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
+The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 7fb0e6d (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows and model_decode_agreement; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
 
 | Row | Limit | Worst value | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -85,7 +85,16 @@ The decode bench gives the figures of the decoder at every corner in the table b
 
 Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
-The CI run above was `.ci/run` on a clean clone of commit 80c01d6 with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF OPEN on signoff/sram128x32.toml with only the rows of signoff/pending open and the planted faults caught, and 85 tests passed. It took 5395 s of wall time, over the 30-minute aim. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time, so the spec check alone took 4501 s. A later commit aligned the netlist columns, corrected the note on junction areas in the drawn cells' netlists, and made the decode bench withhold precharge_off_margin_ps when a crossing is not found. After it, `make test`, `signoff run` on both drawn cells and the decode bench at tt were run again with the same figures, and the whole CI was not.
+The CI run above was `.ci/run` on a clean clone of commit 7fb0e6d with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF PASS on signoff/sram128x32.toml, with all 21 rows met, every planted fault caught and signoff/pending empty. 164 tests passed. It took 9243 s of wall time, over the 30-minute aim, the spec check took 6279 s and the planted faults 2933 s, because each fault's row is simulated at every corner. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time. The model bench takes about 4.5 minutes a corner, the sequencer's testbench a second and its flow about a minute.
+
+Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcome in the CI run.
+
+| Fault | Slip | Must fail | Outcome |
+|---|---|---|---|
+| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_off_margin | caught, 19.35 ps at ff_hot (5 corners from 19.35 to 70.56 ps) |
+| tests/faults/layout_wrong_predecode.patch | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 | caught (signoff/rowdrv8.toml) |
+| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_agreement | caught, 31.3% to 37.3% at every corner |
+| tests/faults/seq_clamp_early.patch | CLAMP decoded without the ramping state, so it falls at the release edge | seq_bench | caught, 1270 failures |
 
 The datasheet (doc/datasheet.md) gives the timing parameters, the power and the model with its equations, agreement and read-failure curve.
 

@@ -77,7 +77,7 @@ The sequencer follows one order, shown in the table below. Edge e is the one tha
 
 While CLAMP is 1, EN and the SR latches are held at 0, so no wordline can fire from a latch that powers up at random. Reset puts the sequencer in the parked state, which it leaves only through the release order.
 
-The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit 80c01d6 (extracted core). The supply current at the bottom includes the in-rush of the small header section at r.
+The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit 7fb0e6d (extracted core). The supply current at the bottom includes the in-rush of the small header section at r.
 
 ![Power-down and release](wake.png)
 
@@ -93,7 +93,7 @@ The corners of every run are given in the table below. VDDA equals VDD at every 
 | sf_cold | sf | 1.62 V | -40 C | nominal |
 | fs_hot | fs | 1.62 V | 105 C | nominal |
 
-The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit 80c01d6 (`signoff run signoff/sram128x32.toml`), except those of the model and the sequencer, which that run did not hold. Those come from `signoff sim signoff/sram128x32.toml model --corner C` at each corner, and from `signoff sim signoff/sram128x32.toml seq_tb` and `seq_flow`, on this revision. "Extracted core" means that predec2to4 and rowdrv8 are simulated from their extraction and every other block from its schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10 unless noted.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit 7fb0e6d (`signoff run signoff/sram128x32.toml`). "Extracted core" means that predec2to4 and rowdrv8 are simulated from their extraction and every other block from its schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10 unless noted.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -155,17 +155,17 @@ The column bench passes when its write and read of the selected cell give no err
 
 The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE needs the longest setup because it passes through its input latch and then the gating latch before G, while the gating latch closes within two gates of CLK.
 
-The clock to Q is the slower of a read of 0 and a read of 1 at a 10 ns period, with Q on 10 fF. It is 1.81 ns at tt (`signoff sim signoff/sram128x32.toml column --corner tt` on this revision). The wake latency is two cycles by design, and the first access at r+2 read back every kept bit at every corner in the wake bench of the CI run of commit 80c01d6 (wake_first_access).
+The clock to Q is the slower of a read of 0 and a read of 1 at a 10 ns period, with Q on 10 fF. It is 1.81 ns at tt (`signoff sim signoff/sram128x32.toml column --corner tt` on commit 7fb0e6d). The wake latency is two cycles by design, and the first access at r+2 read back every kept bit at every corner in the wake bench of the CI run of commit 7fb0e6d (wake_first_access).
 
 ## 6. Power
 
-Power at 100 MHz with alternating writes and reads is 2.41 mW at tt (power bench, CI run of commit 80c01d6, extracted core), with the 48 columns outside the bench counted at the bench's own energy of 0.212 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 22.2 pJ for a write and 26.0 pJ for a read at tt, the mean of four cycles each (`signoff sim signoff/sram128x32.toml power --corner tt --at tclk_ns=10` on this revision).
+Power at 100 MHz with alternating writes and reads is 2.41 mW at tt (power bench, CI run of commit 7fb0e6d, extracted core), with the 48 columns outside the bench counted at the bench's own energy of 0.212 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 22.2 pJ for a write and 26.0 pJ for a read at tt, the mean of four cycles each, from the same run.
 
 The gated leakage through the off header is given in the table below. CI runs the leak bench at ff_hot alone, because the specification states the leakage there. The other figures come from the same bench run once at the crossings of the specification's ranges, which are all at ss, -40 C or ff, 105 C. No run gives the leakage at tt, sf_cold or fs_hot.
 
 | Run | Corner | VDD | Current through the header |
 |---|---|---|---|
-| CI, commit 80c01d6 | ff_hot | 1.98 V | 0.046 uA |
+| CI, commit 7fb0e6d | ff_hot | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, high passives | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, low passives | 1.62 V | 0.030 uA |
 | crossings | ss, -40 C | 1.62 V | 0.0008 uA |
@@ -252,7 +252,7 @@ The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not un
 
 ### 7.5 Agreement and read failure
 
-The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is one run of the model bench at its corner (`signoff sim signoff/sram128x32.toml model --corner C`), in which the model's own decode simulation holds the extracted predec2to4 and rowdrv8.
+The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is the model bench of the CI run of commit 7fb0e6d at its corner, in which the model's own decode simulation holds the extracted predec2to4 and rowdrv8.
 
 | Corner | Model, ns | Transistors, ns | Error |
 |---|---|---|---|
@@ -268,7 +268,7 @@ The agreement and the modelled read-failure probability against cycle time are p
 
 ![Modelled read-failure probability against cycle time](pfail.png)
 
-The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V. The curve falls off a cliff where the CLK high time no longer covers the sense-enable pulse (about 3.2 ns of cycle at ss_cold), and between the cliff and about 6 ns it is set by the bitline residue left by a short low phase. The model's minimum CLK high time at ss_cold, 1.594 ns, is 2.5% above the 1.555 ns that the timing sweep found on transistors (section 5).
+The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V. The curve falls off a cliff where the CLK high time no longer covers the sense-enable pulse (about 3.2 ns of cycle at ss_cold), and between the cliff and about 6 ns it is set by the bitline residue left by a short low phase. The model's minimum CLK high time at ss_cold, 1.594 ns, is 2.5% above the 1.555 ns that the timing sweep found on transistors (section 5). The model puts its worst corner at fs_hot (1.607 ns), where the column bench still passes at 1.555 ns. It gives 1.204 ns at tt, 1.011 ns at ff_hot and 1.485 ns at sf_cold.
 
 ## 8. Layout
 
@@ -303,7 +303,7 @@ CI builds everything from source and runs `signoff run` on each configuration in
 | model | every corner | model_decode_agreement, model_pfail_100m_slow |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |
 
-signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The last whole CI run, on commit 80c01d6 before the model and the sequencer's benches were added, took 5395 s of wall time, over the 30-minute aim, because each whole-circuit run takes 13 to 25 minutes on one thread.
+signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit 7fb0e6d took 9243 s of wall time on 8 cores, over the 30-minute aim, because each whole-circuit run takes 13 to 25 minutes on one thread.
 
 The planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below.
 
@@ -314,7 +314,7 @@ The planted faults are patches that sign-off applies to a copy of the project, a
 | model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_agreement |
 | seq_clamp_early | logic | CLAMP leaves out the ramping state and falls at the release edge | seq_bench |
 
-In the CI run of commit 80c01d6 the decode and layout faults were caught. The model fault was run once on a patched copy at tt, where decode_err_pct rose to 31.95%, and the logic fault once on a patched copy, where seq_tb counted 1270 failures.
+In the CI run of commit 7fb0e6d every fault was caught: the decode fault gave a precharge margin of 19.35 ps at ff_hot, the layout fault failed the LVS of rowdrv8, the model fault gave decode_err_pct of 31.3% to 37.3% at every corner, and the logic fault gave 1270 failures in seq_tb.
 
 Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there.
 
