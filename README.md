@@ -73,7 +73,7 @@ The table below gives the worst figure of every row over the corners at which CI
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
 
-The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic` on a copy of this revision whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance.
+The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the CI run of commit 7fb0e6d. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the drawn core was built and not since, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance.
 
 | Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge margin, extracted | precharge margin, schematic |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ One predecoder and one rowdrv8 are drawn by `layout/draw_core.py` (gdstk) from t
 
 The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells. Every row is drawn identically, so every wordline sees the same driver and wire. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries. The EN line and the lines between blocks stay estimates.
 
-The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` on the netlists of this revision.
+The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit 7fb0e6d (extracted).
 
 | Cell | Size | Area | Wiring capacitance | Own row | Worst figure |
 |---|---|---|---|---|---|
