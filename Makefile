@@ -9,9 +9,15 @@ CORNER  ?= tt
 GENERATED := cells/sram128x32.spice benches/pattern.sp benches/wake.sp benches/power.sp \
              benches/pattern_schedule.json benches/wake_schedule.json
 
-.PHONY: all seq netlists sizing layout characterise header test pattern model signoff crossings timing plots clean
+.PHONY: all setup seq netlists sizing layout characterise header test pattern model signoff crossings timing plots clean
 
-all: seq netlists sizing layout
+all: setup seq netlists sizing layout
+
+# ==== Python packages ==========================================================
+# Installed into whichever environment runs $(PYTHON): a virtual environment
+# when one is active, else the interpreter's own or the user's site.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==== Sequencer and isolation, synthesised to kit cells ========================
 seq: $(SEQ)/sram_seq.spice $(SEQ)/sram_iso.spice
@@ -20,25 +26,25 @@ $(SEQ)/sram_seq.v $(SEQ)/sram_iso.v &: rtl/sram_seq.sv rtl/sram_iso.sv scripts/s
 	mkdir -p $(SEQ)
 	TMPDIR=/tmp yosys -q -c scripts/seq_synth.tcl
 
-$(SEQ)/%.spice: $(SEQ)/%.v scripts/seq_netlist.py
+$(SEQ)/%.spice: $(SEQ)/%.v scripts/seq_netlist.py | setup
 	$(PYTHON) scripts/seq_netlist.py $< $@
 
 # ==== Typed-out netlists =======================================================
 netlists: $(GENERATED) cells/header.spice cells/rowdec.spice
 
-$(GENERATED) &: scripts/gen_benches.py
+$(GENERATED) &: scripts/gen_benches.py | setup
 	$(PYTHON) scripts/gen_benches.py
 
-cells/header.spice: scripts/gen_header.py
+cells/header.spice: scripts/gen_header.py | setup
 	$(PYTHON) scripts/gen_header.py
 
-cells/rowdec.spice: scripts/gen_rowdec.py scripts/size_decoder.py
+cells/rowdec.spice: scripts/gen_rowdec.py scripts/size_decoder.py | setup
 	$(PYTHON) scripts/gen_rowdec.py
 
 # ==== Decoder sizing ===========================================================
 sizing: tables/decoder_sizes.csv
 
-tables/decoder_sizes.csv: scripts/size_decoder.py tables/le_tt.csv tables/le_ss_cold.csv
+tables/decoder_sizes.csv: scripts/size_decoder.py tables/le_tt.csv tables/le_ss_cold.csv | setup
 	$(PYTHON) scripts/size_decoder.py --csv $@
 
 # ==== Drawn core ===============================================================
@@ -46,7 +52,7 @@ LAYOUT := build/gds/rowdrv8.gds build/gds/predec2to4.gds
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice
+$(LAYOUT) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice | setup
 	$(PYTHON) layout/draw_core.py --out build/gds
 
 # Logical-effort and gm/ID tables: minutes of ngspice, so not part of all.
@@ -56,7 +62,7 @@ characterise:
 	$(PYTHON) scripts/gmid.py
 
 # ==== Checks ===================================================================
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 pattern: all

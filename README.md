@@ -162,13 +162,21 @@ The figures of the drawn cells are given in the table below, from `signoff run s
 
 ## 7. Use
 
-The project needs the machine's `signoff` command, which is its sign-off, together with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts (FLOW_HOME), Magic, netgen, KLayout and Python 3 with numpy, scipy, gdstk and matplotlib. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met yet are listed in `signoff/pending`.
+On a fresh machine, two commands set the project up from a clone. The first builds everything and runs the main job, the pattern bench at tt. The second runs the project's tests. Each installs the Python packages of requirements.txt first (`make setup`), into the active virtual environment when there is one.
+
+```
+make pattern
+make test
+```
+
+The project needs the machine's `signoff` command, which is its sign-off, together with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts (FLOW_HOME), Magic, netgen, KLayout and Python 3 with the packages of requirements.txt (numpy, scipy, gdstk, matplotlib and pytest). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met yet are listed in `signoff/pending`.
 
 The make targets are listed in the table below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer netlist, the typed-out netlists, the sizing table and the drawn core |
+| `make setup` | installs the Python packages of requirements.txt |
+| `make` | installs the Python packages and builds the sequencer netlist, the typed-out netlists, the sizing table and the drawn core |
 | `make pattern` | runs the pattern bench at tt |
 | `make model` | runs the model bench at tt (CORNER=C for another corner) |
 | `make timing` | bisects the timing parameters at ss_cold on the column and input-latch benches, runs each minimum at the other corners and bisects again where it misses, and writes tables/timing_ss_cold.csv (outside CI, about an hour) |
