@@ -9,9 +9,9 @@ CORNER  ?= tt
 GENERATED := cells/sram128x32.spice benches/pattern.sp benches/wake.sp benches/power.sp \
              benches/pattern_schedule.json benches/wake_schedule.json
 
-.PHONY: all seq netlists sizing layout characterise header test pattern model signoff crossings timing plots clean
+.PHONY: all seq netlists sizing layout extract characterise header test pattern model signoff crossings timing plots clean
 
-all: seq netlists sizing layout
+all: seq netlists sizing layout extract
 
 # ==== Sequencer and isolation, synthesised to kit cells ========================
 seq: $(SEQ)/sram_seq.spice $(SEQ)/sram_iso.spice
@@ -48,6 +48,27 @@ layout: $(LAYOUT)
 
 $(LAYOUT) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice
 	$(PYTHON) layout/draw_core.py --out build/gds
+
+# ==== Extraction of the drawn core =============================================
+# Magic's extraction with the parallel fingers merged, which the configurations
+# simulate in place of one device a finger. Remade from the GDS on every build.
+PDK_ROOT    ?= /opt/pdk
+DRAWN       := rowdrv8 predec2to4
+EXTRACT_DIR := build/extracted/merged
+MERGED      := $(DRAWN:%=$(EXTRACT_DIR)/%.spice)
+
+extract: $(MERGED)
+
+$(MERGED) &: $(LAYOUT) layout/extract_core.tcl scripts/merge_fingers.py $(DRAWN:%=cells/%.spice)
+	mkdir -p $(EXTRACT_DIR)
+	rm -f $(MERGED) $(DRAWN:%=$(EXTRACT_DIR)/%.magic.spice)
+	CELLS="$(DRAWN)" GDS_DIR=build/gds OUT_DIR=$(EXTRACT_DIR) \
+		magic -dnull -noconsole -rcfile /dev/null -T $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
+		layout/extract_core.tcl > $(EXTRACT_DIR)/magic.log 2>&1
+	for cell in $(DRAWN); do \
+		$(PYTHON) scripts/merge_fingers.py --source build/gds/$$cell.gds \
+			$(EXTRACT_DIR)/$$cell.magic.spice cells/$$cell.spice $(EXTRACT_DIR)/$$cell.spice || exit 1; \
+	done
 
 # Logical-effort and gm/ID tables: minutes of ngspice, so not part of all.
 characterise:

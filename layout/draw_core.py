@@ -354,7 +354,7 @@ def draw_row(name, sizes, height, bus_lines, clamp=None):
     box(cell, NWELL, pnand_x0 - 0.26, 0, pinv_x1 + 0.26, height)
 
     plan.update(width=width, vddp=(pinv_x0 + pinv_x1) / 2, vss=[plan["lines"][0], tap_right],
-                output=g + STRAP_Y + CUT / 2)
+                output=g + STRAP_Y + CUT / 2, inner=(min(y_cols), g + STRAP_Y + CUT / 2))
     return cell, plan
 
 
@@ -377,6 +377,12 @@ def block(name, sizes, height, rows, inputs, taps, outputs, clamp=None):
             via(top, plan["lines"][1 + inputs.index(line)], y(plan["g"] + ROLE_Y[role]))
         yo = y(plan["output"])
         top.add(gdstk.Label(outputs[i], (snap(plan["width"] - 0.1), snap(yo)),
+                            layer=TEXT[MET1][0], texttype=TEXT[MET1][1]))
+
+        # The NAND3 output is labelled with its schematic name, so that every
+        # extraction of the cell names it as the model and probes do.
+        xi, yi = plan["inner"]
+        top.add(gdstk.Label(f"x{i}_y", (snap(xi), snap(y(yi))),
                             layer=TEXT[MET1][0], texttype=TEXT[MET1][1]))
         if not mirrored:
             rail = height * (i + 1)

@@ -49,6 +49,11 @@ class Sources:
             lines = nl.subckt(self.simulated, cell)
         except ModelError:
             raise ModelError(f"the simulated netlist holds no {cell}") from None
+
+        # An extraction that names the net otherwise would read as no wiring.
+        caps = nl.capacitors(lines)
+        if caps and not any(net.lower() in (a.lower(), b.lower()) for a, b, _ in caps):
+            raise ModelError(f"the simulated {cell} has wiring but none on {net}")
         return nl.net_capacitance(lines, net)
 
     def worst_wiring(self, cell, pattern, count):

@@ -230,6 +230,22 @@ def schematic_sources():
     return decode.Sources(ROOT, text)
 
 
+def test_wiring_of_a_drawn_cell_is_read_by_net_name():
+    sources = decode.Sources(ROOT, (CASES / "model_drawn_wiring.spice").read_text())
+    assert sources.wiring("rowdrv8", "x0_y") == pytest.approx(2.5 * FF)
+    assert sources.wiring("rowdrv8", "PA0") == pytest.approx(0.5 * FF)
+
+
+def test_drawn_cell_without_the_named_net_raises():
+    sources = decode.Sources(ROOT, (CASES / "model_drawn_wiring.spice").read_text())
+    with pytest.raises(ModelError, match="none on x1_y"):
+        sources.worst_wiring("rowdrv8", "x{}_y", 2)
+
+
+def test_schematic_cell_has_no_wiring():
+    assert schematic_sources().wiring("rowdrv8", "x0_y") == 0.0
+
+
 def test_decode_path_on_the_schematic_with_the_committed_table():
     table, tau = committed_table()
     result = decode.decode_delay(schematic_sources(), table, tau)

@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# test_merge_fingers.py        tests of the finger merge of an extraction
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import merge_fingers  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = (CASES / "merge_schematic.spice").read_text()
+
+
+def merged(case):
+    return merge_fingers.convert((CASES / case).read_text(), SCHEMATIC)
+
+
+def devices(netlist):
+    found = []
+    for line in netlist.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            params = dict(word.split("=") for word in words[6:])
+            found.append((words[1:6], {k: float(v) for k, v in params.items()}))
+    return found
+
+
+# ==== Known answer ============================================================
+def test_mirrored_fingers_keep_their_terminals():
+    nets, params = devices(merged("merge_mirrored.spice"))[0]
+    assert nets == ["Y", "A", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert params["w"] == pytest.approx(2.5)
+    assert params["nf"] == 3
+    assert params["l"] == pytest.approx(0.15)
+
+    # the middle finger's source is on Y and its drain on VSS
+    assert params["ad"] == pytest.approx(0.11 + 0.41 + 0.13)
+    assert params["pd"] == pytest.approx(1.1 + 4.1 + 1.3)
+    assert params["as"] == pytest.approx(0.23 + 0.37 + 0.29)
+    assert params["ps"] == pytest.approx(2.3 + 3.7 + 2.9)
+
+
+def test_lone_device_is_unchanged():
+    nets, params = devices(merged("merge_mirrored.spice"))[1]
+    assert nets == ["VDDP", "A", "Y", "VDDP", "sky130_fd_pr__pfet_01v8"]
+    assert (params["ad"], params["as"], params["pd"], params["ps"]) == (0.2, 0.1, 2, 1)
+    assert (params["w"], params["nf"]) == (2, 1)
+
+
+def test_port_order_and_capacitors():
+    lines = merged("merge_mirrored.spice").splitlines()
+    assert ".subckt inv A Y VDDP VSS" in lines
+    assert [line for line in lines if line.startswith("C")] == [
+        "Cw0 Y VSS 1.5e-15", "Cw1 A Y 0", "Cw2 A VSS 2.5e-16"]
+    assert lines[-1] == ".ends inv"
+
+
+def test_comment_states_the_rule():
+    header = "\n".join(line for line in merged("merge_mirrored.spice").splitlines()
+                       if line.startswith("*"))
+    assert "scripts/merge_fingers.py" in header
+    assert "drain area and perimeter are added to the merged" in header
+    assert "4 fingers as 2 devices, 3 capacitors" in header
+
+
+# ==== Devices that are not parallel ===========================================
+def test_different_gate_length_bulk_nets_or_model_stay_apart():
+    found = devices(merged("merge_apart.spice"))
+    assert len(found) == 6
+    assert all(params["nf"] == 1 and params["w"] == 1 for _, params in found)
+    assert [nets[1] for nets, _ in found] == ["A", "B", "A", "A", "A", "A"]
+    assert [params["l"] for _, params in found] == [0.15, 0.15, 0.3, 0.15, 0.15, 0.15]
+
+
+# ==== Inputs that must fail ===================================================
+@pytest.mark.parametrize("case, message", [
+    ("merge_garbled.spice", "drain, gate, source, bulk and model"),
+    ("merge_missing_area.spice", "X1 has no as"),
+])
+def test_bad_device_line_fails(case, message):
+    with pytest.raises(merge_fingers.MergeError, match=message):
+        merged(case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no complete .subckt"),
+    (".subckt inv\nX0 Y A VSS VSS n ad=1 pd=1 as=1 ps=1 w=1 l=0.15\n", "no complete .subckt"),
+    (".subckt inv\nR0 Y VSS 10\n.ends\n", "cannot read"),
+    (".subckt inv\nX0 Y A VSS VSS n ad=1 pd=1 as=1 ps=1 w=1 l=0.15 m=2\n.ends\n", "unknown parameter"),
+    (".subckt inv\nX0 Y A VSS VSS n ad=1 pd=1 as=1 ps=1 w=1u? l=0.15\n.ends\n", "not a number"),
+    (".subckt inv\nC0 Y VSS\n.ends\n", "two nets and a value"),
+    (".subckt inv\n.ends\n", "holds no devices"),
+    (".subckt inv\nX0 Y A VSS VSS n ad=1 pd=1 as=1 ps=1 w=1 l=0.15\n.ends\nX1\n", "after .ends"),
+])
+def test_garbled_text_fails(text, message):
+    with pytest.raises(merge_fingers.MergeError, match=message):
+        merge_fingers.convert(text, SCHEMATIC)
+
+
+def test_unlabelled_port_fails():
+    text = (CASES / "merge_mirrored.spice").read_text().replace("VDDP", "a_10_20#")
+    with pytest.raises(merge_fingers.MergeError, match="labelled VDDP"):
+        merge_fingers.convert(text, SCHEMATIC)
+
+
+def test_cell_missing_from_schematic_fails():
+    with pytest.raises(merge_fingers.MergeError, match="no .subckt inv"):
+        merge_fingers.convert((CASES / "merge_mirrored.spice").read_text(), ".subckt other A\n.ends\n")
+
+
+def test_missing_file_fails(tmp_path):
+    output = tmp_path / "inv.spice"
+    status = merge_fingers.main([str(tmp_path / "absent.spice"), str(CASES / "merge_schematic.spice"),
+                                 str(output)])
+    assert status == 1
+    assert not output.exists()
