@@ -13,6 +13,7 @@ import argparse
 import pathlib
 import re
 import sys
+from collections import Counter
 
 REQUIRED = ("w", "l", "ad", "as", "pd", "ps")
 OPTIONAL = ("nf",)
@@ -120,18 +121,22 @@ def key(finger):
 
 
 def merge(fingers):
-    """One device for each group of parallel fingers, in order of first finger.
+    """One device for each group of parallel fingers.
 
-    The first finger sets which net is the merged drain. A finger drawn the
-    other way round keeps its terminals on their nets, so its drain area and
-    perimeter go to the merged source and its source to the merged drain."""
+    The way most fingers face sets which net is the merged drain, the lower
+    name on a tie. A finger drawn the other way round keeps its terminals on
+    their nets, so its drain area and perimeter go to the merged source and its
+    source to the merged drain. Magic lists devices in no fixed order, so the
+    result is sorted."""
     groups = {}
     for finger in fingers:
         groups.setdefault(key(finger), []).append(finger)
     merged = []
     for members in groups.values():
         first = members[0]
-        total = {"drain": first["drain"], "gate": first["gate"], "source": first["source"],
+        facing = Counter((f["drain"], f["source"]) for f in members)
+        drain, source = min(facing, key=lambda pair: (-facing[pair], pair))
+        total = {"drain": drain, "gate": first["gate"], "source": source,
                  "bulk": first["bulk"], "model": first["model"], "l": first["l"],
                  "w": 0.0, "nf": 0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0,
                  "fingers": len(members)}
@@ -145,7 +150,8 @@ def merge(fingers):
             total[f"a{source_side}"] += finger["as"]
             total[f"p{source_side}"] += finger["ps"]
         merged.append(total)
-    return merged
+    return sorted(merged, key=lambda d: (d["model"], d["gate"], d["drain"], d["source"],
+                                         d["bulk"], d["l"]))
 
 
 # ==== Output ==================================================================
@@ -191,7 +197,7 @@ def convert(extracted, schematic, source="the layout"):
     if missing:
         raise MergeError(f"{name}: no net of the layout is labelled {', '.join(missing)}")
     devices = merge(fingers)
-    return write(name, order, devices, capacitors, source, len(fingers))
+    return write(name, order, devices, sorted(capacitors), source, len(fingers))
 
 
 def main(argv=None):

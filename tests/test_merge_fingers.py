@@ -56,8 +56,18 @@ def test_port_order_and_capacitors():
     lines = merged("merge_mirrored.spice").splitlines()
     assert ".subckt inv A Y VDDP VSS" in lines
     assert [line for line in lines if line.startswith("C")] == [
-        "Cw0 Y VSS 1.5e-15", "Cw1 A Y 0", "Cw2 A VSS 2.5e-16"]
+        "Cw0 A VSS 2.5e-16", "Cw1 A Y 0", "Cw2 Y VSS 1.5e-15"]
     assert lines[-1] == ".ends inv"
+
+
+def test_most_fingers_set_the_drain_in_any_order():
+    text = (CASES / "merge_mirrored.spice").read_text()
+    lines = text.splitlines()
+    first, middle = lines.index(next(l for l in lines if l.startswith("X0 "))), \
+        lines.index(next(l for l in lines if l.startswith("X1 ")))
+    lines[first], lines[middle] = lines[middle], lines[first]
+    swapped = merge_fingers.convert("\n".join(lines), SCHEMATIC)
+    assert devices(swapped) == devices(merged("merge_mirrored.spice"))
 
 
 def test_comment_states_the_rule():
@@ -73,8 +83,10 @@ def test_different_gate_length_bulk_nets_or_model_stay_apart():
     found = devices(merged("merge_apart.spice"))
     assert len(found) == 6
     assert all(params["nf"] == 1 and params["w"] == 1 for _, params in found)
-    assert [nets[1] for nets, _ in found] == ["A", "B", "A", "A", "A", "A"]
-    assert [params["l"] for _, params in found] == [0.15, 0.15, 0.3, 0.15, 0.15, 0.15]
+    assert sorted(nets[1] for nets, _ in found) == ["A", "A", "A", "A", "A", "B"]
+    assert sorted(params["l"] for _, params in found) == [0.15] * 5 + [0.3]
+    assert sorted(nets[3] for nets, _ in found) == ["M"] + ["VSS"] * 5
+    assert sorted(nets[4] for nets, _ in found)[-1] == "sky130_fd_pr__nfet_01v8_lvt"
 
 
 # ==== Inputs that must fail ===================================================
