@@ -148,6 +148,8 @@ Widths are per input; NAND and NOR inputs each have their own N and P devices. T
 
 One predecoder and one rowdrv8 are drawn by `layout/draw_core.py` (gdstk) from the widths of `tables/decoder_sizes.csv`, and `make layout` writes build/gds/predec2to4.gds and build/gds/rowdrv8.gds. The GDS is never committed. Each cell has a sign-off configuration of kind analog (signoff/predec2to4.toml, signoff/rowdrv8.toml) with DRC in KLayout and Magic, LVS with Magic and netgen, capacitance extraction and one row of its own.
 
+Magic's extraction lists every finger as its own device (328 in rowdrv8, 196 in predec2to4), and ngspice builds the kit's model once for each instance, at about 1 MB each. `make extract` therefore extracts each GDS with Magic, capacitance only (layout/extract_core.tcl), and merges the fingers that share model, gate, bulk, length and pair of diffusion nets into one device with the summed width, nf and junction areas (scripts/merge_fingers.py). Each finger keeps its drain and source on their nets, so a finger drawn mirrored adds its drain area to the merged source. Every capacitor is kept. rowdrv8 becomes 72 devices and predec2to4 32, with all of their 205.2 fF and 141.6 fF of wiring. The output, build/extracted/merged/CELL.spice, is remade from the GDS on every build and never committed. Every configuration takes it through `extracted`, and sign-off matches it against the schematic. The NAND3 output of each row is labelled in the layout with its schematic name (x0_y), because the model reads its wiring by that name.
+
 The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells. Every row is drawn identically, so every wordline sees the same driver and wire. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries. The EN line and the lines between blocks stay estimates.
 
 The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit 7fb0e6d (extracted).
@@ -156,6 +158,18 @@ The figures of the drawn cells are given in the table below, from `signoff run s
 |---|---|---|---|---|---|
 | rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
 | predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
+
+The own rows on the merged extraction are given at every corner in the table below, from `signoff run signoff/rowdrv8.toml` and `signoff run signoff/predec2to4.toml` on this extraction, against the same runs at commit d3324a7, which simulated sign-off's own extraction with one device a finger. Both configurations end SIGNOFF PASS on the merged extraction, and the planted layout fault of rowdrv8 is caught by LVS.
+
+| Corner | pc_to_wordline, merged | pc_to_wordline, one device a finger | en_to_line, merged | en_to_line, one device a finger |
+|---|---|---|---|---|
+| tt | 0.1346 ns | 0.1342 ns | 0.1028 ns | 0.1028 ns |
+| ss_cold | 0.1788 ns | 0.1812 ns | 0.1345 ns | 0.1359 ns |
+| ff_hot | 0.1094 ns | 0.1081 ns | 0.0873 ns | 0.0868 ns |
+| sf_cold | 0.1577 ns | 0.1576 ns | 0.1220 ns | 0.1226 ns |
+| fs_hot | 0.1706 ns | 0.1732 ns | 0.1241 ns | 0.1249 ns |
+
+The merged figures are within 1.5% of the others. The wiring is the same in both, so the differences come from the device models: ngspice picks the kit's model bin by an instance's total width, and the kit's width terms take it too, so a merged device is not modelled exactly as its fingers.
 
 ![rowdrv8](doc/rowdrv8_layout.png)
 ![predec2to4](doc/predec2to4_layout.png)
@@ -168,7 +182,8 @@ The make targets are listed in the table below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer netlist, the typed-out netlists, the sizing table and the drawn core |
+| `make` | builds the sequencer netlist, the typed-out netlists, the sizing table, the drawn core and its merged extraction |
+| `make extract` | extracts the drawn core with Magic and merges its parallel fingers (build/extracted/merged) |
 | `make pattern` | runs the pattern bench at tt |
 | `make model` | runs the model bench at tt (CORNER=C for another corner) |
 | `make timing` | bisects the timing parameters at ss_cold on the column and input-latch benches, runs each minimum at the other corners and bisects again where it misses, and writes tables/timing_ss_cold.csv (outside CI, about an hour) |
