@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # gen_header.py        writes the two-section power header netlist
 # ------------------------------------------------------------------------------
-"""Type out cells/header.spice, one kit device per header section."""
+"""Type out cells/header.spice, one kit instance per header section."""
 
 import argparse
 import pathlib
@@ -42,31 +42,29 @@ DRIVERS = [
 ]
 
 
-def geometry(width, fingers=1):
-    """Junction area and perimeter of unshared contacted diffusions, one a finger."""
+def geometry(width):
+    """Junction area and perimeter of an unshared contacted diffusion."""
     area = width * CONTACTED
-    perimeter = 2 * (width / fingers + CONTACTED) * fingers
-    return f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+    perimeter = 2 * (width + CONTACTED)
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
-def device(name, drain, gate, source, bulk, model, width, fingers=1):
-    count = f" nf={fingers}" if fingers > 1 else ""
+def device(name, drain, gate, source, bulk, model, width, copies=1):
+    multiplier = f" m={copies}" if copies > 1 else ""
     return (f"X{name:<10} {drain:<8} {gate:<8} {source:<5} {bulk:<5} {model:<27} "
-            f"w={width:<5g} l={LENGTH:g}{count} {geometry(width, fingers)}")
+            f"w={width:<5g} l={LENGTH:g} {geometry(width)}{multiplier}")
 
 
 # Every finger of a section has the same gate, source, drain and well, with no
-# wire between them, so the section is written as one kit device with the
-# summed width, nf and junction areas. Each instance costs ngspice about 1 MB
-# and its share of time, and 224 separate fingers tell nothing more.
-#
-# Note that ngspice picks the kit's model bin by the total width, so a section
-# takes the bin of wide devices, not the one of a 5 um finger. At ff_hot the
-# bins around 5 um give about twice the on-resistance per width of their
-# neighbours, so the sections are 29 and 3.5 ohm there, not 61 and 7.3 ohm.
-# At tt and ss_cold the two agree within 2%.
+# wire between them, so a section is one 5 um kit device with m equal to its
+# finger count. Each instance costs ngspice about 1 MB and its share of time.
+# A single device of the summed width would be wrong: ngspice picks the kit's
+# model bin by an instance's whole width, and at ff_hot the bin of a 5 um
+# finger has twice the on-resistance of the wide ones (7.3 against 3.5 ohm for
+# the main section). m keeps the finger's bin and gives the same current as
+# 200 separate fingers, to the last digit at ff_hot.
 def section(label, count, width, gate):
-    return [device(label, "VDDP", gate, "VDD", "VDD", HVT, count * width, count)]
+    return [device(label, "VDDP", gate, "VDD", "VDD", HVT, width, count)]
 
 
 def netlist():

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # merge_fingers.py        parallel fingers of an extraction as one device
 # ------------------------------------------------------------------------------
-"""Merge the parallel fingers of a Magic extraction into one device each.
+"""Merge the parallel fingers of a Magic extraction into one instance each.
 
     python3 scripts/merge_fingers.py EXTRACTED SCHEMATIC OUTPUT
 
@@ -117,13 +117,17 @@ def schematic_ports(text, cell):
 # ==== Merging =================================================================
 def key(finger):
     return (finger["model"], finger["gate"], finger["bulk"], finger["l"],
+            round(finger["w"], 4), int(round(finger.get("nf", 1))),
             frozenset((finger["drain"], finger["source"])))
 
 
 def merge(fingers):
-    """One device for each group of parallel fingers.
+    """One device for each group of parallel fingers of equal width, m of them.
 
-    The way most fingers face sets which net is the merged drain, the lower
+    ngspice picks the kit's model bin by an instance's whole width, so fingers
+    summed into one wide device can land in another bin (twice the resistance
+    of a 5 um HVT finger at ff_hot, for one). m copies of one finger keep the
+    finger's bin. The way most fingers face sets which net is the merged drain, the lower
     name on a tie. A finger drawn the other way round keeps its terminals on
     their nets, so its drain area and perimeter go to the merged source and its
     source to the merged drain. Magic lists devices in no fixed order, so the
@@ -138,20 +142,20 @@ def merge(fingers):
         drain, source = min(facing, key=lambda pair: (-facing[pair], pair))
         total = {"drain": drain, "gate": first["gate"], "source": source,
                  "bulk": first["bulk"], "model": first["model"], "l": first["l"],
-                 "w": 0.0, "nf": 0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0,
-                 "fingers": len(members)}
+                 "w": first["w"], "nf": int(round(first.get("nf", 1))), "m": len(members),
+                 "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
         for finger in members:
-            total["w"] += finger["w"]
-            total["nf"] += int(round(finger.get("nf", 1)))
             drain_side = "d" if finger["drain"] == total["drain"] else "s"
             source_side = "s" if finger["source"] == total["source"] else "d"
             total[f"a{drain_side}"] += finger["ad"]
             total[f"p{drain_side}"] += finger["pd"]
             total[f"a{source_side}"] += finger["as"]
             total[f"p{source_side}"] += finger["ps"]
+        for side in ("ad", "pd", "as", "ps"):
+            total[side] /= total["m"]
         merged.append(total)
     return sorted(merged, key=lambda d: (d["model"], d["gate"], d["drain"], d["source"],
-                                         d["bulk"], d["l"]))
+                                         d["bulk"], d["l"], d["w"]))
 
 
 # ==== Output ==================================================================
@@ -163,18 +167,20 @@ def write(name, ports, devices, capacitors, source, fingers):
     lines = [
         f"* {name}, extracted by Magic from {source}, parallel fingers merged",
         "* Written by scripts/merge_fingers.py; remade from the layout on every build.",
-        "* Fingers with the same model, gate, bulk, length and pair of diffusion nets",
-        "* are one device, with w and nf summed. Every finger keeps its drain and",
-        "* source on their nets: its drain area and perimeter are added to the merged",
-        "* terminal on its drain net and its source to the one on its source net, so a",
-        "* mirrored finger adds its drain to the merged source. Every capacitor is kept.",
+        "* Fingers with the same model, gate, bulk, length, width and pair of diffusion",
+        "* nets are one device with m equal to their count, which keeps each finger's",
+        "* model bin. Every finger keeps its drain and source on their nets: its drain",
+        "* area and perimeter are added to the merged terminal on its drain net and its",
+        "* source to the one on its source net, so a mirrored finger adds its drain to",
+        "* the merged source, and the sums are given for one of the m copies. Every",
+        "* capacitor is kept.",
         f"* {fingers} fingers as {len(devices)} devices, {len(capacitors)} capacitors",
         f".subckt {name} {' '.join(ports)}",
     ]
     for k, d in enumerate(devices):
         lines.append(f"X{k} {d['drain']} {d['gate']} {d['source']} {d['bulk']} {d['model']} "
                      f"ad={value(d['ad'])} pd={value(d['pd'])} as={value(d['as'])} "
-                     f"ps={value(d['ps'])} w={value(d['w'])} l={value(d['l'])} nf={d['nf']}")
+                     f"ps={value(d['ps'])} w={value(d['w'])} l={value(d['l'])} nf={d['nf']} m={d['m']}")
     for k, (a, b, farads) in enumerate(capacitors):
         lines.append(f"Cw{k} {a} {b} {value(farads)}")
     lines += [f".ends {name}", ""]

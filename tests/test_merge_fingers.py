@@ -33,23 +33,31 @@ def devices(netlist):
 # ==== Known answer ============================================================
 def test_mirrored_fingers_keep_their_terminals():
     nets, params = devices(merged("merge_mirrored.spice"))[0]
-    assert nets == ["Y", "A", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
-    assert params["w"] == pytest.approx(2.5)
-    assert params["nf"] == 3
+    assert nets == ["VSS", "A", "Y", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert params["w"] == pytest.approx(1.0)
+    assert (params["nf"], params["m"]) == (1, 2)
     assert params["l"] == pytest.approx(0.15)
 
-    # the middle finger's source is on Y and its drain on VSS
-    assert params["ad"] == pytest.approx(0.11 + 0.41 + 0.13)
-    assert params["pd"] == pytest.approx(1.1 + 4.1 + 1.3)
-    assert params["as"] == pytest.approx(0.23 + 0.37 + 0.29)
-    assert params["ps"] == pytest.approx(2.3 + 3.7 + 2.9)
+    # one finger each way, so the lower net name is the drain; the other
+    # finger's source area lands on it; areas are given for one copy
+    assert params["ad"] == pytest.approx((0.37 + 0.23) / 2)
+    assert params["pd"] == pytest.approx((3.7 + 2.3) / 2)
+    assert params["as"] == pytest.approx((0.41 + 0.11) / 2)
+    assert params["ps"] == pytest.approx((4.1 + 1.1) / 2)
+
+
+def test_narrower_finger_stays_apart():
+    nets, params = devices(merged("merge_mirrored.spice"))[1]
+    assert nets == ["Y", "A", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert (params["w"], params["nf"], params["m"]) == (0.5, 1, 1)
+    assert (params["ad"], params["as"], params["pd"], params["ps"]) == (0.13, 0.29, 1.3, 2.9)
 
 
 def test_lone_device_is_unchanged():
-    nets, params = devices(merged("merge_mirrored.spice"))[1]
+    nets, params = devices(merged("merge_mirrored.spice"))[2]
     assert nets == ["VDDP", "A", "Y", "VDDP", "sky130_fd_pr__pfet_01v8"]
     assert (params["ad"], params["as"], params["pd"], params["ps"]) == (0.2, 0.1, 2, 1)
-    assert (params["w"], params["nf"]) == (2, 1)
+    assert (params["w"], params["nf"], params["m"]) == (2, 1, 1)
 
 
 def test_port_order_and_capacitors():
@@ -74,15 +82,15 @@ def test_comment_states_the_rule():
     header = "\n".join(line for line in merged("merge_mirrored.spice").splitlines()
                        if line.startswith("*"))
     assert "scripts/merge_fingers.py" in header
-    assert "drain area and perimeter are added to the merged" in header
-    assert "4 fingers as 2 devices, 3 capacitors" in header
+    assert "area and perimeter are added to the merged terminal" in header
+    assert "4 fingers as 3 devices, 3 capacitors" in header
 
 
 # ==== Devices that are not parallel ===========================================
 def test_different_gate_length_bulk_nets_or_model_stay_apart():
     found = devices(merged("merge_apart.spice"))
     assert len(found) == 6
-    assert all(params["nf"] == 1 and params["w"] == 1 for _, params in found)
+    assert all(params["nf"] == 1 and params["m"] == 1 and params["w"] == 1 for _, params in found)
     assert sorted(nets[1] for nets, _ in found) == ["A", "A", "A", "A", "A", "B"]
     assert sorted(params["l"] for _, params in found) == [0.15] * 5 + [0.3]
     assert sorted(nets[3] for nets, _ in found) == ["M"] + ["VSS"] * 5
@@ -131,3 +139,18 @@ def test_missing_file_fails(tmp_path):
                                  str(output)])
     assert status == 1
     assert not output.exists()
+
+
+def test_majority_of_fingers_sets_the_drain():
+    text = """.subckt inv A Y VDDP VSS
+X0 VSS A Y VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.15
+X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.4 ps=4 w=1 l=0.15
+X2 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=5 as=0.6 ps=6 w=1 l=0.15
+X3 VDDP A Y VDDP sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=2 l=0.15
+.ends
+"""
+    nets, params = devices(merge_fingers.convert(text, SCHEMATIC))[0]
+    assert nets == ["Y", "A", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert params["m"] == 3
+    assert params["ad"] == pytest.approx((0.3 + 0.5 + 0.2) / 3)
+    assert params["as"] == pytest.approx((0.4 + 0.6 + 0.1) / 3)

@@ -148,7 +148,7 @@ Widths are per input; NAND and NOR inputs each have their own N and P devices. T
 
 One predecoder and one rowdrv8 are drawn by `layout/draw_core.py` (gdstk) from the widths of `tables/decoder_sizes.csv`, and `make layout` writes build/gds/predec2to4.gds and build/gds/rowdrv8.gds. The GDS is never committed. Each cell has a sign-off configuration of kind analog (signoff/predec2to4.toml, signoff/rowdrv8.toml) with DRC in KLayout and Magic, LVS with Magic and netgen, capacitance extraction and one row of its own.
 
-Magic's extraction lists every finger as its own device (328 in rowdrv8, 196 in predec2to4), and ngspice builds the kit's model once for each instance, at about 1 MB each. `make extract` therefore extracts each GDS with Magic, capacitance only (layout/extract_core.tcl), and merges the fingers that share model, gate, bulk, length and pair of diffusion nets into one device with the summed width, nf and junction areas (scripts/merge_fingers.py). Each finger keeps its drain and source on their nets, so a finger drawn mirrored adds its drain area to the merged source. Every capacitor is kept. rowdrv8 becomes 72 devices and predec2to4 32, with all of their 205.2 fF and 141.6 fF of wiring. The output, build/extracted/merged/CELL.spice, is remade from the GDS on every build and never committed. Every configuration takes it through `extracted`, and sign-off matches it against the schematic. The NAND3 output of each row is labelled in the layout with its schematic name (x0_y), because the model reads its wiring by that name.
+Magic's extraction lists every finger as its own device (328 in rowdrv8, 196 in predec2to4), and ngspice builds the kit's model once for each instance, at about 1 MB each. `make extract` therefore extracts each GDS with Magic, capacitance only (layout/extract_core.tcl), and writes the fingers that share model, gate, bulk, length, width and pair of diffusion nets as one instance with m equal to their count (scripts/merge_fingers.py). m is used rather than a summed width and nf because ngspice picks the kit's model bin by an instance's whole width, and a wide device can fall in another bin than its fingers. Each finger keeps its drain and source on their nets, so a finger drawn mirrored adds its drain area to the merged source. Every capacitor is kept. rowdrv8 becomes 72 instances and predec2to4 32, with all of their 205.2 fF and 141.6 fF of wiring. The output, build/extracted/merged/CELL.spice, is remade from the GDS on every build and never committed. Every configuration takes it through `extracted`, and sign-off matches it against the schematic. The NAND3 output of each row is labelled in the layout with its schematic name (x0_y), because the model reads its wiring by that name.
 
 The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells. Every row is drawn identically, so every wordline sees the same driver and wire. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries. The EN line and the lines between blocks stay estimates.
 
@@ -163,13 +163,13 @@ The own rows on the merged extraction are given at every corner in the table bel
 
 | Corner | pc_to_wordline, merged | pc_to_wordline, one device a finger | en_to_line, merged | en_to_line, one device a finger |
 |---|---|---|---|---|
-| tt | 0.1346 ns | 0.1342 ns | 0.1028 ns | 0.1028 ns |
-| ss_cold | 0.1788 ns | 0.1812 ns | 0.1345 ns | 0.1359 ns |
-| ff_hot | 0.1094 ns | 0.1081 ns | 0.0873 ns | 0.0868 ns |
-| sf_cold | 0.1577 ns | 0.1576 ns | 0.1220 ns | 0.1226 ns |
-| fs_hot | 0.1706 ns | 0.1732 ns | 0.1241 ns | 0.1249 ns |
+| tt | 0.13421 ns | 0.13421 ns | 0.10282 ns | 0.10282 ns |
+| ss_cold | 0.18123 ns | 0.18123 ns | 0.13594 ns | 0.13594 ns |
+| ff_hot | 0.10810 ns | 0.10810 ns | 0.08678 ns | 0.08678 ns |
+| sf_cold | 0.15762 ns | 0.15762 ns | 0.12263 ns | 0.12263 ns |
+| fs_hot | 0.17323 ns | 0.17323 ns | 0.12489 ns | 0.12489 ns |
 
-The merged figures are within 1.5% of the others. The wiring is the same in both, so the differences come from the device models: ngspice picks the kit's model bin by an instance's total width, and the kit's width terms take it too, so a merged device is not modelled exactly as its fingers.
+The two extractions agree within 10 fs at every corner.
 
 ![rowdrv8](doc/rowdrv8_layout.png)
 ![predec2to4](doc/predec2to4_layout.png)

@@ -279,7 +279,7 @@ One predec2to4 and one rowdrv8 are drawn by layout/draw_core.py from the widths 
 | rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
 | predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
 
-The worst figures above are from the CI run of commit 7fb0e6d, whose benches simulated each drawn finger as its own device. The benches now simulate Magic's extraction of each cell with its parallel fingers merged into one device each and every capacitor kept (`make extract`), and the README (section 6, Drawn core) gives the own rows on it at every corner.
+The worst figures above are from the CI run of commit 7fb0e6d, whose benches simulated each drawn finger as its own device. The benches now simulate Magic's extraction of each cell with its parallel fingers written as one instance with m equal to their count and every capacitor kept (`make extract`), which gives the same figures, and the README (section 6, Drawn core) gives the own rows on it at every corner.
 
 The drawn cells are shown below, rendered from their GDS by layout/render_png.py.
 

@@ -20,7 +20,7 @@ Each note records a design failure met while building the circuit, with its caus
 6. **First resized PREB branch 46 ps ahead at ff_hot (schematic, decode bench).** With 9 um of the CLK pin, the branch cleared 65 ps at tt but only 45.9 ps at ff_hot. The branch now takes 13 um, the EN NAND2 gives up 5 fF, and the stage count stays at four so that the driver works at a small effort. The margin on the extracted core is now 94 ps at ff_hot and 125 ps at tt.
 7. **Row driver no longer fitted its row (layout script).** Moving 5 fF of the pin from the EN NAND2 rescaled the timed path, and the row NAND3 came out at four NMOS fingers of 1.48 um, which leaves no room for the gate contacts in a 2.4 um row. FINGER_MAX of rowdrv8 is now 1.45 um, which gives five fingers of 1.185 um.
 8. **Extracted core doubled the memory of the whole-circuit benches (tt, pattern and wake).** The extracted rowdrv8 and predec2to4 list every finger as its own device, about 3,000 more, and each whole-circuit run grew from about 2.9 GB to 5 GB. A pattern run was stopped by the kernel for lack of memory while four other benches ran. CI now runs signoff with four jobs at once instead of six.
-9. **Extracted core still held a whole-circuit run at about 5 GB (tt, pattern).** The fingers of a drawn stage share every net, so they carry no information as separate devices. `make extract` now merges them in Magic's extraction (rowdrv8 from 328 devices to 72, predec2to4 from 196 to 32, every capacitor kept), and the header sections are one device each. The pattern deck at tt holds 3,563 kit transistors once flattened instead of 6,325, and its run took 2.79 GB and 14 min 17 s with 0 errors.
+9. **Extracted core still held a whole-circuit run at about 5 GB (tt, pattern).** The fingers of a drawn stage share every net, so they carry no information as separate devices. `make extract` now writes them in Magic's extraction as one instance with m equal to their count (rowdrv8 from 328 instances to 72, predec2to4 from 196 to 32, every capacitor kept), and each header section is one instance with m as well. The pattern deck at tt holds 3,563 kit instances once flattened instead of 6,325.
 10. **Model would read no wiring on the row nodes of Magic's extraction (model, merged rowdrv8).** Magic names an unlabelled net by its position (a_1863_528#), while the model finds the NAND3 output of each row by its schematic name (x0_y) and took a missing net as no wiring. The layout now labels each NAND3 output with that name, and the model stops when a drawn cell holds wiring but none on the net it asks for.
 
 ## 3. Whole-circuit benches
@@ -41,7 +41,7 @@ Each note records a design failure met while building the circuit, with its caus
 7. **CLAMP too slow from a dfstp_1 (tt).** It took 1.8 ns from the clock into 200 fF. The CLAMP flip-flop is a dfstp_4, which gives 0.71 ns.
 8. **Supply node cut off in ngspice (ff_hot, leak bench).** On a subcircuit call with about 100 or more nodes, ngspice 45 cut a node named like a parameter (`vdd`) off its devices, so the VDD current read exactly 0. Bench supply nodes are named `vdd_rail` and `vdda_rail`.
 9. **Reset released two edges late in the first bench schedules.** The sequencer synchronises the release of RST_N over two edges, so the release edge r is the third edge after RST_N rises. The bench generator now places the first access at r+2 from that edge.
-10. **Header sections twice as resistive at ff_hot as their width implies (header deck).** ngspice picks the kit's model bin by an instance's total width. The 5 um fingers fall in the bins between 3 and 7 um, which at ff_hot give 7,270 ohm um at 5 um against 3,670 at 2.9 um and 3,480 to 3,520 from 7 um up, while at tt and ss_cold every width is within 4% of the others. Written as one device each (w=120 nf=24 and w=1000 nf=200), the sections take the bin of wide devices, and at ff_hot they are 29.1 and 3.49 ohm in place of 60.6 and 7.27 ohm. At ss_cold they change by 2% (43.2 and 5.18 ohm against 44.2 and 5.30 ohm), so the sizing, which rests on ss_cold, stands. Off at ff_hot with 1.98 V across them, the sections leak 3.49 and 29.0 nA against 3.15 and 26.2 nA, and the small section's in-rush into 10 pF rises from 10.6 to 16.9 mA at ff_hot and stays near 13.6 mA at tt. On the whole circuit the wake bench's in-rush at ff_hot is 9.72 mA, as with the fingers, and the leak bench gives 0.0439 uA against 0.0464 uA. That figure also holds the sequencer and the gate drivers, and why it falls while the sections alone leak more was not found.
+10. **Header sections twice as strong at ff_hot once merged by width (header deck).** Written first as one device of the summed width and nf (w=120 nf=24 and w=1000 nf=200), the sections measured 29.1 and 3.49 ohm at ff_hot against 60.6 and 7.27 ohm as separate 5 um fingers, and the leak bench gave 0.0439 uA against 0.0464 uA. ngspice picks the kit's model bin by an instance's whole width, and at ff_hot the bin of a 5 um finger gives about 7,270 ohm um against about 3,500 for the wide bins, while at tt and ss_cold every width is within 4%. Each section is now one 5 um instance with m equal to its finger count, which keeps the finger's bin. It gives 7.27265 ohm for the main section at ff_hot, the same as 200 fingers to the last digit, and the leak bench gives 0.0464 uA again. The merged extraction of the drawn core uses m for the same reason.
 
 ## 5. Model and timing
 
