@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # gen_header.py        writes the two-section power header netlist
 # ------------------------------------------------------------------------------
-"""Type out cells/header.spice, one instance per header finger."""
+"""Type out cells/header.spice, one kit instance per header section."""
 
 import argparse
 import pathlib
@@ -49,14 +49,22 @@ def geometry(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
-def device(name, drain, gate, source, bulk, model, width):
+def device(name, drain, gate, source, bulk, model, width, copies=1):
+    multiplier = f" m={copies}" if copies > 1 else ""
     return (f"X{name:<10} {drain:<8} {gate:<8} {source:<5} {bulk:<5} {model:<27} "
-            f"w={width:<5g} l={LENGTH:g} {geometry(width)}")
+            f"w={width:<5g} l={LENGTH:g} {geometry(width)}{multiplier}")
 
 
+# Every finger of a section has the same gate, source, drain and well, with no
+# wire between them, so a section is one 5 um kit device with m equal to its
+# finger count. Each instance costs ngspice about 1 MB and its share of time.
+# A single device of the summed width would be wrong: ngspice picks the kit's
+# model bin by an instance's whole width, and at ff_hot the bin of a 5 um
+# finger has twice the on-resistance of the wide ones (7.3 against 3.5 ohm for
+# the main section). m keeps the finger's bin and gives the same current as
+# 200 separate fingers, to the last digit at ff_hot.
 def section(label, count, width, gate):
-    return [device(f"{label}{k}", "VDDP", gate, "VDD", "VDD", HVT, width)
-            for k in range(count)]
+    return [device(label, "VDDP", gate, "VDD", "VDD", HVT, width, count)]
 
 
 def netlist():
