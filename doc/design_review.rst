@@ -140,8 +140,10 @@ made once outside CI, and its result is given in section 2.
        NAND2 gave up 5 fF of the pin budget.
      - Own row precharge_off_margin on the decode bench, at least 50 ps at
        every corner on the extracted core, with PREB loaded by 64 precharge
-       cells and their line; planted fault decode_precharge_from_en.patch.
-       Before and after in section 2.
+       cells and their line. Own row precharge_race_margin on the race bench
+       (the same circuit and loads, one access of row 0), which the planted
+       fault decode_precharge_from_en.patch must fail. Before and after in
+       section 2.
 
 2. Recorded runs
 ================
@@ -183,7 +185,9 @@ and the corner it used.
        5395 s, of which the spec check took 4501 s. With the model bench at
        five corners, the sequencer's testbench and flow and four faults,
        ``.ci/run`` on a clean clone of commit 7fb0e6d took 9243 s, of which
-       the spec check took 6279 s.
+       the spec check took 6279 s. ``signoff sim signoff/sram128x32.toml wake
+       --corner tt --at tclk_ns=10`` took 21 min 31 s with the 32 reads
+       before the entry and 5 min 32 s with one, 4.96 GB both times.
    * - R4
      - ``signoff sim signoff/sram128x32.toml decode --corner C`` at each of the
        five corners, with the decode bench of this revision (PREB on 64
@@ -198,7 +202,11 @@ and the corner it used.
        (ss_cold), 94.3 ps (ff_hot), 170.4 ps (sf_cold) and 168.2 ps (fs_hot).
        A first resize with 9 um of the pin gave 45.9 ps at ff_hot on the
        schematic, so the branch took 13 um. The planted fault gives 19.4 ps at
-       ff_hot and is caught.
+       ff_hot and is caught. On the race bench (``signoff sim
+       signoff/sram128x32.toml race --corner C``) the margin is 132.1 ps (tt),
+       210.8 ps (ss_cold), 100.1 ps (ff_hot), 177.1 ps (sf_cold) and 177.5 ps
+       (fs_hot), and with the patch 41.6, 79.6, 25.8, 58.5 and 65.7 ps, so the
+       fault is caught at tt and ff_hot.
 
 3. Crossings of the ranges
 ==========================

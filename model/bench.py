@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise as ch  # noqa: E402
 import equations as eq  # noqa: E402
-from decode import GATES, PIN_GATES, Sources, decode_delay  # noqa: E402
+from decode import GATES, PIN_GATES, Sources, decode_delay, row_lines  # noqa: E402
 from equations import ModelError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,43 +45,78 @@ def figure(name, number):
 
 
 # ==== Simulations ==============================================================
-def simulate(setup):
-    """Every deck of the model, two ngspice runs at a time, longest first."""
+def simulate(setup, decode_only=False):
+    """Every deck of the model, two ngspice runs at a time, longest first. The
+    decode part alone takes one access of row 63 in place of the decode deck,
+    and the gates of the timed path."""
     folder = setup["folder"]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        decode = pool.submit(ch.decode, setup, folder / "decode")
+        if decode_only:
+            decode = pool.submit(ch.far_row, setup, folder / "row63")
+            edge_ps = ch.bench_edge_ps(ch.FAR_ROW_DECK)
+        else:
+            decode = pool.submit(ch.decode, setup, folder / "decode")
+            edge_ps = ch.bench_edge_ps()
         gates = {name: pool.submit(ch.gate, name, setup, folder / "le" / name)
                  for name in sorted(GATES, key=lambda g: ("nand3" not in g, g))}
-        edge_ps = ch.bench_edge_ps()
         pins = {name: pool.submit(ch.pin_gate, name, setup, folder / "le" / f"{name}_pin", edge_ps)
                 for name in PIN_GATES}
-        offsets = pool.submit(ch.offsets, setup, folder / "offset")
-        cells = pool.submit(ch.cell_currents, setup, folder / "cells")
-        noise = pool.submit(ch.noise, setup, folder / "noise")
+        others = {}
+        if not decode_only:
+            others = {"offsets": pool.submit(ch.offsets, setup, folder / "offset"),
+                      "cells": pool.submit(ch.cell_currents, setup, folder / "cells"),
+                      "noise": pool.submit(ch.noise, setup, folder / "noise")}
         results = {
             "decode": decode.result(),
             "gates": {name: future.result() for name, future in gates.items()},
             "pins": {name: future.result() for name, future in pins.items()},
-            "offsets": offsets.result(),
-            "cells": cells.result(),
-            "noise": noise.result(),
+            **{name: future.result() for name, future in others.items()},
         }
     return results
 
 
 # ==== Model ====================================================================
-def main():
+def decode_agreement(setup, results, decode_only=False):
+    """The model's decode delay and its error against the transistors of the
+    run: the decode deck, or one access of row 63 through its own lines."""
+    tau, table = ch.fit(results["gates"], results["pins"])
+    simulated = Path(setup["netlist"]).read_text()
+    if decode_only:
+        sources = Sources(ROOT, simulated, bench="decode_core.spice")
+        model = decode_delay(sources, table, tau, row_lines(sources, ch.FAR_ROW))
+        t_sim = results["decode"]
+    else:
+        sources = Sources(ROOT, simulated)
+        model = decode_delay(sources, table, tau)
+        t_sim = results["decode"]["t_clk_wl"]
+    return tau, model, t_sim, 100.0 * abs(model["delay"] - t_sim) / t_sim
+
+
+def report_path(model, start, setup):
+    parts = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in model["parts"].items())
+    print(f"decode path through {model['line']} (ps): {parts}", file=sys.stderr)
+    print(f"model run took {time.monotonic() - start:.0f} s at {setup['corner']}", file=sys.stderr)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--decode"]):
+        raise ModelError("usage: bench.py [--decode]")
+    decode_only = argv == ["--decode"]
     start = time.monotonic()
     setup = environment()
-    results = simulate(setup)
+    results = simulate(setup, decode_only)
 
     # decode delay and its agreement
-    tau, table = ch.fit(results["gates"], results["pins"])
-    sources = Sources(ROOT, Path(setup["netlist"]).read_text())
-    model = decode_delay(sources, table, tau)
+    tau, model, t_sim, error_pct = decode_agreement(setup, results, decode_only)
     t_model = model["delay"]
-    t_sim = results["decode"]["t_clk_wl"]
-    error_pct = 100.0 * abs(t_model - t_sim) / t_sim
+    if decode_only:
+        figure("tau_ps", tau * 1e12)
+        figure("t_clk_wl_model_ns", t_model * 1e9)
+        figure("t_clk_wl_sim_ns", t_sim * 1e9)
+        figure("decode_err_pct", error_pct)
+        report_path(model, start, setup)
+        return 0
 
     # bitline split at sense enable
     t_clk_sae = results["decode"]["t_clk_sae"]
@@ -141,9 +176,7 @@ def main():
     for cycle, value in curve.items():
         figure(f"log10_pfail_t{cycle}ns", value)
 
-    parts = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in model["parts"].items())
-    print(f"decode path through {model['line']} (ps): {parts}", file=sys.stderr)
-    print(f"model run took {time.monotonic() - start:.0f} s at {setup['corner']}", file=sys.stderr)
+    report_path(model, start, setup)
     return 0
 
 

@@ -161,11 +161,11 @@ echo "t_clk_pre_off_ns = $&t_clk_pre_off_ns"
 """
 
 
-def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
-    """The decode bench with absolute includes and the sense-enable measures added."""
-    lines = Path(source).read_text().splitlines()
+def bench_lines(source):
+    """Title and body of a bench deck, with absolute includes and no .end."""
+    lines = Path(source).read_text().splitlines() if Path(source).is_file() else []
     if not lines:
-        raise ModelError(f"{source} is empty")
+        raise ModelError(f"{source} is missing or empty")
     body = []
     for line in lines[1:]:
         words = line.split()
@@ -174,13 +174,19 @@ def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
         elif words and words[0].lower() == ".end":
             continue
         body.append(line)
+    return lines[0], body
+
+
+def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
+    """The decode bench with absolute includes and the sense-enable measures added."""
+    title, body = bench_lines(source)
     ends = [i for i, line in enumerate(body) if line.strip().lower() == ".endc"]
     if not ends:
         raise ModelError(f"{source} has no control block")
     body[ends[-1]:ends[-1]] = SAE_MEASURES.strip().splitlines()
     control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
     body[control:control] = SAE_SETUP.strip().splitlines()
-    return deck(lines[0], setup, "\n".join(body))
+    return deck(title, setup, "\n".join(body))
 
 
 def decode(setup, folder):
@@ -188,6 +194,20 @@ def decode(setup, folder):
              "t_clk_pre_on_ns", "t_clk_pre_off_ns"]
     values = run(folder, decode_deck(setup), names)
     return {name[:-3]: values[name] * 1e-9 for name in names}
+
+
+# ==== One access of row 63 =====================================================
+FAR_ROW      = 63
+FAR_ROW_DECK = ROOT / "benches" / "decode_row63.sp"
+
+
+def far_row(setup, folder, source=FAR_ROW_DECK):
+    """CLK to the far end of WL63 on one access, in s."""
+    title, body = bench_lines(source)
+    values = run(folder, deck(title, setup, "\n".join(body)), ["t_clk_wl_ns"])
+    if values["t_clk_wl_ns"] <= 0:
+        raise ModelError(f"the row 63 deck gave {values}")
+    return values["t_clk_wl_ns"] * 1e-9
 
 
 # ==== Bitline ==================================================================

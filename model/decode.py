@@ -32,12 +32,12 @@ def lookup(table, gate, edge):
 class Sources:
     """Schematic files of the project and the simulated netlist's drawn cells."""
 
-    def __init__(self, root, simulated_text):
+    def __init__(self, root, simulated_text, bench="decode.sp"):
         cells, benches = root / "cells", root / "benches"
         self.files = {name: nl.read(cells / f"{name}.spice")
                       for name in ("clkgen", "predec2to4", "rowdrv8", "senstim", "rowdec")}
         self.wlload = nl.read(benches / "wlload.spice")
-        self.bench = nl.read(benches / "decode.sp")
+        self.bench = nl.read(benches / bench)
         self.simulated = simulated_text
 
     def schematic(self, name, cell):
@@ -136,6 +136,41 @@ def predecode_lines(sources, cin):
     return lines
 
 
+def row_lines(sources, row):
+    """Roots of the three predecode lines that select a row."""
+    rowdec = sources.schematic("rowdec", "rowdec")
+    rowdrv8 = sources.schematic("rowdrv8", "rowdrv8")
+    driver_ports = [port.lower() for port in nl.ports(rowdrv8)]
+    row_ports = [port.lower() for port in nl.ports(sources.schematic("rowdrv8", "rowdrv_row"))]
+
+    # the rowdrv8 that drives the wordline, and its row that does
+    drivers = [dict(zip(driver_ports, (net.lower() for net in ports)))
+               for ports in nl.instances(rowdec, "rowdrv8").values()]
+    nets = next((nets for nets in drivers if f"wl{row}" in nets.values()), None)
+    if nets is None:
+        raise ModelError(f"no rowdrv8 drives WL{row}")
+    port = next(port for port, net in nets.items() if net == f"wl{row}")
+    rows = [dict(zip(row_ports, (net.lower() for net in ports)))
+            for ports in nl.instances(rowdrv8, "rowdrv_row").values()]
+    inner = next((inner for inner in rows if inner.get("wl") == port), None)
+    if inner is None:
+        raise ModelError(f"no row of rowdrv8 drives its {port}")
+    taps = {nets[inner[name]] for name in ("pa", "pb", "pc")}
+
+    # the lines whose ladders reach those taps
+    predec = sources.schematic("predec2to4", "predec2to4")
+    outputs = [nl.ports(predec).index(p) for p in nl.ports(predec) if p.upper().startswith("P")]
+    roots = []
+    for ports in nl.instances(rowdec, "predec2to4").values():
+        for index in outputs:
+            nodes, _ = nl.resistor_chain(rowdec, ports[index])
+            if taps & {node.lower() for node in nodes}:
+                roots.append(ports[index].lower())
+    if len(roots) != 3:
+        raise ModelError(f"WL{row} is selected by {len(roots)} predecode lines, not 3")
+    return roots
+
+
 def wordline(sources):
     """Far-end wordline: its ladder and the drawn wiring at the driver."""
     lines = nl.subckt(sources.wlload, "wl_c64")
@@ -147,11 +182,12 @@ def wordline(sources):
 
 
 # ==== Path =====================================================================
-def decode_delay(sources, table, tau):
-    """Worst CLK to far-end wordline over every predecode line, with its parts."""
+def decode_delay(sources, table, tau, lines=None):
+    """Worst CLK to far-end wordline over every predecode line, or over the
+    lines named, with its parts."""
     cin = stage_inputs(sources, table)
     en_load, en_wire = en_line(sources, table, cin)
-    lines = predecode_lines(sources, cin)
+    predecode = predecode_lines(sources, cin)
     wl_load, wl_wire = wordline(sources)
 
     loads = {
@@ -163,7 +199,9 @@ def decode_delay(sources, table, tau):
     }
 
     candidates = []
-    for predecoder, root, line_load, line_wire in lines:
+    for predecoder, root, line_load, line_wire in predecode:
+        if lines is not None and root.lower() not in lines:
+            continue
         parts = {}
         for stage, _, _, gate, edge in STAGES:
             row = lookup(table, gate, edge)
@@ -174,6 +212,8 @@ def decode_delay(sources, table, tau):
         parts["wl_wire"] = wl_wire
         candidates.append((root, parts))
 
+    if not candidates:
+        raise ModelError(f"no predecode line among {sorted(lines)}")
     total, index = eq.worst(eq.path_delay(parts.values()) for _, parts in candidates)
     root, parts = candidates[index]
     return {"delay": total, "line": root, "parts": parts, "loads": loads, "cin": cin,

@@ -108,14 +108,13 @@ def pattern_schedule():
 
 
 def wake_schedule():
+    # The cells start from .ic and the monitor checks every kept bit at the
+    # end, so the first wake reads one word of 1s, which moves Q off 0, and the
+    # entry write follows on the next edge.
     start = first_access(3.3)
-    reads, edge = [], start
-    for row in BENCH_ROWS:
-        for a0 in ((0, 1) if row % 2 == 0 else (1, 0)):
-            reads.append({"edge": edge, "op": "read", "row": row, "a0": a0, "value": word_value(row, a0)})
-            edge += 1
-    entry = edge
-    accesses = reads + [{"edge": entry, "op": "write", "row": 3, "a0": 0, "value": 1 - word_value(3, 0)}]
+    entry = start + 1
+    accesses = [{"edge": start, "op": "read", "row": 0, "a0": 1, "value": word_value(0, 1)},
+                {"edge": entry, "op": "write", "row": 3, "a0": 0, "value": 1 - word_value(3, 0)}]
     release = entry + 6
     first = release + 2
     for step, (row, a0) in enumerate(((3, 0), (2, 1), (3, 1))):

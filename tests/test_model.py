@@ -267,3 +267,50 @@ def test_bench_edge_is_read_from_the_decode_bench(tmp_path):
     source.write_text("title\n.param tclk_ns=10\n.end\n")
     with pytest.raises(ModelError):
         ch.bench_edge_ps(source)
+
+
+# ==== Decode part on one access of row 63 ======================================
+@pytest.mark.parametrize("row, lines", [(0, ["pa0", "pb0", "pc0"]), (63, ["pa3", "pb3", "pc3"]),
+                                        (5, ["pa1", "pb1", "pc0"]), (42, ["pa2", "pb2", "pc2"])])
+def test_row_lines_follow_the_row_decoder(row, lines):
+    assert decode.row_lines(schematic_sources(), row) == lines
+
+
+def test_row_lines_of_a_missing_row_raise():
+    with pytest.raises(ModelError, match="WL64"):
+        decode.row_lines(schematic_sources(), 64)
+
+
+def test_decode_path_over_named_lines_is_their_worst():
+    table, tau = committed_table()
+    sources = schematic_sources()
+    every = decode.decode_delay(sources, table, tau)
+    far = decode.decode_delay(sources, table, tau, ["pa3", "pb3", "pc3"])
+    near = decode.decode_delay(sources, table, tau, ["pa0", "pb0", "pc0"])
+    assert far["line"] in ("pa3", "pb3", "pc3") and near["line"] in ("pa0", "pb0", "pc0")
+    assert near["delay"] < far["delay"] <= every["delay"]
+    alone = decode.decode_delay(sources, table, tau, [far["line"]])
+    assert alone["delay"] == pytest.approx(far["delay"])
+
+
+def test_decode_path_over_no_known_line_raises():
+    table, tau = committed_table()
+    with pytest.raises(ModelError, match="no predecode line"):
+        decode.decode_delay(schematic_sources(), table, tau, ["pz9"])
+
+
+def test_row63_deck_includes_run_files_and_the_core():
+    setup = {"header": "/run/header.spice", "netlist": "/run/cells.spice"}
+    title, body = ch.bench_lines(ch.FAR_ROW_DECK)
+    text = ch.deck(title, setup, "\n".join(body)).splitlines()
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    includes = [line.split()[1] for line in text[3:] if line.lower().startswith(".include")]
+    assert any(path.endswith("decode_core.spice") for path in includes)
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert 'echo "t_clk_wl_ns = $&t_clk_wl_ns"' in [line.strip() for line in text]
+    assert text[-1] == ".end"
+
+
+def test_missing_bench_deck_raises(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        ch.bench_lines(tmp_path / "none.sp")

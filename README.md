@@ -45,7 +45,7 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 7fb0e6d (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows and model_decode_agreement; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
+The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 7fb0e6d (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows of the decode, race and model_decode benches; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
 
 | Row | Limit | Worst value | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -72,6 +72,10 @@ The table below gives the worst figure of every row over the corners at which CI
 | cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
+| precharge_race_margin (own) | at least 50 ps | 100.1 ps | ff_hot | extracted core | race |
+| model_decode_row63 (own) | at most 10% | 3.85% | sf_cold | model against the extracted core | model_decode |
+
+The rows precharge_race_margin and model_decode_row63 came after that run. Their figures come from `signoff sim signoff/sram128x32.toml race --corner C` and `signoff sim signoff/sram128x32.toml model_decode --corner C` at each of the five corners on the revision that added them. The race bench repeats the precharge race of the decode bench on one access of row 0 from rest, and model_decode is the model's decode part on its own against one access of row 63. Both exist so that the planted circuit faults below are caught in about a minute a corner.
 
 The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the CI run of commit 7fb0e6d. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the drawn core was built and not since, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance.
 
@@ -87,14 +91,25 @@ Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn ce
 
 The CI run above was `.ci/run` on a clean clone of commit 7fb0e6d with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF PASS on signoff/sram128x32.toml, with all 21 rows met, every planted fault caught and signoff/pending empty. 164 tests passed. It took 9243 s of wall time, over the 30-minute aim, the spec check took 6279 s and the planted faults 2933 s, because each fault's row is simulated at every corner. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time. The model bench takes about 4.5 minutes a corner, the sequencer's testbench a second and its flow about a minute.
 
-Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcome in the CI run.
+Since that run, the wake bench reads one word before its entry in place of all 32, because its cells start from initial conditions and a monitor checks every kept bit at the end. It keeps the entry on the edge of a write, both releases, the reset while parked, the first access at r+2 after each release and the quiet windows. At tt it took 5 min 32 s (319 s of CPU) against 21 min 31 s (1055 s of CPU) before, with 4.96 GB both times and the same figures (errors 0, wl_max_v 0.0340 V, vddp_r1_ratio 0.99963, inrush_ma 10.60), from `signoff sim signoff/sram128x32.toml wake --corner tt --at tclk_ns=10` (extracted core). The other corners and a whole CI run have not been run since.
+
+Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below. The outcomes of the layout and logic faults are from the CI run of commit 7fb0e6d. The two circuit faults have since been aimed at the own rows of the race and model_decode benches, and their outcomes come from `signoff sim` of that bench at each corner on a copy of the project with the patch applied (extracted core).
 
 | Fault | Slip | Must fail | Outcome |
 |---|---|---|---|
-| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_off_margin | caught, 19.35 ps at ff_hot (5 corners from 19.35 to 70.56 ps) |
+| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 25.8 ps at ff_hot and 41.6 ps at tt (5 corners from 25.8 to 79.6 ps) |
 | tests/faults/layout_wrong_predecode.patch | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 | caught (signoff/rowdrv8.toml) |
-| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_agreement | caught, 31.3% to 37.3% at every corner |
+| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.2% to 37.5% at every corner |
 | tests/faults/seq_clamp_early.patch | CLAMP decoded without the ramping state, so it falls at the release edge | seq_bench | caught, 1270 failures |
+
+Sign-off runs each fault's row at every corner that the row names, with a share of the cores. The times in the table below are estimates for two cores from the single runs above (one thread a race run, two ngspice runs at a time in a model_decode run), except the layout fault's, which is `signoff run --only faults signoff/rowdrv8.toml` as timed. The copy of the project that sign-off makes for each fault is not counted.
+
+| Fault | Bench and runs | One run | Estimate on two cores |
+|---|---|---|---|
+| decode_precharge_from_en | race, 5 corners | 24 to 30 s | about 85 s |
+| model_en_driver_length | model_decode, 5 corners | 49 to 82 s (83 to 133 s of CPU) | about 335 s |
+| seq_clamp_early | `make seq` and seq_tb | 3 s | about 3 s |
+| layout_wrong_predecode | redrawn rowdrv8 and its LVS | 3 s | 3 s (timed) |
 
 The datasheet (doc/datasheet.md) gives the timing parameters, the power and the model with its equations, agreement and read-failure curve.
 

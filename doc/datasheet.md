@@ -120,6 +120,10 @@ The table below gives every row of the specification and the project's own rows 
 | cell_write_fails (own) | 0 in every sample | 0, 50 samples a corner | every corner | extracted core | cellmargin |
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
+| precharge_race_margin (own) | at least 50 ps | 100.1 ps | ff_hot | extracted core | race |
+| model_decode_row63 (own) | at most 10% | 3.85% | sf_cold | model | model_decode |
+
+The last two rows came after that run, and their figures come from `signoff sim signoff/sram128x32.toml race --corner C` and `signoff sim signoff/sram128x32.toml model_decode --corner C` at each corner on the revision that added them.
 
 The wordline delay of every corner is plotted below from the same run.
 
@@ -262,6 +266,16 @@ The agreement of the decode delay is given in the table below, with the limit of
 | sf_cold | 0.4677 | 0.4499 | 3.96% |
 | fs_hot | 0.4295 | 0.4435 | 3.17% |
 
+The model's decode part also runs on its own (`model/bench.py --decode`, bench model_decode). It characterises the gates of the timed path at the corner and compares the modelled delay through the three predecode lines of row 63, which reach its driver at their far tap, with one access of row 63 on transistors (benches/decode_row63.sp, the decode bench's circuit and loads). Its figures are given in the table below, from `signoff sim signoff/sram128x32.toml model_decode --corner C` on the revision that added it. The transistor figure of one access is within 0.8 ps of the decode bench's worst address in the CI run at every corner.
+
+| Corner | Model, ns | Transistors, row 63, ns | Error | Run time |
+|---|---|---|---|---|
+| tt | 0.3610 | 0.3579 | 0.88% | 52 s |
+| ss_cold | 0.5136 | 0.5003 | 2.67% | 67 s |
+| ff_hot | 0.2953 | 0.2989 | 1.20% | 61 s |
+| sf_cold | 0.4677 | 0.4504 | 3.85% | 80 s |
+| fs_hot | 0.4295 | 0.4431 | 3.08% | 72 s |
+
 The agreement and the modelled read-failure probability against cycle time are plotted below by `make plots` from the model bench of a sign-off run.
 
 ![Decode delay, model against transistors](model_agreement.png)
@@ -293,6 +307,7 @@ CI builds everything from source and runs `signoff run` on each configuration in
 | Bench | Corners | Rows |
 |---|---|---|
 | decode | every corner | wl_delay, precharge_off_margin |
+| race | every corner | precharge_race_margin |
 | pattern | every corner, and ss_cold at tclk_ns = 6.667 | pattern_100m, pattern_tt, bitline_split, pattern_150m_slow |
 | wake | every corner | wake_first_access, wake_wl_quiet, wake_rail_r1, wake_inrush |
 | leak | ff_hot | pd_leakage |
@@ -301,20 +316,21 @@ CI builds everything from source and runs `signoff run` on each configuration in
 | column | every corner | column_split |
 | cellmargin | every corner, 50 samples a corner | cell_read_flips, cell_write_fails |
 | model | every corner | model_decode_agreement, model_pfail_100m_slow |
+| model_decode | every corner | model_decode_row63 |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |
 
-signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit 7fb0e6d took 9243 s of wall time on 8 cores, over the 30-minute aim, because each whole-circuit run takes 13 to 25 minutes on one thread.
+signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit 7fb0e6d took 9243 s of wall time on 8 cores, over the 30-minute aim, because each whole-circuit run takes 13 to 25 minutes on one thread. The wake bench has since been cut to one read before its entry and takes 5 min 32 s at tt against 21 min 31 s before, with the same figures.
 
 The planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below.
 
 | Fault | Kind | Slip | Must fail |
 |---|---|---|---|
-| decode_precharge_from_en | circuit | the precharge NOR takes EN in place of the CLK pin | precharge_off_margin |
+| decode_precharge_from_en | circuit | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin |
 | layout_wrong_predecode | layout | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 |
-| model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_agreement |
+| model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_row63 |
 | seq_clamp_early | logic | CLAMP leaves out the ramping state and falls at the release edge | seq_bench |
 
-In the CI run of commit 7fb0e6d every fault was caught: the decode fault gave a precharge margin of 19.35 ps at ff_hot, the layout fault failed the LVS of rowdrv8, the model fault gave decode_err_pct of 31.3% to 37.3% at every corner, and the logic fault gave 1270 failures in seq_tb.
+In the CI run of commit 7fb0e6d every fault was caught: the decode fault gave a precharge margin of 19.35 ps at ff_hot, the layout fault failed the LVS of rowdrv8, the model fault gave decode_err_pct of 31.3% to 37.3% at every corner, and the logic fault gave 1270 failures in seq_tb. The two circuit faults were then aimed at the race and model_decode benches, which take about a minute a corner against about 5 minutes for the decode bench and the model. On a copy with each patch applied, `signoff sim` of the bench at each corner gave a race margin of 41.6 ps (tt), 79.6 ps (ss_cold), 25.8 ps (ff_hot), 58.5 ps (sf_cold) and 65.7 ps (fs_hot), and a model_decode error of 32.0% (tt), 35.0% (ss_cold), 31.2% (ff_hot), 37.5% (sf_cold) and 34.8% (fs_hot), so both are caught.
 
 Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there.
 

@@ -20,6 +20,7 @@ Each note records a design failure met while building the circuit, with its caus
 6. **First resized PREB branch 46 ps ahead at ff_hot (schematic, decode bench).** With 9 um of the CLK pin, the branch cleared 65 ps at tt but only 45.9 ps at ff_hot. The branch now takes 13 um, the EN NAND2 gives up 5 fF, and the stage count stays at four so that the driver works at a small effort. The margin on the extracted core is now 94 ps at ff_hot and 125 ps at tt.
 7. **Row driver no longer fitted its row (layout script).** Moving 5 fF of the pin from the EN NAND2 rescaled the timed path, and the row NAND3 came out at four NMOS fingers of 1.48 um, which leaves no room for the gate contacts in a 2.4 um row. FINGER_MAX of rowdrv8 is now 1.45 um, which gives five fingers of 1.185 um.
 8. **Extracted core doubled the memory of the whole-circuit benches (tt, pattern and wake).** The extracted rowdrv8 and predec2to4 list every finger as its own device, about 3,000 more, and each whole-circuit run grew from about 2.9 GB to 5 GB. A pattern run was stopped by the kernel for lack of memory while four other benches ran. CI now runs signoff with four jobs at once instead of six.
+9. **Precharge race measured only on the whole decode bench (every corner).** The planted PREB fault was caught by precharge_off_margin, so its check ran the decode bench (7.5 cycles, about 5 minutes and 3.5 GB at tt) at five corners. The race bench (benches/race.sp) now holds the same circuit and loads on one rising CLK of row 0 from rest, with real access gates on WL0 alone, and the fault is aimed at its own row precharge_race_margin. The first cut took 55 s at tt, of which 35 s was a transient of 614 points from a 5 ps step and 1 ns of rest before the edge. A 10 ps step and 0.2 ns of rest give 154 points and 28 s with the margin within 0.9 ps (133.0 against 132.1 ps). The single access reads 7 ps above the decode bench's worst access at tt (132.1 against 125.1 ps). At the decode bench's 20 ps step it reads 129.9 ps, as the decode bench's own first access does, and the worst access there is the second access of row 0, after row 63.
 
 ## 3. Whole-circuit benches
 
@@ -27,6 +28,7 @@ Each note records a design failure met while building the circuit, with its caus
 2. **Precharge released only 8 ps before the near-end wordline (tt, pattern deck cut to 9 cycles).** With the absent slices and the 48 outside columns on PREB, PREB crosses 50% 238 ps after CLK and the near-end wordline of row 0 reaches 10% at 247 ps. Without those loads the margin is 60 ps. The cause is the PREB path from the CLK pin (a minimum inverter, the CKP buffer, the NOR2 and the driver) into about 0.5 pF. The branch was later resized (section 2, note 5).
 
 3. **Column bench over its time limit (sf_cold).** Once predec2to4 and rowdrv8 were simulated from their extraction, one column run took over 5 minutes at sf_cold and timed out. The bench now uses KLU and a 40 ps print step, and takes 108 to 134 s with figures within 0.3% of the slower run.
+4. **Wake bench of 21.5 minutes (tt).** The bench read all 32 words before the entry write, although its cells start from .ic and the monitor checks every kept bit at the end, so 31 of its 51 edges checked nothing that the end check does not. The first wake now reads one word of 1s (so Q must leave 0) and the entry write follows on the next edge, with both releases, the reset while parked, the park of six edges, the three reads after the second release, the quiet windows and the end check as before. The run fell from 21 min 31 s (1055 s of CPU) to 5 min 32 s (319 s of CPU) at tt with the same 4.96 GB, and wl_max_v, vddp_r1_ratio and inrush_ma are unchanged (0.0340 V, 0.99963 VDD, 10.60 mA).
 
 ## 4. Header and sequencer
 
@@ -46,3 +48,4 @@ Each note records a design failure met while building the circuit, with its caus
 2. **Mismatch samples with one seed each (model bench).** The header's `.option seed` wins over a second one in the deck, and ngspice warns about the repeat, so every run drew the same sample. The model places its 20 sense amplifiers and 200 cells as instances of one run, each with its own draw.
 3. **Minimum CLK high time of 2.34 ns in the model against 1.555 ns on transistors (ss_cold).** The model first counted CLK to SAE at the amplifier and the decision after it, as if EN gated SAE at its output. EN gates the sense-enable NAND3 ahead of its three buffers, so the pulse starts when the chain reaches that gate and is cut when EN falls there. The model now takes the chain at the gate, less CLK falling to EN falling, plus the decision time, and gives 1.594 ns (`make timing`, column bench, passes at 1.555 ns and fails at 1.484 ns).
 4. **Clock to Q of 3.2 ns at the minimum cycle (ss_cold, column bench at 4.5 ns).** With a low phase of 2.25 ns the bitlines are not fully restored, the split falls to 1071 mV and the read of a 1 is late. The minimum cycle is set by the low time, and the datasheet states it.
+5. **Model's decode part as slow as the whole model (tt, model bench).** The decode deck took 295 s of the model's 302 s at tt, and the other eight decks from under 1 s to 32 s each, two at a time. A fault that the model cannot see therefore needed the whole model at five corners. The decode part now also runs on its own (`model/bench.py --decode`, bench model_decode) against one access of row 63 (benches/decode_row63.sp), whose driver is at the far tap of all three of its predecode lines, and takes 52 to 80 s a corner. Its error is within 0.25 points of the whole model's at every corner (0.88% against 0.80% at tt, 1.20% against 1.43% at ff_hot, 3.85% against 3.96% at sf_cold).

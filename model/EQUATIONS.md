@@ -16,6 +16,8 @@ taken to tap $m$. For the eight-segment wordline, whose end nodes carry half a s
 
 $$t_{CLK\text{-}WL} = \max_{\text{lines}} \Big( \sum_i d_i + t_{w,EN} + t_{w,line} + t_{w,WL} \Big).$$
 
+The decode part on its own (`bench.py --decode`) takes the maximum over the three lines of row 63 alone, PA3, PB3 and PC3, each of which reaches the row's driver at its far tap, and compares it with one access of row 63 on transistors.
+
 The stages of the timed path are listed below.
 
 | Stage | Cell | Gate | Output edge | Load |
