@@ -43,7 +43,7 @@ Each note records a design failure met while building the circuit, with its caus
 7. **CLAMP too slow from a dfstp_1 (tt).** It took 1.8 ns from the clock into 200 fF. The CLAMP flip-flop is a dfstp_4, which gives 0.71 ns.
 8. **Supply node cut off in ngspice (ff_hot, leak bench).** On a subcircuit call with about 100 or more nodes, ngspice 45 cut a node named like a parameter (`vdd`) off its devices, so the VDD current read exactly 0. Bench supply nodes are named `vdd_rail` and `vdda_rail`.
 9. **Reset released two edges late in the first bench schedules.** The sequencer synchronises the release of RST_N over two edges, so the release edge r is the third edge after RST_N rises. The bench generator now places the first access at r+2 from that edge.
-10. **Header sections twice as strong at ff_hot once merged by width (header deck).** Written first as one device of the summed width and nf (w=120 nf=24 and w=1000 nf=200), the sections measured 29.1 and 3.49 ohm at ff_hot against 60.6 and 7.27 ohm as separate 5 um fingers, and the leak bench gave 0.0439 uA against 0.0464 uA. ngspice picks the kit's model bin by an instance's whole width, and at ff_hot the bin of a 5 um finger gives about 7,270 ohm um against about 3,500 for the wide bins, while at tt and ss_cold every width is within 4%. Each section is now one 5 um instance with m equal to its finger count, which keeps the finger's bin. It gives 7.27265 ohm for the main section at ff_hot, the same as 200 fingers to the last digit, and the leak bench gives 0.0464 uA again. The merged extraction of the drawn core uses m for the same reason.
+10. **Header sections twice as strong at ff_hot once merged by width (header deck).** Written first as one device of the summed width and nf (w=120 nf=24 and w=1000 nf=200), the sections measured 29.1 and 3.49 ohm at ff_hot against 60.6 and 7.27 ohm as separate 5 um fingers, and the leak bench gave 0.0439 uA against 0.0464 uA. ngspice picks the kit's model bin by an instance's whole width, and at ff_hot the bin of a 5 um finger gives about 7,270 ohm um against about 3,500 for the wide bins, while at tt and ss_cold every width is within 4%. Each section is now one 5 um instance with m equal to its finger count, which keeps the finger's bin. It gives 7.27265 ohm for the main section at ff_hot, the same as 200 fingers to the last digit, and the leak bench gives 0.0464 uA again. The merged extraction of the drawn core uses m for the same reason. The hand-written schematics still give a device of several fingers as one instance with nf (the EN driver PMOS of clkgen, w=53.83 nf=14, for one), which takes the bin of its whole width. In an operating-point deck such a device differs from m copies of its finger by 3 to 5% (that PMOS at ff_hot and ss_cold, 50 mV across it) and by 12% (the CLK NAND2 NMOS, w=12.38 nf=4, at ff_hot). The blocks that are not drawn are simulated so until they are drawn and extracted.
 
 ## 5. Model and timing
 
