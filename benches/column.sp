@@ -1,10 +1,13 @@
-column bench: one column pair written and read at 100 MHz
+column bench: one column pair through writes and reads in the worst order
 * ------------------------------------------------------------------------------
-* column.sp        one column pair through write and read
+* column.sp        one column pair through writes and reads
 * ------------------------------------------------------------------------------
-* Row 56 and bit 31 (columns 62 and 63), at the far ends of the predecode lines
-* and of the wordline. The selected cell starts at 1 and is written 0, read,
-* written 1 and read again.
+* Column 62 (bit 31, A[0] = 0) at the far ends of the predecode lines and of
+* the wordline. Cell 56 starts at 1, cell 57 holds 1 and cell 58 holds 0. Each
+* read follows a read or a write of the opposite value on the same pair, so
+* the line that the last access left low opposes it:
+*   edge 1 write 0 to row 56, edge 2 read row 57 (1), edge 3 read row 56 (0),
+*   edge 4 read row 57 (1), edge 5 write 1 to row 56, edge 6 read row 58 (0).
 
 .param tclk_ns=10
 .param edge_ps=80
@@ -38,8 +41,8 @@ VISO  iso_src   0 0
 RISO  iso_src   iso 300
 
 * ==== Inputs ==================================================================
-* Rising edges at 1 to 4 cycles. Every input changes at the falling edge
-* before the access, through 100 ohm with 80 ps edges.
+* Rising edges at 1 to 6 cycles. Every input changes half a cycle before the
+* access, through 100 ohm with 80 ps edges.
 .param tr={edge_ps*1e-12}
 .param period={tclk_ns*1e-9}
 .param high={thigh_ns > 0 ? thigh_ns*1e-9 : 0.5*period}
@@ -47,19 +50,21 @@ RISO  iso_src   iso 300
 VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {high-tr} {period})
 RCLK clk_src clk 100
 
-* write 0, read, write 1, read
-VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0)
-VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {2.5*period} 0 {2.5*period+tr} {vdd} {3.5*period} {vdd} {3.5*period+tr} 0)
-VD31 d31_src 0 PWL(0 0 {2.5*period} 0 {2.5*period+tr} {vdd})
-* A = 112: row 56 and A[0] = 0
+* write 0, read, read, read, write 1, read
+VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0)
+VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {4.5*period} 0 {4.5*period+tr} {vdd} {5.5*period} {vdd} {5.5*period+tr} 0)
+VD31 d31_src 0 PWL(0 0 {4.5*period} 0 {4.5*period+tr} {vdd})
+* rows 56, 57, 56, 57, 56, 58 with A[0] = 0: A1 picks row 57, A2 row 58
 VAHI a_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd})
+VA1  a1_src 0 PWL(0 0 {1.5*period} 0 {1.5*period+tr} {vdd} {2.5*period} {vdd} {2.5*period+tr} 0 {3.5*period} 0 {3.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0)
+VA2  a2_src 0 PWL(0 0 {5.5*period} 0 {5.5*period+tr} {vdd})
 VALO alow_src 0 0
 RCE  ce_src   ce  100
 RWE  we_src   we  100
 RD31 d31_src  d31 100
 RA0  alow_src a0  100
-RA1  alow_src a1  100
-RA2  alow_src a2  100
+RA1  a1_src   a1  100
+RA2  a2_src   a2  100
 RA3  alow_src a3  100
 RA4  a_src    a4  100
 RA5  a_src    a5  100
@@ -256,8 +261,8 @@ Xi31 qi31 iso q31 vdd_rail 0 sram_iso
 CQ31 q31 0 10f
 
 * ==== Initial state ==========================================================
-* Checkerboard, but the selected cell holds 1 so that the first write flips it.
-* The sense latch starts at Q = 1, so that the first read must move it.
+* Checkerboard, but cell 56 holds 1 so that the first write flips it. The
+* sense latch starts at Q = 0, so that the first read, of a 1, must move it.
 .ic v(xc48_62.qb)={vdda} v(xc48_62.q)=0
 .ic v(xc48_63.q)={vdda} v(xc48_63.qb)=0
 .ic v(xc49_62.q)={vdda} v(xc49_62.qb)=0
@@ -290,53 +295,92 @@ CQ31 q31 0 10f
 .ic v(xc62_63.q)={vdda} v(xc62_63.qb)=0
 .ic v(xc63_62.q)={vdda} v(xc63_62.qb)=0
 .ic v(xc63_63.qb)={vdda} v(xc63_63.q)=0
-.ic v(xs31.xsa.a)=0 v(xs31.xsa.b)={vdd}
+.ic v(xs31.xsa.a)={vdd} v(xs31.xsa.b)=0
 
 * ==== Analysis ================================================================
-.save v(clk) v(wlf56) v(sae) v(preb) v(vddp) v(q31) v(bl62) v(blb62)
+.save v(clk) v(wlf56) v(wlf57) v(wlf58) v(sae) v(preb) v(vddp) v(q31) v(bl62) v(blb62)
 .save v(xs31.dl) v(xs31.dlb) i(vcell_bl) i(vcell_blb)
 .save v(xc56_62.q) v(xc56_62.qb) v(xc56_63.q) v(xc56_63.qb)
+.save v(xc57_62.q) v(xc57_62.qb) v(xc58_62.q) v(xc58_62.qb)
 
 * KLU more than halves the run time with the extracted decoder cells.
 .option klu
 .csparam vhalf={vdd/2}
 .csparam cycle={tclk_ns*1e-9}
-.csparam tstop={5*tclk_ns*1e-9}
+.csparam tstop={7*tclk_ns*1e-9}
 
 .control
 tran 40p $&tstop
 
-* wordline and sense enable of each read
-meas tran wl_read0  when v(wlf56)=$&vhalf rise=2 > /dev/null
-meas tran wl_read1  when v(wlf56)=$&vhalf rise=4 > /dev/null
-meas tran sae_read0 when v(sae)=$&vhalf rise=1 > /dev/null
-meas tran sae_read1 when v(sae)=$&vhalf rise=2 > /dev/null
-let t_wl_sae_ns = min(sae_read0 - wl_read0, sae_read1 - wl_read1) * 1e9
+* wordline and sense enable of each read, found inside its own cycle
+let edge2 = 2 * cycle
+let edge3 = 3 * cycle
+let edge4 = 4 * cycle
+let edge6 = 6 * cycle
+let next2 = edge2 + cycle
+let next3 = edge3 + cycle
+let next4 = edge4 + cycle
+let next6 = edge6 + cycle
+meas tran wl_read2  when v(wlf57)=$&vhalf rise=1 from=$&edge2 to=$&next2 > /dev/null
+meas tran wl_read3  when v(wlf56)=$&vhalf rise=1 from=$&edge3 to=$&next3 > /dev/null
+meas tran wl_read4  when v(wlf57)=$&vhalf rise=1 from=$&edge4 to=$&next4 > /dev/null
+meas tran wl_read6  when v(wlf58)=$&vhalf rise=1 from=$&edge6 to=$&next6 > /dev/null
+meas tran sae_read2 when v(sae)=$&vhalf rise=1 from=$&edge2 to=$&next2 > /dev/null
+meas tran sae_read3 when v(sae)=$&vhalf rise=1 from=$&edge3 to=$&next3 > /dev/null
+meas tran sae_read4 when v(sae)=$&vhalf rise=1 from=$&edge4 to=$&next4 > /dev/null
+meas tran sae_read6 when v(sae)=$&vhalf rise=1 from=$&edge6 to=$&next6 > /dev/null
+let develop2 = sae_read2 - wl_read2
+let develop3 = sae_read3 - wl_read3
+let develop4 = sae_read4 - wl_read4
+let develop6 = sae_read6 - wl_read6
+compose develop values $&develop2 $&develop3 $&develop4 $&develop6
+let t_wl_sae_ns = vecmin(develop) * 1e9
 
-* split toward the stored value: BLB side high for a 0, BL side for a 1
-let split = v(xs31.dlb) - v(xs31.dl)
-meas tran split_read0 find split at=$&sae_read0 > /dev/null
-meas tran split_read1 find split at=$&sae_read1 > /dev/null
-let split_mv = min(split_read0, -split_read1) * 1e3
+* Split toward the stored value (DL high for a 1, DLB for a 0), so that a
+* residue that outweighs the cell gives a negative split. The lower input's
+* level is taken in the read that gives the smallest split.
+let split = v(xs31.dl) - v(xs31.dlb)
+let lower = (v(xs31.dl) + v(xs31.dlb) - abs(v(xs31.dl) - v(xs31.dlb))) / 2
+meas tran split_read2 find split at=$&sae_read2 > /dev/null
+meas tran split_read3 find split at=$&sae_read3 > /dev/null
+meas tran split_read4 find split at=$&sae_read4 > /dev/null
+meas tran split_read6 find split at=$&sae_read6 > /dev/null
+meas tran low_read2 find lower at=$&sae_read2 > /dev/null
+meas tran low_read3 find lower at=$&sae_read3 > /dev/null
+meas tran low_read4 find lower at=$&sae_read4 > /dev/null
+meas tran low_read6 find lower at=$&sae_read6 > /dev/null
+let split_v = split_read2
+let sense_low_v = low_read2
+if -split_read3 < split_v
+  let split_v = -split_read3
+  let sense_low_v = low_read3
+end
+if split_read4 < split_v
+  let split_v = split_read4
+  let sense_low_v = low_read4
+end
+if -split_read6 < split_v
+  let split_v = -split_read6
+  let sense_low_v = low_read6
+end
+let split_mv = split_v * 1e3
 
-* cell current and bitline capacitance from wordline at 50% to sense enable
-meas tran charge0 integ i(vcell_bl)  from=$&wl_read0 to=$&sae_read0 > /dev/null
-meas tran charge1 integ i(vcell_blb) from=$&wl_read1 to=$&sae_read1 > /dev/null
-meas tran bl_start0 find v(bl62)  at=$&wl_read0 > /dev/null
-meas tran bl_end0   find v(bl62)  at=$&sae_read0 > /dev/null
-meas tran bl_start1 find v(blb62) at=$&wl_read1 > /dev/null
-meas tran bl_end1   find v(blb62) at=$&sae_read1 > /dev/null
-let i_read_ua = min(charge0 / (sae_read0 - wl_read0), charge1 / (sae_read1 - wl_read1)) * 1e6
-let c_bitline_ff = max(charge0 / (bl_start0 - bl_end0), charge1 / (bl_start1 - bl_end1)) * 1e15
+* cell current and bitline capacitance of row 56's read of a 0, from wordline
+* at 50% to sense enable
+meas tran charge3 integ i(vcell_bl) from=$&wl_read3 to=$&sae_read3 > /dev/null
+meas tran bl_start3 find v(bl62) at=$&wl_read3 > /dev/null
+meas tran bl_end3   find v(bl62) at=$&sae_read3 > /dev/null
+let i_read_ua = charge3 / (sae_read3 - wl_read3) * 1e6
+let c_bitline_ff = charge3 / (bl_start3 - bl_end3) * 1e15
 
 * writes: wordline at 50% to the cell's nodes crossing. A write that fails
 * leaves the crossing unfound, so each starts from -1 and counts as an error.
 let edge_write0 = cycle
-let edge_write1 = 3 * cycle
+let edge_write1 = 5 * cycle
 let end_write0 = 2 * cycle - 0.1e-9
-let end_write1 = 4 * cycle - 0.1e-9
-meas tran wl_write0 when v(wlf56)=$&vhalf rise=1 > /dev/null
-meas tran wl_write1 when v(wlf56)=$&vhalf rise=3 > /dev/null
+let end_write1 = 6 * cycle - 0.1e-9
+meas tran wl_write0 when v(wlf56)=$&vhalf rise=1 from=$&edge_write0 to=$&end_write0 > /dev/null
+meas tran wl_write1 when v(wlf56)=$&vhalf rise=1 from=$&edge_write1 to=$&end_write1 > /dev/null
 let flip_write0 = -1
 let flip_write1 = -1
 meas tran flip_write0 when v(xc56_62.q)=v(xc56_62.qb) cross=1 from=$&edge_write0 to=$&end_write0 > /dev/null
@@ -344,33 +388,45 @@ meas tran flip_write1 when v(xc56_62.q)=v(xc56_62.qb) cross=1 from=$&edge_write1
 
 * ==== Errors ==================================================================
 * a write that did not flip the cell, a read that left Q wrong, sense enable
-* in a write cycle, and the half-selected cell of column 63 disturbed
+* in a write cycle, a read cell disturbed and the half-selected cell of
+* column 63 disturbed
 let cell = v(xc56_62.q) - v(xc56_62.qb)
+let cell57 = v(xc57_62.q) - v(xc57_62.qb)
+let cell58 = v(xc58_62.q) - v(xc58_62.qb)
 let neighbour = v(xc56_63.q) - v(xc56_63.qb)
-let q_check0 = 3 * cycle - 0.1e-9
-let q_check1 = 5 * cycle - 0.1e-9
+let q_check2 = next2 - 0.1e-9
+let q_check3 = next3 - 0.1e-9
+let q_check4 = next4 - 0.1e-9
+let q_check6 = next6 - 0.1e-9
 meas tran cell_write0 find cell at=$&end_write0 > /dev/null
 meas tran cell_write1 find cell at=$&end_write1 > /dev/null
-meas tran q_read0 find v(q31) at=$&q_check0 > /dev/null
-meas tran q_read1 find v(q31) at=$&q_check1 > /dev/null
+meas tran q_read2 find v(q31) at=$&q_check2 > /dev/null
+meas tran q_read3 find v(q31) at=$&q_check3 > /dev/null
+meas tran q_read4 find v(q31) at=$&q_check4 > /dev/null
+meas tran q_read6 find v(q31) at=$&q_check6 > /dev/null
 meas tran sae_write0 max v(sae) from=$&edge_write0 to=$&end_write0 > /dev/null
 meas tran sae_write1 max v(sae) from=$&edge_write1 to=$&end_write1 > /dev/null
-meas tran neighbour_end find neighbour at=$&q_check1 > /dev/null
+meas tran cell57_end find cell57 at=$&q_check6 > /dev/null
+meas tran cell58_end find cell58 at=$&q_check6 > /dev/null
+meas tran neighbour_end find neighbour at=$&q_check6 > /dev/null
 let errors = (flip_write0 lt 0) + (flip_write1 lt 0) + (cell_write0 gt 0) + (cell_write1 lt 0)
-let errors = errors + (q_read0 gt vhalf) + (q_read1 lt vhalf)
-let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf) + (neighbour_end lt 0)
+let errors = errors + (q_read2 lt vhalf) + (q_read3 gt vhalf) + (q_read4 lt vhalf) + (q_read6 gt vhalf)
+let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf)
+let errors = errors + (cell57_end lt 0) + (cell58_end gt 0) + (neighbour_end lt 0)
 
 echo "errors = $&errors"
 echo "split_mv = $&split_mv"
+echo "sense_low_v = $&sense_low_v"
 echo "i_read_ua = $&i_read_ua"
 echo "c_bitline_ff = $&c_bitline_ff"
 echo "t_wl_sae_ns = $&t_wl_sae_ns"
 
-* clock to Q of each read, in seconds; a read that leaves Q alone prints none
-let edge_read0 = 2 * cycle
-let edge_read1 = 4 * cycle
-meas tran clk_q_read0 trig v(clk) val=$&vhalf rise=2 targ v(q31) val=$&vhalf fall=1 td=$&edge_read0
-meas tran clk_q_read1 trig v(clk) val=$&vhalf rise=4 targ v(q31) val=$&vhalf rise=1 td=$&edge_read1
+* clock to Q of each read, in seconds, named by the access before it; a read
+* that leaves Q alone prints none
+meas tran clk_q_write0_read1 trig v(clk) val=$&vhalf rise=2 targ v(q31) val=$&vhalf rise=1 td=$&edge2
+meas tran clk_q_read1_read0  trig v(clk) val=$&vhalf rise=3 targ v(q31) val=$&vhalf fall=1 td=$&edge3
+meas tran clk_q_read0_read1  trig v(clk) val=$&vhalf rise=4 targ v(q31) val=$&vhalf rise=1 td=$&edge4
+meas tran clk_q_write1_read0 trig v(clk) val=$&vhalf rise=6 targ v(q31) val=$&vhalf fall=1 td=$&edge6
 
 if flip_write0 gt 0 and flip_write1 gt 0
   let t_write_ns = max(flip_write0 - wl_write0, flip_write1 - wl_write1) * 1e9

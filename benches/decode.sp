@@ -273,6 +273,42 @@ else
   echo "precharge_off_margin_ps withheld: a PREB or wordline crossing was not found"
 end
 
+* precharge on behind the selected row, every access: the far end of the
+* selected wordline at 10% of VDD falling against PREB at 90% of VDDP falling
+let margins_on = vector(6)
+let measured_on = 1
+let k = 0
+while k < 6
+  let start = tfirst + (k + 0.5) * period - 0.1e-9
+  let stop = start + 0.5 * period
+  let tpre = -1
+  let twl = -1
+  meas tran tpre when preb_ratio=0.9 fall=1 from=$&start to=$&stop > /dev/null
+  if k eq 0 or k eq 2
+    meas tran twl when v(wlf0)=$&vtenth fall=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 1
+    meas tran twl when v(wlf63)=$&vtenth fall=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 3 or k eq 5
+    meas tran twl when v(wlf21)=$&vtenth fall=1 from=$&start to=$&stop > /dev/null
+  end
+  if k eq 4
+    meas tran twl when v(wlf42)=$&vtenth fall=1 from=$&start to=$&stop > /dev/null
+  end
+  if tpre < 0 or twl < 0
+    let measured_on = 0
+  end
+  let margins_on[k] = tpre - twl
+  let k = k + 1
+end
+let precharge_on_margin_ps = vecmin(margins_on) * 1e12
+if measured_on
+  echo "precharge_on_margin_ps = $&precharge_on_margin_ps"
+else
+  echo "precharge_on_margin_ps withheld: a PREB or wordline crossing was not found"
+end
+
 * lowest VDDP once the rail has settled
 let settled = tfirst - 1e-9
 meas tran vmin min v(vddp) from=$&settled > /dev/null

@@ -5,23 +5,26 @@
 .subckt senstim EN CLK WET WEC PREB WEN SAE VDDP VSS
 
 * ==== Delay chain from EN =====================================================
-* Long-channel inverters (l = 0.55 um) give the delay in few stages, about
-* 1.1 ns from EN to SAE at tt. That puts SAE at least 0.5 ns behind the far-end
-* wordline, and the falling chain holds precharge off until the wordline is down.
-XC1P c1    EN    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC1N c1    EN    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2P c2    c1    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC2N c2    c1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3P c3    c2    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC3N c3    c2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4P c4    c3    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC4N c4    c3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC5P c5    c4    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC5N c5    c4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Skewed so that only the rising edge is slow. The devices that pass EN rising
+* (N, P, N, P, N, then the last P) are long-channel, and at l = 0.69 um they
+* keep the 0.93 ns from EN to chain at tt of the former symmetric chain, which
+* puts SAE at least 0.5 ns behind the far-end wordline. The others are short,
+* so the chain falls about 0.4 ns after EN and precharge returns soon after
+* the wordline is down.
+XC1P c1    EN    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
+XC1N c1    EN    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
+XC2P c2    c1    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.69 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
+XC2N c2    c1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
+XC3P c3    c2    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
+XC3N c3    c2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
+XC4P c4    c3    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.69 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
+XC4N c4    c3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
+XC5P c5    c4    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
+XC5N c5    c4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
 
-* last stage at short length, so that chain has a sharp edge into three gates
-XC6P chain c5    VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XC6N chain c5    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* last stage: a short PMOS gives chain a sharp rising edge into three gates
+XC6P chain c5    VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ SAE edge
+XC6N chain c5    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, holds precharge off until the far-end wordline is down
 
 * ==== Sense enable: SAE = chain and EN and WEC ================================
 * chain nearest the output, because it arrives last

@@ -17,6 +17,8 @@ from equations import ModelError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES_NS     = range(3, 21)
 CYCLE_100M_NS = 10
+CYCLE_RANGE   = (2e-9, 10e-9)     # search of the minimum cycle, as the timing sweep
+SPLIT_MIN     = 0.150             # split that the timing sweep asks of a read
 JOBS          = 2                 # ngspice runs at once
 
 
@@ -58,6 +60,7 @@ def simulate(setup):
         offsets = pool.submit(ch.offsets, setup, folder / "offset")
         cells = pool.submit(ch.cell_currents, setup, folder / "cells")
         noise = pool.submit(ch.noise, setup, folder / "noise")
+        floor = pool.submit(ch.input_floor, setup, folder / "floor")
         results = {
             "decode": decode.result(),
             "gates": {name: future.result() for name, future in gates.items()},
@@ -65,6 +68,7 @@ def simulate(setup):
             "offsets": offsets.result(),
             "cells": cells.result(),
             "noise": noise.result(),
+            "floor": floor.result(),
         }
     return results
 
@@ -102,17 +106,34 @@ def main():
     noise, t_decide = results["noise"]["noise"], results["noise"]["t_decide"]
     sigma = eq.combined_sigma(spread, offset_sigma, noise)
 
-    # failure against cycle time, 50% duty
+    # failure against cycle time, 50% duty. In the worst order a read follows
+    # a write of the other value on its column, so the line that it must leave
+    # high starts the low phase at 0 V.
     decode = results["decode"]
     t_high_min = eq.minimum_high_time(decode["t_clk_chain"], decode["t_clk_en_fall"], t_decide)
+    v_floor = results["floor"]
+
+    def read_at(cycle):
+        half = 0.5 * cycle
+        window = eq.restore_window(half, decode["t_clk_pre_on"], decode["t_clk_pre_off"])
+        residue = eq.residual(setup["vdd"], window, column["tau_restore"])
+        return half, residue, eq.higher_input(setup["vdd"], residue)
+
     curve, residuals = {}, {}
     for cycle in CYCLES_NS:
-        half = cycle * 0.5e-9
-        drop = eq.bitline_drop(i_read, half, c_bitline, setup["vdd"])
-        window = eq.restore_window(half, decode["t_clk_pre_on"], decode["t_clk_pre_off"])
-        residuals[cycle] = eq.residual(drop, window, column["tau_restore"])
+        half, residuals[cycle], v_high = read_at(cycle * 1e-9)
         margin = eq.sense_margin(split, residuals[cycle], offset_mean)
-        curve[cycle] = eq.log10_fail_at(half, t_high_min, margin, sigma)
+        curve[cycle] = eq.log10_fail_at(half, t_high_min, v_high, v_floor, margin, sigma)
+
+    # the shortest cycle by the timing sweep's rule: sense enable fires, the
+    # higher input clears the floor and the split less the residue is 150 mV
+    def sweep_rule(cycle):
+        half, residue, v_high = read_at(cycle)
+        return eq.sense_fires(half, t_high_min) and v_high >= v_floor and split - residue >= SPLIT_MIN
+
+    t_cycle_min = eq.minimum_cycle(sweep_rule, *CYCLE_RANGE)
+    if t_cycle_min is None:
+        raise ModelError(f"no cycle up to {CYCLE_RANGE[1] * 1e9:g} ns reads by the sweep's rule")
 
     # figures
     figure("tau_ps", tau * 1e12)
@@ -137,6 +158,8 @@ def main():
     figure("noise_mv", noise * 1e3)
     figure("t_decide_ns", t_decide * 1e9)
     figure("t_high_min_ns", t_high_min * 1e9)
+    figure("input_floor_v", v_floor)
+    figure("t_cycle_min_ns", t_cycle_min * 1e9)
     figure("log10_pfail_100m", curve[CYCLE_100M_NS])
     for cycle, value in curve.items():
         figure(f"log10_pfail_t{cycle}ns", value)

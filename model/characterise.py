@@ -474,3 +474,92 @@ def noise(setup, folder):
     if values["t_decide_ps"] <= 0 or values["noise_uv"] <= 0:
         raise ModelError(f"noise deck gave {values}")
     return {"noise": values["noise_uv"] * 1e-6, "t_decide": values["t_decide_ps"] * 1e-12}
+
+
+# ==== Sense amplifier input floor ==============================================
+FLOOR = """
+.param split_cm=0.125
+.param diff_mv=20
+.param vhigh={{vdd}}
+.param vlow={{vdd - split_cm - diff_mv / 2000}}
+
+* ==== Amplifier ===============================================================
+* Inputs and loads as in the decision deck. The first run is the decision on
+* 20 mV near VDDP; each later run holds DLB at 0 V and DL at vhigh, as a read
+* finds them when a residue has pulled the line that must stay high down.
+VVDD  vdd_node 0 {{vdd}}
+RVDDP vdd_node vddp 1
+VDL   dl_src  0 {{vhigh}}
+VDLB  dlb_src 0 {{vlow}}
+RDL   dl_src  dl  1k
+RDLB  dlb_src dlb 1k
+CDL   dl  0 60f
+CDLB  dlb 0 60f
+VSAE  sae_src 0 pulse(0 {{vdd}} 0.4n 80p 80p 2n 4n)
+RSAE  sae_src sae 200
+VCLAMP clamp_src 0 pulse({{vdd}} 0 0.15n 80p 80p 4n 8n)
+RCLAMP clamp_src clamp 300
+XT dl dlb sae clamp qt vddp 0 senseamp
+.save v(sae) v(xt.outp) v(xt.outn)
+
+* ==== Search ==================================================================
+* The floor is the lowest vhigh at which the outputs are half a supply apart,
+* DL winning, within the decision time of the first run.
+.csparam vhalf={{vdd/2}}
+.csparam vfull={{vdd}}
+.csparam vnear={{vdd - split_cm + diff_mv / 2000}}
+.control
+* Loop values go in the constant plot or in variables, because every run
+* opens a new plot that cannot see the vectors of the last one.
+let low = 0
+let high = vfull
+let step = 0
+alterparam vhigh = $&vnear
+reset
+tran 2p 1.2n
+meas tran t_fire when v(sae)=$&vhalf rise=1
+let separation = abs(v(xt.outp) - v(xt.outn))
+meas tran t_done when separation=$&vhalf rise=1
+let t_ref = t_done - t_fire
+let t_ref_ps = t_ref * 1e12
+echo "t_ref_ps = $&t_ref_ps"
+set reference = $&t_ref
+
+alterparam vlow = 0
+while step < {steps}
+  let middle = (low + high) / 2
+  set trial = $&middle
+  alterparam vhigh = $trial
+  reset
+  tran 2p 1.2n
+  meas tran fire when v(sae)=$&vhalf rise=1
+  let check = fire + $reference
+  let swing = v(xt.outp) - v(xt.outn)
+  meas tran reached find swing at=$&check
+  if reached > vhalf
+    let high = $trial
+  else
+    let low = $trial
+  end
+  let step = step + 1
+end
+if high < vfull
+  echo "input_floor_v = $&high"
+else
+  echo "input floor search found no level that decides"
+end
+.endc
+"""
+FLOOR_STEPS = 12
+
+
+def floor_deck(setup):
+    return deck("sense amplifier input floor", setup, FLOOR.format(steps=FLOOR_STEPS))
+
+
+def input_floor(setup, folder):
+    """Lowest DL level, DLB at 0 V, at which the amplifier decides within its decision time."""
+    values = run(folder, floor_deck(setup), ["t_ref_ps", "input_floor_v"])
+    if values["t_ref_ps"] <= 0 or not 0 < values["input_floor_v"] < setup["vdd"]:
+        raise ModelError(f"input floor deck gave {values}")
+    return values["input_floor_v"]

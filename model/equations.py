@@ -116,11 +116,6 @@ def combined_sigma(*sigmas):
     return total
 
 
-def bitline_drop(i_read, t_open, c_bitline, v_full):
-    """V_drop = min(I_read * t_open / C_bl, V_DD)"""
-    return min(bitline_split(i_read, t_open, c_bitline), _positive("full swing", v_full))
-
-
 def restore_window(t_low, t_clk_pre_on, t_clk_pre_off):
     """t_pre = t_low - t_CLK-PRE,on + t_CLK-PRE,off"""
     return _positive("low time", t_low) - _positive("CLK to precharge on", t_clk_pre_on) \
@@ -148,11 +143,36 @@ def log10_fail(split, sigma):
     return float(log_ndtr(-split / _positive("sigma", sigma))) / math.log(10.0)
 
 
-def log10_fail_at(t_high, t_high_min, split, sigma):
-    """log10 P_fail = 0 below the cliff, else log10 Phi(-V_split / sigma)"""
-    if not sense_fires(t_high, t_high_min):
+def higher_input(v_full, v_residual):
+    """V_hi = V_DD - V_res, the line that the read must leave high"""
+    return _positive("full swing", v_full) - v_residual
+
+
+def log10_fail_at(t_high, t_high_min, v_high, v_floor, margin, sigma):
+    """log10 P_fail = 0 where SAE does not fire (t_high < t_high,min) or the
+    higher input is below the pair's floor (V_hi < V_floor), else
+    log10 Phi(-V_m / sigma)"""
+    if not sense_fires(t_high, t_high_min) or v_high < v_floor:
         return 0.0
-    return log10_fail(split, sigma)
+    return log10_fail(margin, sigma)
+
+
+def minimum_cycle(passes, low, high, steps=20):
+    """Shortest cycle that passes, by bisection between low and high; None
+    where high fails, low where low passes"""
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise ModelError(f"no cycle range from {low!r} to {high!r}")
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def sample_sigma(samples):

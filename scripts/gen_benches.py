@@ -63,12 +63,12 @@ def first_access(release):
 
 
 def pattern_order():
-    """Rows 0, 2 .. 14, 1, 3 .. 15, with A[0] chosen so that D toggles every access."""
-    rows = list(range(0, 16, 2)) + list(range(1, 16, 2))
+    """(row, A[0]) as (0, 0) (1, 0) (3, 1) (2, 1) (4, 0) (5, 0) ..., so that D
+    toggles every access and every other read follows a read of the other
+    value on the same column, whose line is then the one left low."""
     order = []
-    for index, row in enumerate(rows):
-        value = index % 2
-        order.append((row, (value - row) % 2))
+    for group in range(0, 16, 4):
+        order += [(group, 0), (group + 1, 0), (group + 3, 1), (group + 2, 1)]
     return order
 
 
@@ -145,8 +145,10 @@ def wake_schedule():
 
 
 def power_schedule():
+    # Even rows with A[0] alternating. Each read follows the write of its own
+    # word, so the order of the words does not bear on it.
     accesses, edge = [], first_access(RESET_RELEASE)
-    for row, a0 in pattern_order()[:8]:
+    for row, a0 in [(row, (index - row) % 2) for index, row in enumerate(range(0, 16, 2))]:
         value = word_value(row, a0) ^ 1
         accesses.append({"edge": edge, "op": "write", "row": row, "a0": a0, "value": value})
         accesses.append({"edge": edge + 1, "op": "read", "row": row, "a0": a0, "value": value})

@@ -3,7 +3,8 @@
 # pattern_check.py     errors and split of a whole-circuit run
 # ------------------------------------------------------------------------------
 """Reads the waveforms that benches/pattern.sp or benches/wake.sp wrote into
-$SIGNOFF_DIR and prints errors, split_min_mv and, for wake, wl_max_v."""
+$SIGNOFF_DIR and prints errors, split_min_mv, sense_low_v and, for wake,
+wl_max_v."""
 
 import json
 import os
@@ -114,10 +115,12 @@ def sense_errors(fine, clock, accesses, supply, edges):
 
 
 def split_min(fine, clock, accesses, supply, bits):
-    """Smallest |DL - DLB| of any slice as SAE crosses 50% in a read, in mV."""
+    """Smallest split of any slice as SAE crosses 50% in a read, in mV, signed
+    toward the stored value (DL high for a 1), and the lower of DL and DLB
+    in that read, in V."""
     time = fine["time"]
     pulses = crossings(time, vector(fine, "sae"), supply / 2)
-    smallest = np.inf
+    smallest, lower = np.inf, np.nan
     for access in accesses:
         if access["op"] != "read":
             continue
@@ -126,11 +129,14 @@ def split_min(fine, clock, accesses, supply, bits):
         if len(inside) == 0:
             continue
         for bit in bits:
-            split = value_at(time, vector(fine, f"xs{bit}.dl"), inside[0]) - value_at(time, vector(fine, f"xs{bit}.dlb"), inside[0])
-            smallest = min(smallest, abs(split))
+            dl = value_at(time, vector(fine, f"xs{bit}.dl"), inside[0])
+            dlb = value_at(time, vector(fine, f"xs{bit}.dlb"), inside[0])
+            split = dl - dlb if access["value"] else dlb - dl
+            if split < smallest:
+                smallest, lower = split, min(dl, dlb)
     if not np.isfinite(smallest):
         raise BadRun("no read fired sense enable, so there is no split")
-    return smallest * 1e3
+    return smallest * 1e3, lower
 
 
 def cell_errors(fine, clock, checks):
@@ -202,7 +208,7 @@ def judge(bench, folder, schedule, supply):
     }
     figures = dict(counts)
     figures["errors"] = sum(counts.values())
-    figures["split_min_mv"] = split_min(fine, clock, accesses, supply, bits)
+    figures["split_min_mv"], figures["sense_low_v"] = split_min(fine, clock, accesses, supply, bits)
     if schedule.get("releases"):
         figures["vddp_r1_ratio"], figures["inrush_ma"] = release_figures(fine, clock, schedule["releases"], supply)
     if schedule["quiet"]:

@@ -79,11 +79,6 @@ def test_split_sigma_follows_current_sigma():
     assert eq.split_sigma(0.4, 100e-6, 10e-6) == pytest.approx(0.04)
 
 
-def test_drop_is_capped_at_the_supply():
-    assert eq.bitline_drop(100e-6, 5e-9, 50 * FF, 1.8) == pytest.approx(1.8)
-    assert eq.bitline_drop(100e-6, 0.5e-9, 50 * FF, 1.8) == pytest.approx(1.0)
-
-
 def test_restore_window_and_residual():
     assert eq.restore_window(5e-9, 1.5e-9, 0.2e-9) == pytest.approx(3.7e-9)
     assert eq.residual(1.8, 0.25e-9, 0.25e-9) == pytest.approx(1.8 / math.e)
@@ -113,8 +108,34 @@ def test_deep_tail_does_not_underflow():
 
 
 def test_cliff_below_minimum_high_time():
-    assert eq.log10_fail_at(1.0e-9, 1.2e-9, 0.5, 0.01) == 0.0
-    assert eq.log10_fail_at(1.5e-9, 1.2e-9, 0.03, 0.01) == pytest.approx(-2.8697, abs=1e-3)
+    assert eq.log10_fail_at(1.0e-9, 1.2e-9, 1.6, 0.9, 0.5, 0.01) == 0.0
+    assert eq.log10_fail_at(1.5e-9, 1.2e-9, 1.6, 0.9, 0.03, 0.01) == pytest.approx(-2.8697, abs=1e-3)
+
+
+def test_cliff_below_the_input_floor():
+    # a wide margin does not help once the higher input sits under the floor
+    assert eq.log10_fail_at(1.5e-9, 1.2e-9, 0.64, 0.9, 0.6, 0.01) == 0.0
+    assert eq.log10_fail_at(1.5e-9, 1.2e-9, 0.95, 0.9, 0.03, 0.01) == pytest.approx(-2.8697, abs=1e-3)
+
+
+def test_higher_input_loses_the_residue():
+    assert eq.higher_input(1.62, 0.98) == pytest.approx(0.64)
+
+
+def test_minimum_cycle_brackets_a_known_threshold():
+    calls = []
+
+    def passes(cycle):
+        calls.append(cycle)
+        return cycle >= 3.7e-9
+
+    found = eq.minimum_cycle(passes, 2e-9, 10e-9, steps=12)
+    assert 3.7e-9 <= found < 3.7e-9 + 8e-9 / 2 ** 12
+    assert len(calls) == 14
+    assert eq.minimum_cycle(lambda cycle: False, 2e-9, 10e-9) is None
+    assert eq.minimum_cycle(lambda cycle: True, 2e-9, 10e-9) == 2e-9
+    with pytest.raises(ModelError):
+        eq.minimum_cycle(passes, 10e-9, 2e-9)
 
 
 def test_minimum_high_time_from_chain_en_and_decision():
@@ -267,3 +288,30 @@ def test_bench_edge_is_read_from_the_decode_bench(tmp_path):
     source.write_text("title\n.param tclk_ns=10\n.end\n")
     with pytest.raises(ModelError):
         ch.bench_edge_ps(source)
+
+
+# ==== Sense amplifier input floor ==============================================
+def fake_run(text):
+    return lambda folder, deck, names: ch.parse(text, names)
+
+
+def test_input_floor_reads_its_figure(monkeypatch):
+    monkeypatch.setattr(ch, "run", fake_run("t_ref_ps = 416.6\nreached = 0.8\ninput_floor_v = 0.9686\n"))
+    assert ch.input_floor({"vdd": 1.62, "header": "h", "netlist": "n"}, Path("x")) == pytest.approx(0.9686)
+
+
+@pytest.mark.parametrize("text", [
+    "t_ref_ps = 416.6\ninput floor search found no level that decides\n",
+    "t_ref_ps = 416.6\ninput_floor_v = 1.7\n",
+    "Error: measure  t_done  when(WHEN) : out of interval\nt_ref_ps = 0\ninput_floor_v = 0.9\n",
+])
+def test_input_floor_without_a_decision_fails(monkeypatch, text):
+    monkeypatch.setattr(ch, "run", fake_run(text))
+    with pytest.raises(ModelError):
+        ch.input_floor({"vdd": 1.62, "header": "h", "netlist": "n"}, Path("x"))
+
+
+def test_input_floor_deck_searches_with_dlb_at_ground():
+    text = ch.floor_deck({"header": "/h.spice", "netlist": "/n.spice"})
+    assert "alterparam vlow = 0" in text and f"while step < {ch.FLOOR_STEPS}" in text
+    assert text.index("alterparam vhigh = $&vnear") < text.index("alterparam vlow = 0")

@@ -38,8 +38,11 @@ def ramp(time, start, level_from, level_to, edge=50e-12):
 
 
 def waveforms(splits=(0.25, 0.25), q_values=(1, 0), sae_edges=(2, 3), extra_sae=(), dl_after=0.0,
-              cells=(1, 0), wl_glitch=None):
-    """Synthetic run: CLK edges at 10, 20 .. 60 ns; SAE 1.2 ns after reading edges."""
+              cells=(1, 0), wl_glitch=None, droops=(0.0, 0.0), wrong_side=()):
+    """Synthetic run: CLK edges at 10, 20 .. 60 ns; SAE 1.2 ns after reading edges.
+    Each read drops the line of its stored value's 0 side by its split (DLB for
+    a 1) and both lines by its droop; reads listed in wrong_side drop the other
+    line."""
     time = np.arange(0, 65e-9, STEP)
     clk = np.zeros_like(time)
     for edge in range(6):
@@ -51,10 +54,13 @@ def waveforms(splits=(0.25, 0.25), q_values=(1, 0), sae_edges=(2, 3), extra_sae=
         sae += ramp(time, fire - 25e-12, 0, SUPPLY) - ramp(time, fire + 2e-9, 0, SUPPLY)
     dl = np.full_like(time, SUPPLY)
     dlb = np.full_like(time, SUPPLY)
-    for fire, split in zip(fires, splits):
+    for read, (fire, split, droop, value) in enumerate(zip(fires, splits, droops, q_values)):
         window = (time > fire - 0.5e-9) & (time < fire + 2e-9)
         # the split grows after the 50% point, so a later edge reads more
-        dlb[window] -= split + dl_after * np.clip((time[window] - fire) / 1e-9, 0, None)
+        low = dlb if value != (read in wrong_side) else dl
+        low[window] -= split + dl_after * np.clip((time[window] - fire) / 1e-9, 0, None)
+        dl[window] -= droop
+        dlb[window] -= droop
     q = np.zeros_like(time)
     for fire, value in zip(fires, q_values):
         q = np.where(time > fire + 0.3e-9, value * SUPPLY, q)
@@ -100,6 +106,25 @@ def test_clean_run(tmp_path):
     figures = run(tmp_path)
     assert figures["errors"] == 0
     assert figures["split_min_mv"] == pytest.approx(250, abs=2)
+    assert figures["sense_low_v"] == pytest.approx(1.55, abs=2e-3)
+
+
+def test_split_against_the_stored_value_is_negative(tmp_path):
+    # the read of a 0 at edge 3 finds DLB below DL, as a residue would leave it
+    figures = run(tmp_path, wrong_side=(1,))
+    assert figures["split_min_mv"] == pytest.approx(-250, abs=2)
+    assert run(tmp_path, wrong_side=(0,))["split_min_mv"] == pytest.approx(-250, abs=2)
+
+
+def test_lower_input_comes_from_the_smallest_split(tmp_path):
+    # the read with the larger split sits 0.5 V lower, so the lowest input of
+    # the run would be 1.0 V
+    figures = run(tmp_path, splits=(0.3, 0.12), droops=(0.5, 0.0))
+    assert figures["split_min_mv"] == pytest.approx(120, abs=2)
+    assert figures["sense_low_v"] == pytest.approx(1.68, abs=2e-3)
+    figures = run(tmp_path, splits=(0.12, 0.3), droops=(0.0, 0.5))
+    assert figures["sense_low_v"] == pytest.approx(1.68, abs=2e-3)
+    assert run(tmp_path, droops=(0.9, 0.0))["sense_low_v"] == pytest.approx(0.65, abs=2e-3)
 
 
 def test_split_is_taken_at_the_rising_edge(tmp_path):

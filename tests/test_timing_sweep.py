@@ -35,12 +35,12 @@ def test_bisect_reports_a_range_that_holds_no_edge():
 
 # ==== Reading signoff sim ======================================================
 def test_summary_with_figures():
-    text = ("column ss_cold tclk_ns=5.0: errors=0, split_mv=1385.4, clk_q_read0=none\n"
+    text = ("column ss_cold tclk_ns=5.0: errors=0, split_mv=1385.4, clk_q_read1_read0=none\n"
             "row column_split, met on the schematic: 1385.4 mV\n")
     run = timing_sweep.parse_summary(text, "column")
     assert not run.fault
     assert run.values["errors"] == 0 and run.values["split_mv"] == 1385.4
-    assert math.isnan(run.values["clk_q_read0"])
+    assert math.isnan(run.values["clk_q_read1_read0"])
 
 
 def test_summary_with_a_fault():
@@ -72,6 +72,7 @@ def test_voided_run_is_a_miss_and_other_faults_stop(monkeypatch, tmp_path):
 @pytest.mark.parametrize("values, expected", [
     ({"errors": 0, "split_mv": 200.0}, True),
     ({"errors": 0, "split_mv": 100.0}, False),
+    ({"errors": 0, "split_mv": -600.0}, False),
     ({"errors": 1, "split_mv": 900.0}, False),
     ({"split_mv": 900.0}, False),
     ({}, False),
@@ -80,16 +81,21 @@ def test_column_verdict(values, expected):
     assert timing_sweep.column_ok(values) is expected
 
 
-@pytest.mark.parametrize("first, second", [(2.5e-9, 2.7e-9), (2.7e-9, 2.5e-9)])
-def test_clock_to_q_takes_the_slower_read(first, second):
-    run = timing_sweep.Run(values={"clk_q_read0": first, "clk_q_read1": second})
-    line = timing_sweep.clock_to_q_row(run, "ss_cold")
+@pytest.mark.parametrize("slowest", range(4))
+def test_clock_to_q_takes_the_slowest_read(slowest):
+    times = {name: 1.3e-9 for name in timing_sweep.CLOCK_TO_Q}
+    times[timing_sweep.CLOCK_TO_Q[slowest]] = 2.7e-9
+    line = timing_sweep.clock_to_q_row(timing_sweep.Run(values=times), "ss_cold")
     assert line["status"] == "pass" and float(line["value"]) == pytest.approx(2.7)
 
 
-def test_clock_to_q_without_a_read_is_a_miss():
-    run = timing_sweep.Run(values={"clk_q_read0": 2.5e-9, "clk_q_read1": math.nan})
-    assert timing_sweep.clock_to_q_row(run, "ss_cold")["status"] == "miss"
+@pytest.mark.parametrize("lost", range(4))
+def test_clock_to_q_without_a_read_is_a_miss(lost):
+    times = {name: 1.3e-9 for name in timing_sweep.CLOCK_TO_Q}
+    times[timing_sweep.CLOCK_TO_Q[lost]] = math.nan
+    assert timing_sweep.clock_to_q_row(timing_sweep.Run(values=times), "ss_cold")["status"] == "miss"
+    del times[timing_sweep.CLOCK_TO_Q[lost]]
+    assert timing_sweep.clock_to_q_row(timing_sweep.Run(values=times), "ss_cold")["status"] == "miss"
 
 
 # ==== Wake rows ================================================================
