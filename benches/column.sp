@@ -4,10 +4,12 @@ column bench: one column pair through writes and reads in the worst order
 * ------------------------------------------------------------------------------
 * Column 62 (bit 31, A[0] = 0) at the far ends of the predecode lines and of
 * the wordline. Cell 56 starts at 1, cell 57 holds 1 and cell 58 holds 0. Each
-* read follows a read or a write of the opposite value on the same pair, so
-* the line that the last access left low opposes it:
+* of the first four reads follows a read or a write of the opposite value on
+* the same pair, so the line that the last access left low opposes it, and the
+* last read follows an idle cycle, so that CE rises and falls in one cycle:
 *   edge 1 write 0 to row 56, edge 2 read row 57 (1), edge 3 read row 56 (0),
-*   edge 4 read row 57 (1), edge 5 write 1 to row 56, edge 6 read row 58 (0).
+*   edge 4 read row 57 (1), edge 5 write 1 to row 56, edge 6 read row 58 (0),
+*   edge 7 idle, edge 8 read row 56 (1).
 
 .param tclk_ns=10
 .param edge_ps=80
@@ -41,7 +43,7 @@ VISO  iso_src   0 0
 RISO  iso_src   iso 300
 
 * ==== Inputs ==================================================================
-* Rising edges at 1 to 6 cycles. Every input changes half a cycle before the
+* Rising edges at 1 to 8 cycles. Every input changes half a cycle before the
 * access, through 100 ohm with 80 ps edges.
 .param tr={edge_ps*1e-12}
 .param period={tclk_ns*1e-9}
@@ -50,14 +52,14 @@ RISO  iso_src   iso 300
 VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {high-tr} {period})
 RCLK clk_src clk 100
 
-* write 0, read, read, read, write 1, read
-VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0)
+* write 0, read, read, read, write 1, read, idle, read
+VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0 {7.5*period} 0 {7.5*period+tr} {vdd} {8.5*period} {vdd} {8.5*period+tr} 0)
 VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {4.5*period} 0 {4.5*period+tr} {vdd} {5.5*period} {vdd} {5.5*period+tr} 0)
 VD31 d31_src 0 PWL(0 0 {4.5*period} 0 {4.5*period+tr} {vdd})
-* rows 56, 57, 56, 57, 56, 58 with A[0] = 0: A1 picks row 57, A2 row 58
+* rows 56, 57, 56, 57, 56, 58, then 56 with A[0] = 0: A1 picks row 57, A2 row 58
 VAHI a_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd})
 VA1  a1_src 0 PWL(0 0 {1.5*period} 0 {1.5*period+tr} {vdd} {2.5*period} {vdd} {2.5*period+tr} 0 {3.5*period} 0 {3.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0)
-VA2  a2_src 0 PWL(0 0 {5.5*period} 0 {5.5*period+tr} {vdd})
+VA2  a2_src 0 PWL(0 0 {5.5*period} 0 {5.5*period+tr} {vdd} {7.5*period} {vdd} {7.5*period+tr} 0)
 VALO alow_src 0 0
 RCE  ce_src   ce  100
 RWE  we_src   we  100
@@ -307,7 +309,7 @@ CQ31 q31 0 10f
 .option klu
 .csparam vhalf={vdd/2}
 .csparam cycle={tclk_ns*1e-9}
-.csparam tstop={7*tclk_ns*1e-9}
+.csparam tstop={9*tclk_ns*1e-9}
 
 .control
 tran 40p $&tstop
@@ -317,23 +319,30 @@ let edge2 = 2 * cycle
 let edge3 = 3 * cycle
 let edge4 = 4 * cycle
 let edge6 = 6 * cycle
+let edge7 = 7 * cycle
+let edge8 = 8 * cycle
 let next2 = edge2 + cycle
 let next3 = edge3 + cycle
 let next4 = edge4 + cycle
 let next6 = edge6 + cycle
+let next7 = edge7 + cycle
+let next8 = edge8 + cycle
 meas tran wl_read2  when v(wlf57)=$&vhalf rise=1 from=$&edge2 to=$&next2 > /dev/null
 meas tran wl_read3  when v(wlf56)=$&vhalf rise=1 from=$&edge3 to=$&next3 > /dev/null
 meas tran wl_read4  when v(wlf57)=$&vhalf rise=1 from=$&edge4 to=$&next4 > /dev/null
 meas tran wl_read6  when v(wlf58)=$&vhalf rise=1 from=$&edge6 to=$&next6 > /dev/null
+meas tran wl_read8  when v(wlf56)=$&vhalf rise=1 from=$&edge8 to=$&next8 > /dev/null
 meas tran sae_read2 when v(sae)=$&vhalf rise=1 from=$&edge2 to=$&next2 > /dev/null
 meas tran sae_read3 when v(sae)=$&vhalf rise=1 from=$&edge3 to=$&next3 > /dev/null
 meas tran sae_read4 when v(sae)=$&vhalf rise=1 from=$&edge4 to=$&next4 > /dev/null
 meas tran sae_read6 when v(sae)=$&vhalf rise=1 from=$&edge6 to=$&next6 > /dev/null
+meas tran sae_read8 when v(sae)=$&vhalf rise=1 from=$&edge8 to=$&next8 > /dev/null
 let develop2 = sae_read2 - wl_read2
 let develop3 = sae_read3 - wl_read3
 let develop4 = sae_read4 - wl_read4
 let develop6 = sae_read6 - wl_read6
-compose develop values $&develop2 $&develop3 $&develop4 $&develop6
+let develop8 = sae_read8 - wl_read8
+compose develop values $&develop2 $&develop3 $&develop4 $&develop6 $&develop8
 let t_wl_sae_ns = vecmin(develop) * 1e9
 
 * Split toward the stored value (DL high for a 1, DLB for a 0), so that a
@@ -345,10 +354,12 @@ meas tran split_read2 find split at=$&sae_read2 > /dev/null
 meas tran split_read3 find split at=$&sae_read3 > /dev/null
 meas tran split_read4 find split at=$&sae_read4 > /dev/null
 meas tran split_read6 find split at=$&sae_read6 > /dev/null
+meas tran split_read8 find split at=$&sae_read8 > /dev/null
 meas tran low_read2 find lower at=$&sae_read2 > /dev/null
 meas tran low_read3 find lower at=$&sae_read3 > /dev/null
 meas tran low_read4 find lower at=$&sae_read4 > /dev/null
 meas tran low_read6 find lower at=$&sae_read6 > /dev/null
+meas tran low_read8 find lower at=$&sae_read8 > /dev/null
 let split_v = split_read2
 let sense_low_v = low_read2
 if -split_read3 < split_v
@@ -362,6 +373,10 @@ end
 if -split_read6 < split_v
   let split_v = -split_read6
   let sense_low_v = low_read6
+end
+if split_read8 < split_v
+  let split_v = split_read8
+  let sense_low_v = low_read8
 end
 let split_mv = split_v * 1e3
 
@@ -388,8 +403,8 @@ meas tran flip_write1 when v(xc56_62.q)=v(xc56_62.qb) cross=1 from=$&edge_write1
 
 * ==== Errors ==================================================================
 * a write that did not flip the cell, a read that left Q wrong, sense enable
-* in a write cycle, a read cell disturbed and the half-selected cell of
-* column 63 disturbed
+* in a write or the idle cycle, a read cell disturbed and the half-selected
+* cell of column 63 disturbed
 let cell = v(xc56_62.q) - v(xc56_62.qb)
 let cell57 = v(xc57_62.q) - v(xc57_62.qb)
 let cell58 = v(xc58_62.q) - v(xc58_62.qb)
@@ -398,21 +413,27 @@ let q_check2 = next2 - 0.1e-9
 let q_check3 = next3 - 0.1e-9
 let q_check4 = next4 - 0.1e-9
 let q_check6 = next6 - 0.1e-9
+let q_check8 = next8 - 0.1e-9
+let end_idle = next7 - 0.1e-9
 meas tran cell_write0 find cell at=$&end_write0 > /dev/null
 meas tran cell_write1 find cell at=$&end_write1 > /dev/null
 meas tran q_read2 find v(q31) at=$&q_check2 > /dev/null
 meas tran q_read3 find v(q31) at=$&q_check3 > /dev/null
 meas tran q_read4 find v(q31) at=$&q_check4 > /dev/null
 meas tran q_read6 find v(q31) at=$&q_check6 > /dev/null
+meas tran q_read8 find v(q31) at=$&q_check8 > /dev/null
 meas tran sae_write0 max v(sae) from=$&edge_write0 to=$&end_write0 > /dev/null
 meas tran sae_write1 max v(sae) from=$&edge_write1 to=$&end_write1 > /dev/null
-meas tran cell57_end find cell57 at=$&q_check6 > /dev/null
-meas tran cell58_end find cell58 at=$&q_check6 > /dev/null
-meas tran neighbour_end find neighbour at=$&q_check6 > /dev/null
+meas tran sae_idle max v(sae) from=$&edge7 to=$&end_idle > /dev/null
+meas tran cell_end find cell at=$&q_check8 > /dev/null
+meas tran cell57_end find cell57 at=$&q_check8 > /dev/null
+meas tran cell58_end find cell58 at=$&q_check8 > /dev/null
+meas tran neighbour_end find neighbour at=$&q_check8 > /dev/null
 let errors = (flip_write0 lt 0) + (flip_write1 lt 0) + (cell_write0 gt 0) + (cell_write1 lt 0)
 let errors = errors + (q_read2 lt vhalf) + (q_read3 gt vhalf) + (q_read4 lt vhalf) + (q_read6 gt vhalf)
-let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf)
-let errors = errors + (cell57_end lt 0) + (cell58_end gt 0) + (neighbour_end lt 0)
+let errors = errors + (q_read8 lt vhalf)
+let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf) + (sae_idle gt vhalf)
+let errors = errors + (cell_end lt 0) + (cell57_end lt 0) + (cell58_end gt 0) + (neighbour_end lt 0)
 
 echo "errors = $&errors"
 echo "split_mv = $&split_mv"
@@ -427,6 +448,7 @@ meas tran clk_q_write0_read1 trig v(clk) val=$&vhalf rise=2 targ v(q31) val=$&vh
 meas tran clk_q_read1_read0  trig v(clk) val=$&vhalf rise=3 targ v(q31) val=$&vhalf fall=1 td=$&edge3
 meas tran clk_q_read0_read1  trig v(clk) val=$&vhalf rise=4 targ v(q31) val=$&vhalf rise=1 td=$&edge4
 meas tran clk_q_write1_read0 trig v(clk) val=$&vhalf rise=6 targ v(q31) val=$&vhalf fall=1 td=$&edge6
+meas tran clk_q_idle_read1   trig v(clk) val=$&vhalf rise=8 targ v(q31) val=$&vhalf rise=1 td=$&edge8
 
 if flip_write0 gt 0 and flip_write1 gt 0
   let t_write_ns = max(flip_write0 - wl_write0, flip_write1 - wl_write1) * 1e9

@@ -119,17 +119,23 @@ def main():
         residue = eq.residual(setup["vdd"], window, column["tau_restore"])
         return half, residue, eq.higher_input(setup["vdd"], residue)
 
+    # An access right after an idle cycle is lost, and one is added after the
+    # last, where a change of CE misses the low phase.
     curve, residuals = {}, {}
     for cycle in CYCLES_NS:
         half, residuals[cycle], v_high = read_at(cycle * 1e-9)
         margin = eq.sense_margin(split, residuals[cycle], offset_mean)
         curve[cycle] = eq.log10_fail_at(half, t_high_min, v_high, v_floor, margin, sigma)
+        if not eq.gate_settles(half, decode["t_clk_ce_g"]):
+            curve[cycle] = 0.0
 
-    # the shortest cycle by the timing sweep's rule: sense enable fires, the
-    # higher input clears the floor and the split less the residue is 150 mV
+    # the shortest cycle by the timing sweep's rule: CE reaches G in the low
+    # phase, sense enable fires, the higher input clears the floor and the
+    # split less the residue is 150 mV
     def sweep_rule(cycle):
         half, residue, v_high = read_at(cycle)
-        return eq.sense_fires(half, t_high_min) and v_high >= v_floor and split - residue >= SPLIT_MIN
+        return (eq.gate_settles(half, decode["t_clk_ce_g"]) and eq.sense_fires(half, t_high_min)
+                and v_high >= v_floor and split - residue >= SPLIT_MIN)
 
     t_cycle_min = eq.minimum_cycle(sweep_rule, *CYCLE_RANGE)
     if t_cycle_min is None:
@@ -150,6 +156,7 @@ def main():
     figure("t_clk_en_fall_ns", decode["t_clk_en_fall"] * 1e9)
     figure("t_clk_pre_on_ns", decode["t_clk_pre_on"] * 1e9)
     figure("t_clk_pre_off_ns", decode["t_clk_pre_off"] * 1e9)
+    figure("t_clk_ce_g_ns", decode["t_clk_ce_g"] * 1e9)
     figure("tau_restore_ps", column["tau_restore"] * 1e12)
     figure("residual_100m_mv", residuals[CYCLE_100M_NS] * 1e3)
     figure("offset_mean_mv", offset_mean * 1e3)

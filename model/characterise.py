@@ -114,7 +114,7 @@ def fit(measured, pin_measured):
 # KLU, as in the column bench, cuts the run by more than a third with the
 # extracted cells and leaves t_clk_wl_ns unchanged.
 SAE_SETUP = """
-.save v(sae) v(xst.chain)
+.save v(sae) v(xst.chain) v(xck.g)
 .option klu
 """
 
@@ -158,6 +158,12 @@ let t_clk_pre_on_ns = vecmax(prechargeon) * 1e9
 let t_clk_pre_off_ns = vecmin(prechargeoff) * 1e9
 echo "t_clk_pre_on_ns = $&t_clk_pre_on_ns"
 echo "t_clk_pre_off_ns = $&t_clk_pre_off_ns"
+
+* CE falls 0.3 ns after the sixth falling CLK, while the input latches are
+* still shut, and reaches the gate of EN (G) only once they reopen after EN
+meas tran t_clk_g trig v(clk) val=$&vhalf fall=6 targ v(xck.g) val=$&vhalf fall=1 > /dev/null
+let t_clk_ce_g_ns = t_clk_g * 1e9
+echo "t_clk_ce_g_ns = $&t_clk_ce_g_ns"
 """
 
 
@@ -185,7 +191,7 @@ def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
 
 def decode(setup, folder):
     names = ["t_clk_wl_ns", "t_clk_sae_ns", "t_clk_chain_ns", "t_clk_en_fall_ns",
-             "t_clk_pre_on_ns", "t_clk_pre_off_ns"]
+             "t_clk_pre_on_ns", "t_clk_pre_off_ns", "t_clk_ce_g_ns"]
     values = run(folder, decode_deck(setup), names)
     return {name[:-3]: values[name] * 1e-9 for name in names}
 

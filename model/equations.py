@@ -143,6 +143,11 @@ def log10_fail(split, sigma):
     return float(log_ndtr(-split / _positive("sigma", sigma))) / math.log(10.0)
 
 
+def gate_settles(t_low, t_clk_gate):
+    """t_low >= t_CLK-G: a change of CE reaches the gate of EN within the low phase"""
+    return _positive("low time", t_low) >= _positive("CLK to G", t_clk_gate)
+
+
 def higher_input(v_full, v_residual):
     """V_hi = V_DD - V_res, the line that the read must leave high"""
     return _positive("full swing", v_full) - v_residual

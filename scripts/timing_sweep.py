@@ -51,8 +51,9 @@ def hold_settings(prefix, extra=()):
 
 
 COLUMN_RULE = ("no error in the column bench and at least 150 mV of split at sense enable, "
-               "every read after a read or a write of the other value on its column")
-CLOCK_TO_Q = ("clk_q_write0_read1", "clk_q_read1_read0", "clk_q_read0_read1", "clk_q_write1_read0")
+               "every read after a read or a write of the other value on its column or after an idle cycle")
+CLOCK_TO_Q = ("clk_q_write0_read1", "clk_q_read1_read0", "clk_q_read0_read1", "clk_q_write1_read0",
+              "clk_q_idle_read1")
 LATCH_RULE = ("latch outputs within 10% of VDD of the new level from EN rising to EN falling, "
               "both polarities")
 GATE_RULE = "gating node G within 10% of VDD of the new level from CLK rising to CLK falling, both polarities"
@@ -200,8 +201,8 @@ def clock_to_q_row(run, corner):
         return row("t_clk_q", math.nan, "ns", corner, "column (extracted core)", "miss",
                    "a read of the column bench at a 10 ns period left Q unmoved")
     return row("t_clk_q", max(times) * 1e9, "ns", corner, "column (extracted core)", "pass",
-               "CLK at 50% to Q at 50% of VDD, worst of the four reads of the column bench, "
-               "each after the other value, 10 ns period, Q on 10 fF")
+               "CLK at 50% to Q at 50% of VDD, worst of the five reads of the column bench, "
+               "10 ns period, Q on 10 fF")
 
 
 def wake_rows(signoff_dir):

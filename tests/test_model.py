@@ -118,6 +118,13 @@ def test_cliff_below_the_input_floor():
     assert eq.log10_fail_at(1.5e-9, 1.2e-9, 0.95, 0.9, 0.03, 0.01) == pytest.approx(-2.8697, abs=1e-3)
 
 
+def test_gate_settles_within_the_low_phase():
+    assert eq.gate_settles(2.25e-9, 2.1e-9)
+    assert not eq.gate_settles(2.0e-9, 2.1e-9)
+    with pytest.raises(ModelError):
+        eq.gate_settles(2.0e-9, -1.0)
+
+
 def test_higher_input_loses_the_residue():
     assert eq.higher_input(1.62, 0.98) == pytest.approx(0.64)
 

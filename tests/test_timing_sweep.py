@@ -81,7 +81,7 @@ def test_column_verdict(values, expected):
     assert timing_sweep.column_ok(values) is expected
 
 
-@pytest.mark.parametrize("slowest", range(4))
+@pytest.mark.parametrize("slowest", range(5))
 def test_clock_to_q_takes_the_slowest_read(slowest):
     times = {name: 1.3e-9 for name in timing_sweep.CLOCK_TO_Q}
     times[timing_sweep.CLOCK_TO_Q[slowest]] = 2.7e-9
@@ -89,7 +89,7 @@ def test_clock_to_q_takes_the_slowest_read(slowest):
     assert line["status"] == "pass" and float(line["value"]) == pytest.approx(2.7)
 
 
-@pytest.mark.parametrize("lost", range(4))
+@pytest.mark.parametrize("lost", range(5))
 def test_clock_to_q_without_a_read_is_a_miss(lost):
     times = {name: 1.3e-9 for name in timing_sweep.CLOCK_TO_Q}
     times[timing_sweep.CLOCK_TO_Q[lost]] = math.nan

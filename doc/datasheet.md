@@ -4,7 +4,7 @@
 
 sram128x32 is the row and column periphery of a 128-word by 32-bit SRAM bank in SKY130 (sky130A, 1.8 V devices). It serves the sequencer microcontroller of a power-management chip, which parks its RAM between supply events and resumes at full speed. The array holds 64 rows by 64 columns of 6T cells on their own supply (VDDA), and a 2:1 column mux selects one column of each pair. The periphery runs on a gated rail (VDDP) behind a two-section PMOS header from the always-on supply (VDD), and it wakes from power-down in two cycles with every bit kept.
 
-The decoder is sized by end-to-end path effort from logical-effort tables measured in the PDK. EN is driven straight from the CLK pin into three clock-gated 2-to-4 predecoders and a NAND3 and inverter driver for each row. Sense enable follows EN through a long-channel inverter chain, and precharge follows the chain. The precharge branch from the CLK pin is sized as a race against the timed path, so that every precharge device is off before the selected row opens. One predecoder and one eight-row driver are drawn at the bit-cell row pitch, and every bench that holds them simulates their extraction.
+The decoder is sized by end-to-end path effort from logical-effort tables measured in the PDK. EN is driven straight from the CLK pin into three clock-gated 2-to-4 predecoders and a NAND3 and inverter driver for each row. Sense enable follows EN through an inverter chain that is slow on its rising edge and fast on its falling edge, and precharge follows the chain. The precharge branch from the CLK pin is sized as a race against the timed path, so that every precharge device is off before the selected row opens. One predecoder and one eight-row driver are drawn at the bit-cell row pitch, and every bench that holds them simulates their extraction.
 
 The block diagram is given below. Every block is a SPICE subcircuit in cells/, except the sequencer and the output isolation, which are SystemVerilog synthesised to sky130_fd_sc_hd.
 
@@ -43,7 +43,7 @@ The pins are listed in the table below. Every input is held by a transmission-ga
 
 ### 3.1 Read and write
 
-An access starts on a rising CLK edge at which READY and the latched CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. Precharge turns on again once CLK is low and the chain has fallen, which is after the wordline is down. The latches reopen after EN has fallen, so inputs may change from the falling edge and must settle before the next rising edge.
+An access starts on a rising CLK edge at which READY and the latched CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. The chain is slow only on its rising edge, so it falls soon after EN, and precharge turns on again once CLK is low and the chain has fallen. That is 94 to 205 ps after the far end of the wordline is below 10% of VDD (decode bench, extracted core), so the bitlines have most of the low phase to recover. The latches reopen after EN has fallen, so inputs may change from the falling edge and must settle before the next rising edge.
 
 The cycle is shown below for a read followed by a write. The timing parameters are given in section 5.
 
@@ -115,13 +115,18 @@ The table below gives every row of the specification and the project's own rows 
 | pattern_150m_slow (stretch) | 0 errors | 0, tclk_ns = 6.667 | ss_cold | extracted core | pattern |
 | model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
 | precharge_off_margin (own) | at least 50 ps | 94.3 ps | ff_hot | extracted core | decode |
+| precharge_on_margin (own) | at least 50 ps | 93.7 ps, see below | ff_hot | extracted core | decode |
 | column_split (own) | at least 150 mV | 1337 mV | fs_hot | extracted core | column |
+| column_min_cycle (own) | 0 errors | 0, tclk_ns = 4.125, see below | every corner | extracted core | column |
+| column_min_cycle_split (own) | at least 150 mV | 1359 mV, tclk_ns = 4.125, see below | fs_hot | extracted core | column |
 | cell_read_flips (own) | 0 in every sample | 0, 50 samples a corner | every corner | extracted core | cellmargin |
 | cell_write_fails (own) | 0 in every sample | 0, 50 samples a corner | every corner | extracted core | cellmargin |
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
 
-The wordline delay of every corner is plotted below from the same run.
+The three rows marked "see below" were added with the skewed sense chain, after that CI run, and their figures come from `signoff sim` runs on the extracted core: the decode bench at every corner for precharge_on_margin, and the column bench at tclk_ns = 4.125 at every corner in `make timing` for the other two. The rising edge of the chain was sized to keep its former delay, so sense enable stays where it was (the minimum high time of `make timing` is 1.555 ns, as before), but every other figure of the table is from before the change and is made again by the next CI run. The column bench now reads in the worst order and ends with an idle cycle (section 5), and its split at tclk_ns = 10 is 1566 mV at ss_cold.
+
+The wordline delay of every corner is plotted below from the CI run.
 
 ![Wordline delay per corner](wl_delay.png)
 
@@ -129,15 +134,15 @@ The split at sense enable is far above the limit because the wordline stays high
 
 ## 5. Timing parameters
 
-The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), which writes tables/timing_ss_cold.csv, and each minimum was then run once at the other four corners. The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4, and the column bench the extracted rowdrv8 too, so the figures are from the extracted core. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points.
+The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), and each minimum was then run once at the other four corners and bisected again at any corner where it missed. The run writes every result to tables/timing_ss_cold.csv, which holds the whole run of `make timing` on the skewed sense chain and the column bench with its idle cycle (about 70 minutes, two ngspice runs at a time). The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4, and the column bench the extracted rowdrv8 too, so the figures are from the extracted core. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points.
 
-The value given is the worst over the corners, with the largest value that failed at that corner, so the true limit lies between the two. ss_cold is the worst corner for every parameter except the hold times. The ss_cold hold times missed at other corners, so they were bisected again at those corners with `scripts/timing_sweep.py --corner C --only PARAMETERS` (the same bench, steps and ranges), which wrote tables/timing_tt.csv, timing_ff_hot.csv, timing_sf_cold.csv and timing_fs_hot.csv, and the table gives the worst of them. `make timing` now runs that second bisection itself, but it has not been run whole since, so tables/timing_ss_cold.csv holds the first sweep with its misses at the other corners. A negative hold time means that the input may change before the rising edge.
+The value given is the worst over the corners, with the largest value that failed at that corner, so the true limit lies between the two. ss_cold is the worst corner for every parameter except the hold times, which were bisected again at the corners where the ss_cold value missed. A negative hold time means that the input may change before the rising edge.
 
 | Parameter | Symbol | Value | Corner | Failed at | At ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Cycle time at 50% duty, minimum | tCYC | 4.50 ns | ss_cold | 4.375 ns | 4.50 ns | column |
+| Cycle time at 50% duty, minimum | tCYC | 4.125 ns | ss_cold | 4.000 ns | 4.125 ns | column |
 | CLK high time, minimum | tHIGH | 1.555 ns | ss_cold | 1.484 ns | 1.555 ns | column |
-| CLK low time, minimum | tLOW | 2.136 ns | ss_cold | 2.063 ns | 2.136 ns | column |
+| CLK low time, minimum | tLOW | 2.063 ns | ss_cold | 1.989 ns | 2.063 ns | column |
 | Setup of A, minimum | tSU | 0.523 ns | ss_cold | 0.469 ns | 0.523 ns | input latch |
 | Setup of CE, minimum | tSU | 1.125 ns | ss_cold | 1.070 ns | 1.125 ns | input latch |
 | Setup of WE, minimum | tSU | 0.414 ns | ss_cold | 0.359 ns | 0.414 ns | input latch |
@@ -146,16 +151,22 @@ The value given is the worst over the corners, with the largest value that faile
 | Hold of CE, minimum | tH | -0.203 ns | ff_hot | -0.250 ns | -0.531 ns | input latch |
 | Hold of WE, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
 | Hold of D, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
-| CLK to Q, maximum | tCQ | 2.70 ns | ss_cold | | 2.70 ns | column |
+| CLK to Q, maximum | tCQ | 2.74 ns | ss_cold | | 2.74 ns | column |
 | Wake latency | | 2 cycles | every corner | | 2 cycles | wake |
 
-The hold of CE at the other corners is -0.297 ns at tt, -0.391 ns at fs_hot and -0.438 ns at sf_cold. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot.
+The hold of CE at the other corners is -0.297 ns at tt, -0.391 ns at fs_hot and -0.438 ns at sf_cold. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot. The 4.125 ns cycle, the 1.555 ns high time and the 2.063 ns low time passed at every corner, with a smallest split of 1359 mV at 4.125 ns (fs_hot).
 
-The column bench passes when its write and read of the selected cell give no error and the split at sense enable is at least 150 mV. At the 4.5 ns cycle the split falls to 1071 mV and the clock to Q of a read of 1 grows to 3.22 ns, because the bitlines are not fully restored in the short low phase. The low time is the limit at 50% duty, since precharge turns on only after the sense chain has fallen. Below the minimum high time sense enable still fires but is too short to set the SR latch, and below 1.06 ns it no longer fires before EN falls. The model predicts a minimum high time of 1.594 ns at ss_cold.
+Every figure of the column bench holds for the worst orders of accesses, which the bench applies. Each of its first four reads follows a read or a write of the other value on the same column pair, so the line that the read must leave high starts the low phase near 0 V, and its last read follows an idle cycle, so that CE falls and rises in consecutive low phases. The bench writes 0 to row 56, reads row 57 (1), row 56 (0) and row 57 (1), writes 1 to row 56, reads row 58 (0), stays idle for one cycle and reads row 56 (1), all on column 62. It passes when every write flips the cell, Q is right after every read, sense enable stays low in both writes and in the idle cycle, the read cells and the half-selected cell of column 63 keep their data, and the split toward the stored value at sense enable is at least 150 mV in every read. An order that reads the same value twice on a pair, or reads after a write of the same value, restores more and is not a bound.
+
+At the minimum cycle the low time is the limit, and it is set by CE. The input latches reopen only after EN has fallen, 0.88 ns later at ss_cold (decode bench), so a change of CE made at the falling edge waits at its latch and then has to pass the latch and the gating latch of clkgen before the rising edge. The setup time of CE in the table is measured at a 10 ns period, where the latches are open long before the edge, and does not cover a short low phase. At 4.0 ns (ss_cold) CE fell too late after the last read, and sense enable fired in the idle cycle. At 3.5 ns the read after the idle cycle was lost as well.
+
+The bitlines alone allow a shorter cycle. Precharge turns on 94 to 205 ps after the far end of the wordline is below 10% (section 3.1), and a `make timing` run on a column bench without the idle cycle found 3.50 ns at ss_cold (3.375 ns failed). Below that the residue shows in two ways. At 3.375 ns the smallest split stayed positive at 604 mV, but with the lower input at 0.106 V its higher input was at 0.71 V, too low for the NMOS input pair to decide within the pulse, and the read of a 1 after a read of a 0 kept the old Q. With a 5 ns high time and a 1.475 ns low phase the split was -1487 mV and four reads were wrong. Below the minimum high time sense enable still fires but is too short to set the SR latch, and below 1.06 ns it no longer fires before EN falls.
+
+The former symmetric chain turned precharge on only after it had fallen, about 1.1 ns after EN at tt, and its minimum cycle of 4.5 ns, found with an order that read once after a write of the same value, failed in the worst order. The column bench at tclk_ns = 4.5 and ss_cold on that chain gave 2 errors, and the wake bench gave 128 wrong bits (doc/design_notes.md, section 5, note 5).
 
 The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE needs the longest setup because it passes through its input latch and then the gating latch before G, while the gating latch closes within two gates of CLK.
 
-The clock to Q is the slower of a read of 0 and a read of 1 at a 10 ns period, with Q on 10 fF. It is 1.81 ns at tt (`signoff sim signoff/sram128x32.toml column --corner tt` on commit 7fb0e6d). The wake latency is two cycles by design, and the first access at r+2 read back every kept bit at every corner in the wake bench of the CI run of commit 7fb0e6d (wake_first_access).
+The clock to Q is the slowest of the five reads of the column bench at a 10 ns period, with Q on 10 fF. It is 2.74 ns at ss_cold (`make timing`). The wake latency is two cycles by design, and the first access at r+2 read back every kept bit at every corner in the wake bench of the CI run of commit 7fb0e6d (wake_first_access). `make timing` takes the wake rows from a sign-off folder, and its run above had none, so tables/timing_ss_cold.csv lists wake_latency as a miss with that reason. At the minimum cycle the wake bench at ss_cold (`signoff sim signoff/sram128x32.toml wake --corner ss_cold --at tclk_ns=4.125`, extracted core) read back every kept bit with no error, a smallest split of 1501 mV and no wordline above 0.032 V. VDDP reached only 0.82 VDD by r+1 there, against the 0.95 VDD that wake_rail_r1 asks at 100 MHz, because the small header section has one short cycle to ramp the rail, and the first access at r+2 was still correct.
 
 ## 6. Power
 
@@ -234,21 +245,33 @@ $$t_{high} \ge t_{high,min} = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_
 
 Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses), and $t_{decide}$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart on a 20 mV difference, which is longer than the decision on the full split.
 
-Below $t_{high,min}$ no read takes place and the failure probability is 1. The bitline that a read has dropped by $V_{drop} = \min(I_{read} t_{high} / C_{bl},\ V_{DD})$ is restored in the low phase for
+Below $t_{high,min}$ no read takes place and the failure probability is 1. The worst order reads a cell right after a write of the other value on its column, so the line that the read must leave high starts the low phase at 0 V. Precharge restores it for
 
 $$t_{pre} = t_{low} - t_{CLK\text{-}PRE,on} + t_{CLK\text{-}PRE,off},$$
 
-and what is left of it opposes the next read of the other value:
+where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. What is left of the full swing lowers that line at sense enable and opposes the read:
 
-$$V_{res} = V_{drop}\, e^{-t_{pre} / \tau_{pre}} .$$
+$$V_{res} = V_{DD}\, e^{-t_{pre} / \tau_{pre}}, \qquad V_{hi} = V_{DD} - V_{res}.$$
+
+$\tau_{pre}$ is taken from the bitline deck, from the shortfall of the bitline at PREB at 50% and 0.2 ns later.
+
+The NMOS input pair decides only while the higher input is well above its threshold. The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. A read whose $V_{hi}$ is below $V_{floor}$ fails.
+
+The input latches reopen only after EN has fallen, so a change of CE, made at the falling edge, reaches the gate of EN (node G of clkgen) a fixed time after CLK falls. The decode deck gives that time, $t_{CLK\text{-}G}$, from the sixth falling CLK to G falling at 50% when CE drops 0.3 ns after that edge. An access right after an idle cycle is lost, and one is added after the last access, unless
+
+$$t_{low} \ge t_{CLK\text{-}G},$$
+
+and the failure probability is 1 below it.
 
 ### 7.4 Read failure
 
-A bit fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
+A read that clears the cliffs above fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
 
 $$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
 
 The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$.
+
+The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench: CE reaches G ($t_{low} \ge t_{CLK\text{-}G}$), SAE fires ($t_{high} \ge t_{high,min}$), $V_{hi} \ge V_{floor}$, and $V_{split} - V_{res}$ is at least 150 mV.
 
 ### 7.5 Agreement and read failure
 
@@ -292,13 +315,13 @@ CI builds everything from source and runs `signoff run` on each configuration in
 
 | Bench | Corners | Rows |
 |---|---|---|
-| decode | every corner | wl_delay, precharge_off_margin |
+| decode | every corner | wl_delay, precharge_off_margin, precharge_on_margin |
 | pattern | every corner, and ss_cold at tclk_ns = 6.667 | pattern_100m, pattern_tt, bitline_split, pattern_150m_slow |
 | wake | every corner | wake_first_access, wake_wl_quiet, wake_rail_r1, wake_inrush |
 | leak | ff_hot | pd_leakage |
 | saoffset | tt, 50 samples | sa_offset_sigma |
 | power | tt | power_100m |
-| column | every corner | column_split |
+| column | every corner, at tclk_ns = 10 and 4.125 | column_split, column_min_cycle, column_min_cycle_split |
 | cellmargin | every corner, 50 samples a corner | cell_read_flips, cell_write_fails |
 | model | every corner | model_decode_agreement, model_pfail_100m_slow |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |

@@ -46,3 +46,6 @@ Each note records a design failure met while building the circuit, with its caus
 2. **Mismatch samples with one seed each (model bench).** The header's `.option seed` wins over a second one in the deck, and ngspice warns about the repeat, so every run drew the same sample. The model places its 20 sense amplifiers and 200 cells as instances of one run, each with its own draw.
 3. **Minimum CLK high time of 2.34 ns in the model against 1.555 ns on transistors (ss_cold).** The model first counted CLK to SAE at the amplifier and the decision after it, as if EN gated SAE at its output. EN gates the sense-enable NAND3 ahead of its three buffers, so the pulse starts when the chain reaches that gate and is cut when EN falls there. The model now takes the chain at the gate, less CLK falling to EN falling, plus the decision time, and gives 1.594 ns (`make timing`, column bench, passes at 1.555 ns and fails at 1.484 ns).
 4. **Clock to Q of 3.2 ns at the minimum cycle (ss_cold, column bench at 4.5 ns).** With a low phase of 2.25 ns the bitlines are not fully restored, the split falls to 1071 mV and the read of a 1 is late. The minimum cycle is set by the low time, and the datasheet states it.
+5. **Minimum cycle of 4.5 ns not met in the worst order (ss_cold, wake bench at tclk_ns=4.5, extracted core).** 128 bits were read wrong: every read of a 0 right after a read of a 1 on the same column pair kept Q at 1, and the reverse after the second release. The wordline stays high for the whole high phase, so the previous read left its line near 0 V, and precharge turned on only after the symmetric chain had fallen, about 1.1 ns after EN at tt. In the 2.25 ns low phase the line came back to 0.67 V of 1.62 V by the next sense enable, both inputs of the NMOS pair sat near its threshold, and the amplifier did not decide within the pulse. The column bench that set 4.5 ns read once after a write of the same value, and the pattern never read opposite values in a row on one pair, so neither saw it. The split, printed as the absolute value of DL - DLB, still read 596 mV. The column bench and the pattern now read in the worst order, and the split is signed toward the stored value with the lower input's level beside it. The same column bench at tclk_ns=4.5 and ss_cold on the former chain gave 2 errors, with Q never rising and the line that had to stay high at 0.64 V.
+6. **Precharge returned 22 ps after the wordline (ff_hot, decode bench, first skewed chain).** The chain was made fast on its falling edge by short devices on the stages that pass EN falling, with the long devices that pass EN rising lengthened to keep the rising delay. With a 0.42 x 0.15 um NMOS in the last stage, PREB reached 90% of VDDP falling 139 ps after the far end of the selected wordline reached 10% at ss_cold but only 22 ps after it at ff_hot. That NMOS is now 0.35 um long, which gives 94 ps at ff_hot and 204 ps at ss_cold, and the margin is held by its own row (precharge_on_margin, at least 50 ps).
+7. **Minimum cycle of 3.50 ns lost the first access after an idle cycle (ss_cold, wake bench at tclk_ns=3.5, extracted core).** With the skewed chain, `make timing` on a column bench that held CE high through every access found 3.50 ns (3.375 ns failed). The wake bench at that cycle read every bit right but counted 3 sense errors: the first read after each release fired no sense enable, and the cycle after the last read fired one. The input latches reopen only after EN has fallen, 0.88 ns later at ss_cold (decode bench, t_en_to_reopen_ns), so in a 1.75 ns low phase CE has under 0.9 ns to pass its latch and the gating latch of clkgen, and a change of CE reached G one cycle late. The column bench now ends with an idle cycle and a read after it, which at tclk_ns=4 and ss_cold fired sense enable in the idle cycle, and `make timing` on that bench gives 4.125 ns (4.0 ns failed). The latch clock was not changed, so CE and not the bitlines now sets the minimum cycle.

@@ -45,21 +45,33 @@ $$t_{high} \ge t_{high,min} = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_
 
 Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses), and $t_{decide}$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart on a 20 mV difference, which is longer than the decision on the full split.
 
-Below $t_{high,min}$ no read takes place and the failure probability is 1. The bitline that a read has dropped by $V_{drop} = \min(I_{read} t_{high} / C_{bl},\ V_{DD})$ is restored in the low phase for
+Below $t_{high,min}$ no read takes place and the failure probability is 1. The worst order reads a cell right after a write of the other value on its column, so the line that the read must leave high starts the low phase at 0 V. Precharge restores it for
 
 $$t_{pre} = t_{low} - t_{CLK\text{-}PRE,on} + t_{CLK\text{-}PRE,off},$$
 
-and what is left of it opposes the next read of the other value:
+where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. What is left of the full swing lowers that line at sense enable and opposes the read:
 
-$$V_{res} = V_{drop}\, e^{-t_{pre} / \tau_{pre}} .$$
+$$V_{res} = V_{DD}\, e^{-t_{pre} / \tau_{pre}}, \qquad V_{hi} = V_{DD} - V_{res}.$$
+
+$\tau_{pre}$ is taken from the bitline deck, from the shortfall of the bitline at PREB at 50% and 0.2 ns later.
+
+The NMOS input pair decides only while the higher input is well above its threshold. The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. A read whose $V_{hi}$ is below $V_{floor}$ fails.
+
+The input latches reopen only after EN has fallen, so a change of CE, made at the falling edge, reaches the gate of EN (node G of clkgen) a fixed time after CLK falls. The decode deck gives that time, $t_{CLK\text{-}G}$, from the sixth falling CLK to G falling at 50% when CE drops 0.3 ns after that edge. An access right after an idle cycle is lost, and one is added after the last access, unless
+
+$$t_{low} \ge t_{CLK\text{-}G},$$
+
+and the failure probability is 1 below it.
 
 ## 4. Read failure
 
-A bit fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
+A read that clears the cliffs above fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
 
 $$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
 
 The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$.
+
+The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench: CE reaches G ($t_{low} \ge t_{CLK\text{-}G}$), SAE fires ($t_{high} \ge t_{high,min}$), $V_{hi} \ge V_{floor}$, and $V_{split} - V_{res}$ is at least 150 mV.
 
 ## 5. Figures
 
@@ -76,8 +88,11 @@ The figures printed by the model bench are listed below. Every one of them is fr
 | split_100m_mv | mV | split at SAE |
 | t_clk_chain_ns, t_clk_en_fall_ns | ns | CLK rising to the delay chain at the SAE gate, CLK falling to EN falling (decode bench) |
 | t_clk_pre_on_ns, t_clk_pre_off_ns | ns | CLK to precharge on and off (decode bench) |
-| tau_restore_ps, residual_100m_mv | ps, mV | restore time constant, residue at 100 MHz |
+| t_clk_ce_g_ns | ns | CLK falling to G falling after CE drops (decode bench) |
+| tau_restore_ps, residual_100m_mv | ps, mV | restore time constant, residue of a full swing at 100 MHz |
 | offset_mean_mv, offset_sigma_mv, offset_samples | mV | sense offset over the samples |
 | noise_mv, t_decide_ns | mV, ns | noise estimate and decision time |
 | t_high_min_ns | ns | shortest CLK high time that reads |
+| input_floor_v | V | lowest higher input at which the amplifier decides in its decision time |
+| t_cycle_min_ns | ns | shortest cycle at 50% duty by the timing sweep's rule |
 | log10_pfail_100m, log10_pfail_tNns | log10 | failure probability per bit at 10 ns and at N ns, 50% duty |
