@@ -291,7 +291,18 @@ The agreement and the modelled read-failure probability against cycle time are p
 
 ![Modelled read-failure probability against cycle time](pfail.png)
 
-The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V. The curve falls off a cliff where the CLK high time no longer covers the sense-enable pulse (about 3.2 ns of cycle at ss_cold), and between the cliff and about 6 ns it is set by the bitline residue left by a short low phase. The model's minimum CLK high time at ss_cold, 1.594 ns, is 2.5% above the 1.555 ns that the timing sweep found on transistors (section 5). The model puts its worst corner at fs_hot (1.607 ns), where the column bench still passes at 1.555 ns. It gives 1.204 ns at tt, 1.011 ns at ff_hot and 1.485 ns at sf_cold.
+The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V. The plotted curve is from the CI run of commit 7fb0e6d, before the skewed chain. The model bench at ss_cold on the skewed chain (`signoff sim signoff/sram128x32.toml model --corner ss_cold`, extracted core) gives the figures in the table below.
+
+| Figure | Model, ss_cold | Transistors, ss_cold |
+|---|---|---|
+| log10 P_fail at 3, 4, 5, 10 ns | 0, 0, -21.1, -23.8 | |
+| CLK falling to PREB falling, 50% | 1.253 ns | |
+| CLK falling to G falling, after CE drops | 2.417 ns | |
+| input floor of the sense amplifier | 0.969 V | |
+| minimum CLK high time | 1.632 ns | 1.555 ns (`make timing`) |
+| minimum cycle at 50% duty | 4.835 ns | 4.125 ns (`make timing`) |
+
+The cliff of the curve is now set by CE, as on transistors, but the model puts it 17% late. Its rule asks G at 50% before the rising edge, while the gating latch still takes CE when G crosses a little after it, and the decode deck's heavier latch-clock load makes G fall later there (2.42 ns) than in the column bench (2.25 ns in a copy of its ss_cold run at 10 ns that saved G). Above the cliff the model restores the bitline with the time constant of its bitline deck (510 ps at ss_cold), which is faster than the full-swing restore seen behind the column mux. At 3.375 ns the column bench without the idle cycle found the line that had to stay high at 0.71 V, where the model's equations give 1.14 V. The model's minimum CLK high time at ss_cold is 5.0% above the 1.555 ns found on transistors. Its figures at the other corners were not run on the skewed chain.
 
 ## 8. Layout
 
