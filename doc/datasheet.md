@@ -144,7 +144,7 @@ The value given is the worst over the corners, with the largest value that faile
 
 | Parameter | Symbol | Value | Corner | Failed at | At ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Cycle time at 50% duty, minimum | tCYC | 4.125 ns | ss_cold | 4.000 ns | 4.125 ns | column |
+| Cycle time at 50% duty, minimum | tCYC | 4.25 ns | ss, -40 C, high passives (crossing) | 4.125 ns | 4.125 ns | column |
 | CLK high time, minimum | tHIGH | 1.555 ns | ss_cold | 1.484 ns | 1.555 ns | column |
 | CLK low time, minimum | tLOW | 2.063 ns | ss_cold | 1.989 ns | 2.063 ns | column |
 | Setup of A, minimum | tSU | 0.523 ns | ss_cold | 0.469 ns | 0.523 ns | input latch |
@@ -158,7 +158,7 @@ The value given is the worst over the corners, with the largest value that faile
 | CLK to Q, maximum | tCQ | 2.74 ns | ss_cold | | 2.74 ns | column |
 | Wake latency | | 2 cycles | every corner | | 2 cycles | wake |
 
-The hold of CE at the other corners is -0.297 ns at tt, -0.391 ns at fs_hot and -0.438 ns at sf_cold. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot. The 4.125 ns cycle, the 1.555 ns high time and the 2.063 ns low time passed at every corner, with a smallest split of 1359 mV at 4.125 ns (fs_hot).
+The hold of CE at the other corners is -0.297 ns at tt, -0.391 ns at fs_hot and -0.438 ns at sf_cold. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot. The 4.125 ns cycle, the 1.555 ns high time and the 2.063 ns low time passed at every corner, with a smallest split of 1359 mV at 4.125 ns (fs_hot). The minimum cycle stated is 4.25 ns, one step above the 4.125 ns that `make timing` found, because the column bench at the crossing of slow and cold transistors with high passives and wire loads 1.15 times the estimates (benches/crossings.toml, ss_cold_high) failed at 4.125 ns with one error, the read after the idle cycle (its clock to Q grew to 3.10 ns), and passed at 4.25 ns. At 4.25 ns the column bench passed at all eight crossings, with a smallest split of 1509 mV (ss_cold_high), and the own row column_min_cycle holds the bench there at every corner.
 
 Every figure of the column bench holds for the worst orders of accesses, which the bench applies. Each of its first four reads follows a read or a write of the other value on the same column pair, so the line that the read must leave high starts the low phase near 0 V, and its last read follows an idle cycle, so that CE falls and rises in consecutive low phases. The bench writes 0 to row 56, reads row 57 (1), row 56 (0) and row 57 (1), writes 1 to row 56, reads row 58 (0), stays idle for one cycle and reads row 56 (1), all on column 62. It passes when every write flips the cell, Q is right after every read, sense enable stays low in both writes and in the idle cycle, the read cells and the half-selected cell of column 63 keep their data, and the split toward the stored value at sense enable is at least 150 mV in every read. An order that reads the same value twice on a pair, or reads after a write of the same value, restores more and is not a bound.
 
@@ -166,7 +166,7 @@ At the minimum cycle the low time is the limit, and it is set by CE. The input l
 
 The bitlines alone allow a shorter cycle. Precharge turns on 94 to 205 ps after the far end of the wordline is below 10% (section 3.1), and a `make timing` run on a column bench without the idle cycle found 3.50 ns at ss_cold (3.375 ns failed). Below that the residue shows in two ways. At 3.375 ns the smallest split stayed positive at 604 mV, but with the lower input at 0.106 V its higher input was at 0.71 V, too low for the NMOS input pair to decide within the pulse, and the read of a 1 after a read of a 0 kept the old Q. With a 5 ns high time and a 1.475 ns low phase the split was -1487 mV and four reads were wrong. Below the minimum high time sense enable still fires but is too short to set the SR latch, and below 1.06 ns it no longer fires before EN falls.
 
-The former symmetric chain turned precharge on only after it had fallen, about 1.1 ns after EN at tt, and its minimum cycle of 4.5 ns, found with an order that read once after a write of the same value, failed in the worst order. The column bench at tclk_ns = 4.5 and ss_cold on that chain gave 2 errors, and the wake bench gave 128 wrong bits (doc/design_notes.md, section 5, note 5).
+The former symmetric chain turned precharge on only after it had fallen, about 1.1 ns after EN at tt, and its minimum cycle of 4.5 ns, found with an order that read once after a write of the same value, failed in the worst order. The column bench at tclk_ns = 4.5 and ss_cold on that chain gave 2 errors, and the wake bench gave 128 wrong bits (doc/design_notes.md, section 5, note 6).
 
 The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE needs the longest setup because it passes through its input latch and then the gating latch before G, while the gating latch closes within two gates of CLK.
 
