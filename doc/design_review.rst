@@ -144,6 +144,52 @@ made once outside CI, and its result is given in section 2.
        (the same circuit and loads, one access of row 0), which the planted
        fault decode_precharge_from_en.patch must fail. Before and after in
        section 2.
+   * - R5
+     - CI ran 7,083 s against the 7,200 s that a landing allows. A
+       whole-circuit run held 5 GB, because Magic's extraction of the drawn
+       core lists every finger as a device and ngspice holds about 1 MB an
+       instance, so CI ran four jobs at once. Each fault reran its row's
+       bench at every corner on one core (2,933 s).
+     - serious
+     - The drawn core is simulated from Magic's extraction with its parallel
+       fingers as m copies of one finger (make extract), and each header
+       section is one instance with m. The wake bench reads once before its
+       entry instead of 32 times. The circuit faults aim at short benches of
+       their own (race, model_decode). CI sets its job count from the
+       largest measured run and the free memory, and runs the drawn cells'
+       configurations beside the bank.
+     - .ci/run's closing wall time on a clean clone with an empty HOME
+       (section 2).
+   * - R6
+     - After cloning, ``make all`` stopped at ``import gdstk``, because only
+       .ci/run installed the Python packages.
+     - serious
+     - requirements.txt, installed by ``make setup``, which ``all`` and
+       ``test`` run first. The README's Use section opens with ``make
+       pattern`` and ``make test``, and .ci/run uses the same install step
+       and calls ``make test``.
+     - Both commands in a fresh clone with an empty HOME and a fresh virtual
+       environment (section 2).
+   * - R12
+     - The datasheet's minimum cycle of 4.5 ns failed in the worst order: at
+       ss_cold the wake bench read 128 bits wrong, because a read of one
+       value right after a read of the other on the same column pair found
+       the line that it had to leave high at 0.67 V. Precharge turned on only
+       after the symmetric sense chain had fallen, and the sweep and the
+       pattern never read opposite values in a row on one pair. The split,
+       printed as abs(DL - DLB), still read 596 mV.
+     - serious
+     - The sense chain is skewed: its rising edge keeps its delay and its
+       falling edge is fast, so precharge turns on 94 to 205 ps after the far
+       end of the wordline is below 10% (own row precharge_on_margin). The
+       column bench and the pattern read in the worst order, the column
+       bench ends with an idle cycle, the split is signed toward the stored
+       value with the lower input's level beside it, and the datasheet
+       states 4.25 ns.
+     - Own rows column_min_cycle and column_min_cycle_split on the column
+       bench at tclk_ns = 4.25 at every corner; ``make timing`` whole on the
+       new chain; the column bench at the eight crossings; the wake bench at
+       ss_cold at the minimum cycle (section 2).
 
 2. Recorded runs
 ================
@@ -207,6 +253,28 @@ and the corner it used.
        210.8 ps (ss_cold), 100.1 ps (ff_hot), 177.1 ps (sf_cold) and 177.5 ps
        (fs_hot), and with the patch 41.6, 79.6, 25.8, 58.5 and 65.7 ps, so the
        fault is caught at tt and ff_hot.
+   * - R12
+     - Before: the column bench in the worst order at ``--at tclk_ns=4.5``
+       and ss_cold on the symmetric chain (extracted core). After, with the
+       skewed chain: ``signoff sim signoff/sram128x32.toml decode --corner
+       C`` at each corner; ``make timing`` whole (column and input-latch
+       benches, ss_cold, each minimum run once at the other corners); the
+       column bench at ``--at tclk_ns=4.25`` at the eight crossings of
+       benches/crossings.toml; ``signoff sim signoff/sram128x32.toml wake
+       --corner ss_cold --at tclk_ns=4.125``.
+     - Before, 2 errors with a split of 607 mV: the reads that followed the
+       other value left Q unmoved. After, precharge_on_margin is 135 ps
+       (tt), 205 ps (ss_cold), 94 ps (ff_hot), 148 ps (sf_cold) and 197 ps
+       (fs_hot), and precharge_off_margin is unchanged within 1 ps.
+       ``make timing`` found 4.125 ns at ss_cold (4.0 ns failed, sense
+       enable fired in the idle cycle), set by CE through its latch and the
+       gating latch; 4.125 ns passed at every other corner. At the crossing
+       ss_cold_high 4.125 ns failed with one error (the read after the idle
+       cycle), and at 4.25 ns all eight crossings passed with a smallest
+       split of 1509 mV, so the datasheet states 4.25 ns. The wake bench at
+       4.125 ns read every kept bit right with no wordline above 0.032 V,
+       while VDDP reached only 0.82 VDD by r+1 (wake_rail_r1 is held at
+       100 MHz).
 
 3. Crossings of the ranges
 ==========================
