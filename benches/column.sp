@@ -10,6 +10,8 @@ column bench: one column pair through writes and reads in the worst order
 *   edge 1 write 0 to row 56, edge 2 read row 57 (1), edge 3 read row 56 (0),
 *   edge 4 read row 57 (1), edge 5 write 1 to row 56, edge 6 read row 58 (0),
 *   edge 7 idle, edge 8 read row 56 (1).
+* The idle cycle sees WE high, row 57 and D = 0, so a runt wordline or write
+* enable there would write a 0 into a cell that holds 1.
 
 .param tclk_ns=10
 .param edge_ps=80
@@ -52,14 +54,17 @@ RISO  iso_src   iso 300
 VCLK clk_src 0 PULSE(0 {vdd} {period} {tr} {tr} {high-tr} {period})
 RCLK clk_src clk 100
 
-* write 0, read, read, read, write 1, read, idle, read
+* write 0, read, read, read, write 1, read, idle with WE high, read
 VCE  ce_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0 {7.5*period} 0 {7.5*period+tr} {vdd} {8.5*period} {vdd} {8.5*period+tr} 0)
-VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {4.5*period} 0 {4.5*period+tr} {vdd} {5.5*period} {vdd} {5.5*period+tr} 0)
-VD31 d31_src 0 PWL(0 0 {4.5*period} 0 {4.5*period+tr} {vdd})
-* rows 56, 57, 56, 57, 56, 58, then 56 with A[0] = 0: A1 picks row 57, A2 row 58
+VWE  we_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd} {1.5*period} {vdd} {1.5*period+tr} 0 {4.5*period} 0 {4.5*period+tr} {vdd} {5.5*period} {vdd} {5.5*period+tr} 0
++ {6.5*period} 0 {6.5*period+tr} {vdd} {7.5*period} {vdd} {7.5*period+tr} 0)
+VD31 d31_src 0 PWL(0 0 {4.5*period} 0 {4.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0)
+* rows 56, 57, 56, 57, 56, 58, idle on 57, then 56 with A[0] = 0: A1 picks
+* row 57, A2 row 58
 VAHI a_src 0 PWL(0 0 {0.5*period} 0 {0.5*period+tr} {vdd})
-VA1  a1_src 0 PWL(0 0 {1.5*period} 0 {1.5*period+tr} {vdd} {2.5*period} {vdd} {2.5*period+tr} 0 {3.5*period} 0 {3.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0)
-VA2  a2_src 0 PWL(0 0 {5.5*period} 0 {5.5*period+tr} {vdd} {7.5*period} {vdd} {7.5*period+tr} 0)
+VA1  a1_src 0 PWL(0 0 {1.5*period} 0 {1.5*period+tr} {vdd} {2.5*period} {vdd} {2.5*period+tr} 0 {3.5*period} 0 {3.5*period+tr} {vdd} {4.5*period} {vdd} {4.5*period+tr} 0
++ {6.5*period} 0 {6.5*period+tr} {vdd} {7.5*period} {vdd} {7.5*period+tr} 0)
+VA2  a2_src 0 PWL(0 0 {5.5*period} 0 {5.5*period+tr} {vdd} {6.5*period} {vdd} {6.5*period+tr} 0)
 VALO alow_src 0 0
 RCE  ce_src   ce  100
 RWE  we_src   we  100
@@ -80,11 +85,10 @@ Xla3  a3  lck lckb a3t a3c vddp 0 latch
 Xla4  a4  lck lckb a4t a4c vddp 0 latch
 Xla5  a5  lck lckb a5t a5c vddp 0 latch
 Xla6  a6  lck lckb a6t a6c vddp 0 latch
-Xlce  ce  lck lckb cet cec vddp 0 latch
 Xlwe  we  lck lckb wet wec vddp 0 latch
 Xld31 d31 lck lckb d31t d31c vddp 0 latch
 
-Xck clk cet cken clamp en lck lckb vddp 0 clkgen
+Xck clk ce cken clamp en lck lckb vddp 0 clkgen
 Xst en clk wet wec preb wen sae vddp 0 senstim
 
 * ==== Loads of the parts outside the bench (estimates) =======================
@@ -304,6 +308,9 @@ CQ31 q31 0 10f
 .save v(xs31.dl) v(xs31.dlb) i(vcell_bl) i(vcell_blb)
 .save v(xc56_62.q) v(xc56_62.qb) v(xc56_63.q) v(xc56_63.qb)
 .save v(xc57_62.q) v(xc57_62.qb) v(xc58_62.q) v(xc58_62.qb)
+.save v(en) v(wen)
+.save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wl16) v(wl17) v(wl18) v(wl19) v(wl20) v(wl21) v(wl22) v(wl23) v(wl24) v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(wl31)
+.save v(wl32) v(wl33) v(wl34) v(wl35) v(wl36) v(wl37) v(wl38) v(wl39) v(wl40) v(wl41) v(wl42) v(wl43) v(wl44) v(wl45) v(wl46) v(wl47) v(wl48) v(wl49) v(wl50) v(wl51) v(wl52) v(wl53) v(wl54) v(wl55) v(wl56) v(wl57) v(wl58) v(wl59) v(wl60) v(wl61) v(wl62) v(wl63)
 
 * KLU more than halves the run time with the extracted decoder cells.
 .option klu
@@ -414,7 +421,6 @@ let q_check3 = next3 - 0.1e-9
 let q_check4 = next4 - 0.1e-9
 let q_check6 = next6 - 0.1e-9
 let q_check8 = next8 - 0.1e-9
-let end_idle = next7 - 0.1e-9
 meas tran cell_write0 find cell at=$&end_write0 > /dev/null
 meas tran cell_write1 find cell at=$&end_write1 > /dev/null
 meas tran q_read2 find v(q31) at=$&q_check2 > /dev/null
@@ -424,7 +430,7 @@ meas tran q_read6 find v(q31) at=$&q_check6 > /dev/null
 meas tran q_read8 find v(q31) at=$&q_check8 > /dev/null
 meas tran sae_write0 max v(sae) from=$&edge_write0 to=$&end_write0 > /dev/null
 meas tran sae_write1 max v(sae) from=$&edge_write1 to=$&end_write1 > /dev/null
-meas tran sae_idle max v(sae) from=$&edge7 to=$&end_idle > /dev/null
+meas tran sae_idle max v(sae) from=$&edge7 to=$&edge8 > /dev/null
 meas tran cell_end find cell at=$&q_check8 > /dev/null
 meas tran cell57_end find cell57 at=$&q_check8 > /dev/null
 meas tran cell58_end find cell58 at=$&q_check8 > /dev/null
@@ -435,7 +441,48 @@ let errors = errors + (q_read8 lt vhalf)
 let errors = errors + (sae_write0 gt vhalf) + (sae_write1 gt vhalf) + (sae_idle gt vhalf)
 let errors = errors + (cell_end lt 0) + (cell57_end lt 0) + (cell58_end gt 0) + (neighbour_end lt 0)
 
+* ==== Idle cycle ==============================================================
+* With CE low nothing may move: no wordline of the bench, EN, WEN or SAE above
+* 0.2 V, and no cell or Q changed from edge 7 to edge 8.
+let vquiet = 0.2
+let idle_wl_max_v = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  meas tran wl_peak max v(wl$row) from=$&edge7 to=$&edge8 > /dev/null
+  if wl_peak > idle_wl_max_v
+    let idle_wl_max_v = wl_peak
+  end
+end
+meas tran en_idle  max v(en)  from=$&edge7 to=$&edge8 > /dev/null
+meas tran wen_idle max v(wen) from=$&edge7 to=$&edge8 > /dev/null
+let idle_ctrl_max_v = sae_idle
+if en_idle > idle_ctrl_max_v
+  let idle_ctrl_max_v = en_idle
+end
+if wen_idle > idle_ctrl_max_v
+  let idle_ctrl_max_v = wen_idle
+end
+meas tran q_idle_start find v(q31) at=$&edge7 > /dev/null
+meas tran q_idle_end   find v(q31) at=$&edge8 > /dev/null
+meas tran cell_idle_start     find cell at=$&edge7 > /dev/null
+meas tran cell_idle_end       find cell at=$&edge8 > /dev/null
+meas tran cell57_idle_start   find cell57 at=$&edge7 > /dev/null
+meas tran cell57_idle_end     find cell57 at=$&edge8 > /dev/null
+meas tran cell58_idle_start   find cell58 at=$&edge7 > /dev/null
+meas tran cell58_idle_end     find cell58 at=$&edge8 > /dev/null
+meas tran neighbour_idle_start find neighbour at=$&edge7 > /dev/null
+meas tran neighbour_idle_end   find neighbour at=$&edge8 > /dev/null
+let idle_errors = (idle_wl_max_v gt vquiet) + (en_idle gt vquiet) + (wen_idle gt vquiet) + (sae_idle gt vquiet)
+let idle_errors = idle_errors + ((q_idle_start gt vhalf) ne (q_idle_end gt vhalf))
+let idle_errors = idle_errors + ((cell_idle_start gt 0) ne (cell_idle_end gt 0))
+let idle_errors = idle_errors + ((cell57_idle_start gt 0) ne (cell57_idle_end gt 0))
+let idle_errors = idle_errors + ((cell58_idle_start gt 0) ne (cell58_idle_end gt 0))
+let idle_errors = idle_errors + ((neighbour_idle_start gt 0) ne (neighbour_idle_end gt 0))
+let errors = errors + idle_errors
+
 echo "errors = $&errors"
+echo "idle_errors = $&idle_errors"
+echo "idle_wl_max_v = $&idle_wl_max_v"
+echo "idle_ctrl_max_v = $&idle_ctrl_max_v"
 echo "split_mv = $&split_mv"
 echo "sense_low_v = $&sense_low_v"
 echo "i_read_ua = $&i_read_ua"

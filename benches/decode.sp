@@ -62,9 +62,8 @@ Xla3 a3 lck lckb a3t a3c vddp 0 latch
 Xla4 a4 lck lckb a4t a4c vddp 0 latch
 Xla5 a5 lck lckb a5t a5c vddp 0 latch
 Xla6 a6 lck lckb a6t a6c vddp 0 latch
-Xlce ce lck lckb cet cec vddp 0 latch
 
-Xck  clk cet cken clamp en lck lckb vddp 0 clkgen
+Xck  clk ce cken clamp en lck lckb vddp 0 clkgen
 
 * senstim in a read, for its load on EN and CLK and its current at the edge
 Xst  en clk 0 vddp preb wen sae vddp 0 senstim
@@ -73,7 +72,7 @@ Xst  en clk 0 vddp preb wen sae vddp 0 senstim
 * latch clocks: 34 absent latches at 1.0 fF of gate each and 300 um of line
 CLCK  lck  0 94f
 CLCKB lckb 0 94f
-* address lines, 60 um from latch to predecoder; CE line, 25 um
+* address lines, 60 um from latch to predecoder
 CA1T a1t 0 12f
 CA1C a1c 0 12f
 CA2T a2t 0 12f
@@ -86,7 +85,6 @@ CA5T a5t 0 12f
 CA5C a5c 0 12f
 CA6T a6t 0 12f
 CA6C a6c 0 12f
-CCET cet 0 5f
 * stub of EN to senstim; the line to the predecoders is in rowdec
 CEN  en   0 2f
 * 32 column slices and their lines

@@ -42,9 +42,8 @@ Xla3 a3 lck lckb a3t a3c vddp 0 latch
 Xla4 a4 lck lckb a4t a4c vddp 0 latch
 Xla5 a5 lck lckb a5t a5c vddp 0 latch
 Xla6 a6 lck lckb a6t a6c vddp 0 latch
-Xlce ce lck lckb cet cec vddp 0 latch
 
-Xck  clk cet cken clamp en lck lckb vddp 0 clkgen
+Xck  clk ce cken clamp en lck lckb vddp 0 clkgen
 
 * senstim in a read, for its load on EN and CLK and the PREB branch itself
 Xst  en clk 0 vddp preb wen sae vddp 0 senstim

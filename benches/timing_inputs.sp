@@ -1,4 +1,4 @@
-timing_inputs bench: setup and hold of A, CE, WE and D at the input latches
+timing_inputs bench: setup and hold of A, CE, WE and D at their latches
 * ------------------------------------------------------------------------------
 * timing_inputs.sp        setup and hold of the latched inputs
 * ------------------------------------------------------------------------------
@@ -71,11 +71,10 @@ RD  d_src  d  100
 * ==== Latches and clocks ========================================================
 Xla1 a1 lck lckb a1t a1c vddp 0 latch
 Xla2 a2 lck lckb a2t a2c vddp 0 latch
-Xlce ce lck lckb cet cec vddp 0 latch
 Xlwe we lck lckb wet wec vddp 0 latch
 Xld  d  lck lckb dt  dc  vddp 0 latch
 
-Xck clk cet cken clamp en lck lckb vddp 0 clkgen
+Xck clk ce cken clamp en lck lckb vddp 0 clkgen
 Xst en clk wet wec preb wen sae vddp 0 senstim
 
 * ==== Next stages ===============================================================
@@ -109,7 +108,7 @@ CXSAE  sae  0 {32*(2.74f+1.3f)}
 CXCLMP clamp 0 {32*2.5f}
 
 * ==== Analysis ==================================================================
-.save v(clk) v(en) v(xck.g) v(a1t) v(a1c) v(cet) v(wet) v(wec) v(dt) v(dc) v(vddp)
+.save v(clk) v(en) v(xck.g) v(a1t) v(a1c) v(wet) v(wec) v(dt) v(dc) v(vddp)
 
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}

@@ -67,6 +67,6 @@ XM29 LCKB   EN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XM30 LCKB   EN  lnor_m VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42 $ reopening is untimed
 XM31 lnor_m CKP VDDP   VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58 $ reopening is untimed
 XM26 LCK LCKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ quarter of the PMOS
-XM27 LCK LCKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 41 latches and 300 um of line
+XM27 LCK LCKB VDDP VDDP sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 latches and 300 um of line
 
 .ends clkgen

@@ -15,7 +15,7 @@ ROWS, COLUMNS, BITS = 64, 64, 32
 BENCH_ROWS = range(16)                   # real rows, at the top of the decode
 BENCH_BITS = range(24, 32)               # real slices, at the far end of the wordline
 ABSENT_SLICES = BITS - len(BENCH_BITS)
-ABSENT_LATCHES = 41 - 17
+ABSENT_LATCHES = 40 - 16
 EDGE = "8e-11"                           # input edge, 80 ps
 SOURCE_OHMS = 100                        # source impedance of every input
 
@@ -236,19 +236,19 @@ def latch_line(name, pin):
 
 
 def core(with_far_columns, with_column_meter):
-    """The whole circuit of a bench: 17 latches, full decode, 16 x 16 cells, 8 slices."""
+    """The whole circuit of a bench: 16 latches, full decode, 16 x 16 cells, 8 slices."""
     # Supply nodes are not named vdd or vdda: ngspice 45 cuts a node that shares
     # a parameter's name off its devices on a long subcircuit call.
     lines = ["* supplies", "VVDD vdd_rail 0 {vdd}", "VVDDA vdda_rail 0 {vdda}", ""]
     lines += ["* sequencer, header and isolation on VDD",
               "Xseq clk pd rst_n cken ready clamp iso sleep0 sleep1 vdd_rail 0 sram_seq",
               "Xhdr sleep0 sleep1 vdd_rail vddp 0 header", ""]
-    lines += ["* input latches: A[6:0], CE, WE and the data of the bench's bits"]
+    lines += ["* input latches: A[6:0], WE and the data of the bench's bits"]
     lines += [latch_line(f"a{n}", f"a{n}") for n in range(7)]
-    lines += [latch_line("ce", "ce"), latch_line("we", "we")]
+    lines += [latch_line("we", "we")]
     lines += [latch_line(f"d{bit}", f"d{bit}") for bit in BENCH_BITS]
     lines += ["", "* clocks and timing",
-              "Xck clk cet cken clamp en lck lckb vddp 0 clkgen",
+              "Xck clk ce cken clamp en lck lckb vddp 0 clkgen",
               "Xst en clk wet wec preb wen sae vddp 0 senstim", ""]
     address = " ".join(f"a{n}t a{n}c" for n in range(1, 7))
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
@@ -432,9 +432,9 @@ def top_level():
     lines += ["", "* sequencer, header", "Xseq CLK PD RST_N cken READY clamp iso sleep0 sleep1 VDD VSS sram_seq",
               "Xhdr sleep0 sleep1 VDD vddp VSS header", "", "* input latches"]
     lines += [f"Xla{n} A{n} lck lckb a{n}t a{n}c vddp VSS latch" for n in range(7)]
-    lines += ["Xlce CE lck lckb cet cec vddp VSS latch", "Xlwe WE lck lckb wet wec vddp VSS latch"]
+    lines += ["Xlwe WE lck lckb wet wec vddp VSS latch"]
     lines += [f"Xld{bit} D{bit} lck lckb d{bit}t d{bit}c vddp VSS latch" for bit in range(BITS)]
-    lines += ["", "* clocks, timing and decode", "Xck CLK cet cken clamp en lck lckb vddp VSS clkgen",
+    lines += ["", "* clocks, timing and decode", "Xck CLK CE cken clamp en lck lckb vddp VSS clkgen",
               "Xst en CLK wet wec preb wen sae vddp VSS senstim",
               "Xrow " + " ".join(f"a{n}t a{n}c" for n in range(1, 7)) + " en clamp "
               + " ".join(f"WL{row}" for row in range(ROWS)) + " vddp VSS rowdec", "", "* columns and isolation"]
