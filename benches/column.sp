@@ -479,10 +479,38 @@ let idle_errors = idle_errors + ((cell58_idle_start gt 0) ne (cell58_idle_end gt
 let idle_errors = idle_errors + ((neighbour_idle_start gt 0) ne (neighbour_idle_end gt 0))
 let errors = errors + idle_errors
 
+* ==== Other rows ==============================================================
+* No wordline but the selected one may pass 0.2 V in any cycle. An address
+* latch that reopens late leaves the previous row selected as EN rises.
+let edge1 = cycle
+let edge5 = 5 * cycle
+let tend = 9 * cycle
+let other_wl_max_v = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 59 60 61 62 63
+  meas tran wl_peak max v(wl$row) from=$&edge1 to=$&tend > /dev/null
+  if wl_peak > other_wl_max_v
+    let other_wl_max_v = wl_peak
+  end
+end
+meas tran wl56_a max v(wl56) from=$&edge2 to=$&edge3 > /dev/null
+meas tran wl56_b max v(wl56) from=$&edge4 to=$&edge5 > /dev/null
+meas tran wl56_c max v(wl56) from=$&edge6 to=$&edge8 > /dev/null
+meas tran wl57_a max v(wl57) from=$&edge1 to=$&edge2 > /dev/null
+meas tran wl57_b max v(wl57) from=$&edge3 to=$&edge4 > /dev/null
+meas tran wl57_c max v(wl57) from=$&edge5 to=$&tend > /dev/null
+meas tran wl58_a max v(wl58) from=$&edge1 to=$&edge6 > /dev/null
+meas tran wl58_b max v(wl58) from=$&edge7 to=$&tend > /dev/null
+compose wl_unselected values $&wl56_a $&wl56_b $&wl56_c $&wl57_a $&wl57_b $&wl57_c $&wl58_a $&wl58_b
+if vecmax(wl_unselected) > other_wl_max_v
+  let other_wl_max_v = vecmax(wl_unselected)
+end
+let errors = errors + (other_wl_max_v gt vquiet)
+
 echo "errors = $&errors"
 echo "idle_errors = $&idle_errors"
 echo "idle_wl_max_v = $&idle_wl_max_v"
 echo "idle_ctrl_max_v = $&idle_ctrl_max_v"
+echo "other_wl_max_v = $&other_wl_max_v"
 echo "split_mv = $&split_mv"
 echo "sense_low_v = $&sense_low_v"
 echo "i_read_ua = $&i_read_ua"
