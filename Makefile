@@ -117,17 +117,21 @@ crossings: all
 	exit $$status
 
 # ==== Timing parameters and datasheet plots ===================================
-# Bisections on the column and input-latch benches at the worst corner, two
-# ngspice runs at a time. Each minimum is run once at the other corners and
-# bisected again where it misses. It takes about an hour, so it is not part of
-# all. The wake rows and the plots are read from a sign-off folder.
+# Bisections on the column and input-latch benches at the worst corner. Each
+# minimum is run once at the other corners and bisected again where it misses,
+# the cycle, low time and CE set-up also at every crossing of
+# benches/crossings.toml, and the cycle is bisected at every corner on its own
+# (tables/timing_cycle_corners.csv). A column run takes about 1 GB, so at most
+# TIMING_JOBS ngspice runs go at once. It takes over an hour, so it is not part
+# of all. The wake rows and the plots are read from a sign-off folder.
 TIMING_CORNER ?= ss_cold
 TIMING_OUT    ?= build/timing
+TIMING_JOBS   ?= 3
 SIGNOFF_RUN   ?= build/signoff/sram128x32
 
 timing: all
-	$(PYTHON) scripts/timing_sweep.py --corner $(TIMING_CORNER) --check-corners \
-		--out $(TIMING_OUT) --signoff-dir $(SIGNOFF_RUN)
+	$(PYTHON) scripts/timing_sweep.py --corner $(TIMING_CORNER) --check-corners --check-crossings \
+		--cycle-corners --jobs $(TIMING_JOBS) --out $(TIMING_OUT) --signoff-dir $(SIGNOFF_RUN)
 
 # PLOT_LABEL names the run in each figure's footnote; the folder by default.
 plots:
