@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CYCLES_NS     = range(3, 21)
 CYCLE_100M_NS = 10
 CYCLE_RANGE   = (2e-9, 10e-9)     # search of the minimum cycle, as the timing sweep
+RULE_RANGE    = (0.1e-9, 10e-9)   # search of each rule's own minimum
 SPLIT_MIN     = 0.150             # split that the timing sweep asks of a read
 JOBS          = 2                 # ngspice runs at once
 
@@ -68,7 +69,8 @@ def simulate(setup, decode_only=False):
             others = {"offsets": pool.submit(ch.offsets, setup, folder / "offset"),
                       "cells": pool.submit(ch.cell_currents, setup, folder / "cells"),
                       "noise": pool.submit(ch.noise, setup, folder / "noise"),
-                      "floor": pool.submit(ch.input_floor, setup, folder / "floor")}
+                      "floor": pool.submit(ch.input_floor, setup, folder / "floor"),
+                      "restore": pool.submit(ch.restore, setup, folder / "restore")}
         results = {
             "decode": decode.result(),
             "gates": {name: future.result() for name, future in gates.items()},
@@ -99,6 +101,51 @@ def report_path(model, start, setup):
     parts = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in model["parts"].items())
     print(f"decode path through {model['line']} (ps): {parts}", file=sys.stderr)
     print(f"model run took {time.monotonic() - start:.0f} s at {setup['corner']}", file=sys.stderr)
+
+
+def cycle_rules(decode, restore, decision, split, d_pnand):
+    """The read at a cycle of 50% duty, and the rules by which the timing
+    sweep passes it, by name."""
+    def read_at(cycle):
+        """Low time, restored level, residue and the high time that the
+        decision on that level needs."""
+        half = 0.5 * cycle
+        window = eq.restore_window(half, decode["t_clk_pre_on"], decode["t_clk_pre_off"])
+        v_high = eq.restored_level(window, restore)
+        needed = eq.minimum_high_time(decode["t_clk_chain"], decode["t_clk_en_fall"],
+                                      eq.decision_time(v_high, decision))
+        return half, v_high, eq.residual(v_high, restore), needed
+
+    def sense_lasts(cycle):
+        half, _, _, needed = read_at(cycle)
+        return eq.sense_fires(half, needed)
+
+    def split_holds(cycle):
+        return split - read_at(cycle)[2] >= SPLIT_MIN
+
+    # Inputs change at the falling edge. An access is lost where CE does not
+    # reach G in the low phase, or where the old address still holds its
+    # predecoder when EN rises and opens a second row.
+    rules = {
+        "ce":      lambda cycle: eq.gate_settles(0.5 * cycle, decode["t_ce_g"]),
+        "address": lambda cycle: eq.address_settles(0.5 * cycle, decode["t_clk_a_fall"],
+                                                    decode["t_clk_en_rise"], d_pnand),
+        "sense":   sense_lasts,
+        "split":   split_holds,
+    }
+    return read_at, rules
+
+
+def minimum_cycles(rules):
+    """Shortest cycle by every rule together, in the timing sweep's range,
+    each rule's own, and the name of the rule that sets it, None where the
+    bottom of the range passes."""
+    minima = {name: eq.minimum_cycle(rule, *RULE_RANGE) for name, rule in rules.items()}
+    t_cycle_min = eq.minimum_cycle(lambda cycle: all(rule(cycle) for rule in rules.values()), *CYCLE_RANGE)
+    if t_cycle_min is None or None in minima.values():
+        raise ModelError(f"no cycle up to {CYCLE_RANGE[1] * 1e9:g} ns reads by the sweep's rule")
+    setting = max(minima, key=minima.get) if t_cycle_min > CYCLE_RANGE[0] else None
+    return t_cycle_min, minima, setting
 
 
 def main(argv=None):
@@ -141,39 +188,28 @@ def main(argv=None):
     sigma = eq.combined_sigma(spread, offset_sigma, noise)
 
     # failure against cycle time, 50% duty. In the worst order a read follows
-    # a write of the other value on its column, so the line that it must leave
-    # high starts the low phase at 0 V.
+    # a read or a write of the other value on its column, so the line that it
+    # must leave high starts the low phase at 0 V, and sense enable must last
+    # for the decision on what precharge restored of it.
     decode = results["decode"]
-    t_high_min = eq.minimum_high_time(decode["t_clk_chain"], decode["t_clk_en_fall"], t_decide)
-    v_floor = results["floor"]
+    v_floor, decision = results["floor"]["floor"], results["floor"]["decision"]
+    restore = results["restore"]
+    d_pnand = model["parts"]["pnand"]
 
-    def read_at(cycle):
-        half = 0.5 * cycle
-        window = eq.restore_window(half, decode["t_clk_pre_on"], decode["t_clk_pre_off"])
-        residue = eq.residual(setup["vdd"], window, column["tau_restore"])
-        return half, residue, eq.higher_input(setup["vdd"], residue)
+    read_at, rules = cycle_rules(decode, restore, decision, split, d_pnand)
+    _, v_high_100m, _, t_high_min = read_at(CYCLE_100M_NS * 1e-9)
+    t_decide_100m = eq.decision_time(v_high_100m, decision)
 
-    # An access right after an idle cycle is lost, and one is added after the
-    # last, where a change of CE misses the low phase.
     curve, residuals = {}, {}
     for cycle in CYCLES_NS:
-        half, residuals[cycle], v_high = read_at(cycle * 1e-9)
+        half, _, residuals[cycle], needed = read_at(cycle * 1e-9)
         margin = eq.sense_margin(split, residuals[cycle], offset_mean)
-        curve[cycle] = eq.log10_fail_at(half, t_high_min, v_high, v_floor, margin, sigma)
-        if not eq.gate_settles(half, decode["t_clk_ce_g"]):
+        curve[cycle] = eq.log10_fail_at(half, needed, margin, sigma)
+        if not (rules["ce"](cycle * 1e-9) and rules["address"](cycle * 1e-9)):
             curve[cycle] = 0.0
 
-    # the shortest cycle by the timing sweep's rule: CE reaches G in the low
-    # phase, sense enable fires, the higher input clears the floor and the
-    # split less the residue is 150 mV
-    def sweep_rule(cycle):
-        half, residue, v_high = read_at(cycle)
-        return (eq.gate_settles(half, decode["t_clk_ce_g"]) and eq.sense_fires(half, t_high_min)
-                and v_high >= v_floor and split - residue >= SPLIT_MIN)
-
-    t_cycle_min = eq.minimum_cycle(sweep_rule, *CYCLE_RANGE)
-    if t_cycle_min is None:
-        raise ModelError(f"no cycle up to {CYCLE_RANGE[1] * 1e9:g} ns reads by the sweep's rule")
+    # the shortest cycle by the timing sweep's rule, and by each of its parts
+    t_cycle_min, minima, setting = minimum_cycles(rules)
 
     # figures
     figure("tau_ps", tau * 1e12)
@@ -190,7 +226,10 @@ def main(argv=None):
     figure("t_clk_en_fall_ns", decode["t_clk_en_fall"] * 1e9)
     figure("t_clk_pre_on_ns", decode["t_clk_pre_on"] * 1e9)
     figure("t_clk_pre_off_ns", decode["t_clk_pre_off"] * 1e9)
-    figure("t_clk_ce_g_ns", decode["t_clk_ce_g"] * 1e9)
+    figure("t_ce_g_ns", decode["t_ce_g"] * 1e9)
+    figure("t_clk_en_rise_ns", decode["t_clk_en_rise"] * 1e9)
+    figure("t_clk_a_fall_ns", decode["t_clk_a_fall"] * 1e9)
+    figure("t_pnand_ns", d_pnand * 1e9)
     figure("tau_restore_ps", column["tau_restore"] * 1e12)
     figure("residual_100m_mv", residuals[CYCLE_100M_NS] * 1e3)
     figure("offset_mean_mv", offset_mean * 1e3)
@@ -198,13 +237,20 @@ def main(argv=None):
     figure("offset_samples", len(offsets))
     figure("noise_mv", noise * 1e3)
     figure("t_decide_ns", t_decide * 1e9)
+    figure("t_decide_100m_ns", t_decide_100m * 1e9)
     figure("t_high_min_ns", t_high_min * 1e9)
     figure("input_floor_v", v_floor)
     figure("t_cycle_min_ns", t_cycle_min * 1e9)
+    for name, value in minima.items():
+        figure(f"t_cycle_{name}_ns", value * 1e9)
     figure("log10_pfail_100m", curve[CYCLE_100M_NS])
     for cycle, value in curve.items():
         figure(f"log10_pfail_t{cycle}ns", value)
 
+    if setting is None:
+        print(f"minimum cycle at the bottom of the search, {CYCLE_RANGE[0] * 1e9:g} ns", file=sys.stderr)
+    else:
+        print(f"minimum cycle set by the {setting} rule", file=sys.stderr)
     report_path(model, start, setup)
     return 0
 

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # characterise.py        same-corner decks of the model and their measures
 # ------------------------------------------------------------------------------
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import equations as eq
 import netlist as nl
 from equations import ModelError
 
@@ -113,8 +115,9 @@ def fit(measured, pin_measured):
 # ==== Decode bench =============================================================
 # KLU, as in the column bench, cuts the run by more than a third with the
 # extracted cells and leaves t_clk_wl_ns unchanged.
-SAE_SETUP = """
-.save v(sae) v(xst.chain) v(xck.g)
+TIMING_SETUP = """
+.save v(sae) v(xst.chain) v(xck.g) v(ce)
+.save v(a1t) v(a1c) v(a3t) v(a3c) v(a5t) v(a5c)
 .option klu
 """
 
@@ -130,7 +133,7 @@ def _vector(vector, name):
     return f"compose {vector} values " + " ".join(f"$&{name}{k}" for k in ACCESSES)
 
 
-SAE_MEASURES = f"""
+TIMING_MEASURES = f"""
 * CLK to sense enable, worst of the six reads
 {_edge_measures("sae", "sae", "rise")}
 {_vector("saedelays", "sae")}
@@ -159,11 +162,42 @@ let t_clk_pre_off_ns = vecmin(prechargeoff) * 1e9
 echo "t_clk_pre_on_ns = $&t_clk_pre_on_ns"
 echo "t_clk_pre_off_ns = $&t_clk_pre_off_ns"
 
-* CE falls 0.3 ns after the sixth falling CLK, while the input latches are
-* still shut, and reaches the gate of EN (G) only once they reopen after EN
-meas tran t_clk_g trig v(clk) val=$&vhalf fall=6 targ v(xck.g) val=$&vhalf fall=1 > /dev/null
-let t_clk_ce_g_ns = t_clk_g * 1e9
-echo "t_clk_ce_g_ns = $&t_clk_ce_g_ns"
+* CE pin to the gate of EN (G) through the gating latch, which is open while
+* CLK is low: CE falls 0.3 ns after the sixth falling CLK
+meas tran t_ce_g trig v(ce) val=$&vhalf fall=1 targ v(xck.g) val=$&vhalf fall=1 > /dev/null
+let t_ce_g_ns = t_ce_g * 1e9
+echo "t_ce_g_ns = $&t_ce_g_ns"
+
+* EN rising after the rising CLK, earliest of the six accesses
+{_edge_measures("enrise", "en", "rise")}
+{_vector("enrises", "enrise")}
+let t_clk_en_rise_ns = vecmin(enrises) * 1e9
+echo "t_clk_en_rise_ns = $&t_clk_en_rise_ns"
+
+* Address latch outputs falling after the falling CLK, latest over the six
+* accesses. A1, A3 and A5 change after every falling edge, so each of their
+* outputs falls on every other access. The latches reopen only once EN has
+* fallen, whenever A changed.
+let latest_fall = 0
+let k = 1
+while k < 7
+  let from = (k - 0.25) * period
+  meas tran clkfall when v(clk)=$&vhalf fall=1 from=$&from > /dev/null
+  let stop = clkfall + 0.5 * period
+  foreach output a1t a1c a3t a3c a5t a5c
+    meas tran before find v($output) at=$&clkfall > /dev/null
+    meas tran after find v($output) at=$&stop > /dev/null
+    if before > vhalf and after < vhalf
+      meas tran crossing when v($output)=$&vhalf fall=1 from=$&clkfall to=$&stop > /dev/null
+      if crossing - clkfall > latest_fall
+        let latest_fall = crossing - clkfall
+      end
+    end
+  end
+  let k = k + 1
+end
+let t_clk_a_fall_ns = latest_fall * 1e9
+echo "t_clk_a_fall_ns = $&t_clk_a_fall_ns"
 """
 
 
@@ -184,21 +218,25 @@ def bench_lines(source):
 
 
 def decode_deck(setup, source=ROOT / "benches" / "decode.sp"):
-    """The decode bench with absolute includes and the sense-enable measures added."""
+    """The decode bench with absolute includes and the model's timing measures added."""
     title, body = bench_lines(source)
     ends = [i for i, line in enumerate(body) if line.strip().lower() == ".endc"]
     if not ends:
         raise ModelError(f"{source} has no control block")
-    body[ends[-1]:ends[-1]] = SAE_MEASURES.strip().splitlines()
+    body[ends[-1]:ends[-1]] = TIMING_MEASURES.strip().splitlines()
     control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
-    body[control:control] = SAE_SETUP.strip().splitlines()
+    body[control:control] = TIMING_SETUP.strip().splitlines()
     return deck(title, setup, "\n".join(body))
 
 
 def decode(setup, folder):
     names = ["t_clk_wl_ns", "t_clk_sae_ns", "t_clk_chain_ns", "t_clk_en_fall_ns",
-             "t_clk_pre_on_ns", "t_clk_pre_off_ns", "t_clk_ce_g_ns"]
+             "t_clk_pre_on_ns", "t_clk_pre_off_ns", "t_ce_g_ns", "t_clk_en_rise_ns",
+             "t_clk_a_fall_ns"]
     values = run(folder, decode_deck(setup), names)
+    for name in names:
+        if not values[name] > 0:
+            raise ModelError(f"the decode deck gave {name} = {values[name]:g}, not a delay")
     return {name[:-3]: values[name] * 1e-9 for name in names}
 
 
@@ -318,6 +356,118 @@ def bitline(setup, folder, window):
         raise ModelError("the bitline restore is not a decay; no time constant can be taken")
     return {"i_read": values["i_read_ua"] * 1e-6, "c_bitline": values["c_bitline_ff"] * 1e-15,
             "tau_restore": values["tau_restore_ps"] * 1e-12}
+
+
+# ==== Restore from 0 V =========================================================
+# PREB falls at 1 ns and rises one window later, 50% to 50%, through 100 ohm
+# with the decode bench's edge.
+RESTORE_PREB = """
+.param tr={edge_ps}e-12
+VPREB preb_src 0 PWL(0 {{vdd}} 1e-9 {{vdd}} {{1e-9+tr}} 0 {{1e-9+window}} 0 {{1e-9+window+tr}} {{vdd}})
+RPREB preb_src preb 100
+"""
+
+RESTORE = """
+.param wire_scale=1
+.param window=1e-9
+.param other={{vdd}}
+.include {root}/cells/colslice.spice
+.include {root}/benches/arrayload.spice
+
+* ==== Supplies and header ======================================================
+VVDD  vdd_rail  0 {{vdd}}
+VVDDA vdda_rail 0 {{vdda}}
+VSL0  sleep0_src 0 0
+VSL1  sleep1_src 0 0
+RSL0  sleep0_src sleep0 300
+RSL1  sleep1_src sleep1 300
+Xhdr  sleep0 sleep1 vdd_rail vddp 0 header
+
+* ==== Inputs ===================================================================
+* Column 0 is selected, and the write driver and sense amplifier are idle, as
+* in a read.
+{preb}
+VCS   cs    0 0
+VCSB  csb   0 {{vdd}}
+VLOW  low   0 0
+
+* ==== Column pair and its neighbour ============================================
+* Rows 0 to 47 folded, and the 16 real cells of rows 48 to 63 on each column
+* with their wordlines shut, as in the column bench.
+Xrest0 bl0 blb0 vdda_rail 0 bl_rest48
+Xrest1 bl1 blb1 vdda_rail 0 bl_rest48
+{cells}
+Xcol bl0 blb0 bl1 blb1 preb cs csb low low low low low q vddp 0 colslice
+CQ   q 0 10f
+
+* The last access left BL0 and DL at 0 V on the selected pair, and BLB1 on the
+* half-selected one. The other line of the pair starts at the parameter other.
+.ic v(bl0)=0 v(xcol.dl)=0 v(blb0)={{other}} v(xcol.dlb)={{other}} v(bl1)={{vdd}} v(blb1)=0
+.ic v(xcol.xsa.a)={{vdd}} v(xcol.xsa.b)=0
+.save v(preb) v(xcol.dl)
+
+.csparam vhalf={{vdd/2}}
+.csparam vfull={{vdd}}
+.csparam settle={settle}
+.control
+{runs}
+.endc
+"""
+RESTORE_WINDOWS_NS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.5, 3.0)
+RESTORE_SETTLE     = 1.0e-9
+RESTORE_ROWS       = range(48, 64)
+
+
+def _restore_run(indent=""):
+    return [indent + line for line in (
+        "reset", "tran 10p $&stop",
+        "meas tran t_on when v(preb)=$&vhalf fall=1",
+        "meas tran t_off when v(preb)=$&vhalf rise=1",
+        "let t_read = t_off + settle",
+        "meas tran level find v(xcol.dl) at=$&t_read")]
+
+
+def restore_runs(windows_ns, settle=RESTORE_SETTLE):
+    """DL is read a settle time after PREB has risen, once BL and DL have
+    shared their charge. A second run starts the other line of the pair at the
+    level of the first, as a read after a read of the other value finds it,
+    unless that level is within 1% of VDD."""
+    lines = []
+    for index, window in enumerate(windows_ns):
+        lines += [f"alterparam window = {window * 1e-9:.6g}", "alterparam other = $&vfull",
+                  f"let stop = {(window + 1.2) * 1e-9 + settle:.6g}"]
+        lines += _restore_run()
+        lines += ["if level < 0.99 * vfull", "  alterparam other = $&level"]
+        lines += _restore_run("  ")
+        lines += ["end",
+                  f"let restore_window_ps_{index} = (t_off - t_on) * 1e12",
+                  f"echo \"restore_window_ps_{index} = $&restore_window_ps_{index}\"",
+                  f"echo \"restore_level_v_{index} = $&level\""]
+    return "\n".join(lines)
+
+
+def restore_deck(setup, windows_ns=RESTORE_WINDOWS_NS, edge_ps=None):
+    edge_ps = bench_edge_ps() if edge_ps is None else edge_ps
+    cells = []
+    for row in RESTORE_ROWS:
+        for column in (0, 1):
+            cells.append(f"Xc{row}_{column} bl{column} blb{column} 0 vdda_rail 0 bitcell")
+            high, low = ("q", "qb") if (row + column) % 2 else ("qb", "q")
+            cells.append(f".ic v(xc{row}_{column}.{high})={{vdda}} v(xc{row}_{column}.{low})=0")
+    body = RESTORE.format(root=ROOT, preb=RESTORE_PREB.format(edge_ps=f"{edge_ps:g}").strip(),
+                          cells="\n".join(cells), settle=f"{RESTORE_SETTLE:.6g}",
+                          runs=restore_runs(windows_ns))
+    return deck("restore of a bitline from 0 V behind the column mux", setup, body)
+
+
+def restore(setup, folder, windows_ns=RESTORE_WINDOWS_NS):
+    """(windows in s, DL levels in V) of the restore from 0 V, in window order."""
+    count = len(windows_ns)
+    names = [f"restore_{kind}_{index}" for index in range(count) for kind in ("window_ps", "level_v")]
+    values = run(folder, restore_deck(setup, windows_ns), names)
+    windows = [values[f"restore_window_ps_{index}"] * 1e-12 for index in range(count)]
+    levels = [values[f"restore_level_v_{index}"] for index in range(count)]
+    return eq.restore_curve(windows, levels, setup["vdd"])
 
 
 # ==== Cell current spread ======================================================
@@ -574,18 +724,49 @@ if high < vfull
 else
   echo "input floor search found no level that decides"
 end
+
+* ==== Decision time against the higher input ==================================
+* DLB at 0 V and DL at each level in turn. A level at which the outputs do not
+* come half a supply apart within the run prints a time of 0.
+{decisions}
 .endc
 """
-FLOOR_STEPS = 12
+FLOOR_STEPS      = 12
+DECIDE_FRACTIONS = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 
 
-def floor_deck(setup):
-    return deck("sense amplifier input floor", setup, FLOOR.format(steps=FLOOR_STEPS))
+def decision_runs(fractions):
+    lines = []
+    for index, fraction in enumerate(fractions):
+        lines += [f"let level = {fraction:g} * vfull", "set trial = $&level", "alterparam vhigh = $trial",
+                  "reset", "tran 2p 1.2n",
+                  "meas tran fire when v(sae)=$&vhalf rise=1",
+                  "let swing = v(xt.outp) - v(xt.outn)",
+                  "meas tran widest max swing",
+                  "let decide_ps = 0",
+                  "if widest > vhalf",
+                  "  meas tran done when swing=$&vhalf rise=1",
+                  "  let decide_ps = (done - fire) * 1e12",
+                  "end",
+                  f"echo \"decide_ps_{index} = $&decide_ps\""]
+    return "\n".join(lines)
 
 
-def input_floor(setup, folder):
-    """Lowest DL level, DLB at 0 V, at which the amplifier decides within its decision time."""
-    values = run(folder, floor_deck(setup), ["t_ref_ps", "input_floor_v"])
+def floor_deck(setup, fractions=DECIDE_FRACTIONS):
+    body = FLOOR.format(steps=FLOOR_STEPS, decisions=decision_runs(fractions))
+    return deck("sense amplifier input floor and decision time", setup, body)
+
+
+def input_floor(setup, folder, fractions=DECIDE_FRACTIONS):
+    """Lowest DL level, DLB at 0 V, at which the amplifier decides within its
+    decision time on 20 mV, and its decision time against the DL level."""
+    names = ["t_ref_ps", "input_floor_v"] + [f"decide_ps_{index}" for index in range(len(fractions))]
+    values = run(folder, floor_deck(setup, fractions), names)
     if values["t_ref_ps"] <= 0 or not 0 < values["input_floor_v"] < setup["vdd"]:
         raise ModelError(f"input floor deck gave {values}")
-    return values["input_floor_v"]
+    times = [values[f"decide_ps_{index}"] * 1e-12 for index in range(len(fractions))]
+    if any(t < 0 for t in times):
+        raise ModelError(f"the decision runs gave a negative time: {times}")
+    levels = [fraction * setup["vdd"] for fraction in fractions]
+    curve = eq.decision_curve(levels, [t if t > 0 else math.inf for t in times])
+    return {"floor": values["input_floor_v"], "decision": curve}

@@ -41,41 +41,47 @@ $I_{read}$ and $C_{bl}$ are averaged over that window on one cell at the far end
 
 ## 3. Sense enable and precharge
 
-SAE is the AND of the delay chain and EN, and EN falls $t_{CLK\text{-}EN,fall}$ after the falling CLK. The gate therefore passes a pulse of width $t_{high} + t_{CLK\text{-}EN,fall} - t_{CLK\text{-}chain}$, and a read takes place only when that pulse lasts for the amplifier's decision:
+SAE is the AND of the delay chain and EN, and EN falls $t_{CLK\text{-}EN,fall}$ after the falling CLK. The gate therefore passes a pulse of width $t_{high} + t_{CLK\text{-}EN,fall} - t_{CLK\text{-}chain}$, and a read takes place only when that pulse lasts for the amplifier's decision on the inputs that the read presents:
 
-$$t_{high} \ge t_{high,min} = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_{decide}.$$
+$$t_{high} \ge t_{high,min}(V_{hi}) = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_{decide}(V_{hi}).$$
 
-Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses), and $t_{decide}$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart on a 20 mV difference, which is longer than the decision on the full split.
+Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses). $t_{decide}(V)$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart with DL at $V$ and DLB at 0 V, from the input floor deck at 13 levels from 0.40 to 1.00 VDD, linear between them. A level at which the outputs do not come half a supply apart within the 0.76 ns that the run leaves after SAE does not decide, and below the lowest deciding level, or next to a level that does not decide, no read takes place and the failure probability is 1. The figure t_high_min_ns is $t_{high,min}$ at the level restored at 100 MHz.
 
-Below $t_{high,min}$ no read takes place and the failure probability is 1. The worst order reads a cell right after a write of the other value on its column, so the line that the read must leave high starts the low phase at 0 V. Precharge restores it for
+The worst order reads a cell right after a read or a write of the other value on its column, so the line that the read must leave high starts the low phase near 0 V. Precharge restores it for
 
 $$t_{pre} = t_{low} - t_{CLK\text{-}PRE,on} + t_{CLK\text{-}PRE,off},$$
 
-where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. What is left of the full swing lowers that line at sense enable and opposes the read:
+where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. The level that it reaches, $V_{hi}(t_{pre})$, is taken from the restore deck, which holds one column slice (precharge, column mux, write driver and sense amplifier) on the bitline load of the column bench (rows 0 to 47 folded and the 16 real cells of rows 48 to 63 on each line), with VDDP from the header. BL and DL start at 0 V, PREB falls through 100 ohm with the decode bench's edge and rises again after windows of 0.1 to 1.0 ns in steps of 0.1 ns, 1.5 ns and 3 ns, and DL is read 1 ns after PREB has risen, once BL and DL have shared their charge. The column mux passes the restore to DL late, and the equalizer draws on the other line of the pair, so each window is run a second time with the other line starting at the level of the first run, as the read before leaves it. The second run is left out where the first is within 1% of VDD. Between windows $V_{hi}$ is linear, a window shorter than the first gets no restore, and one longer than the last keeps its level. What is missing from a full restore opposes the read:
 
-$$V_{res} = V_{DD}\, e^{-t_{pre} / \tau_{pre}}, \qquad V_{hi} = V_{DD} - V_{res}.$$
+$$V_{res} = V_{hi,full} - V_{hi}(t_{pre}),$$
 
-$\tau_{pre}$ is taken from the bitline deck, from the shortfall of the bitline at PREB at 50% and 0.2 ns later.
+with $V_{hi,full}$ the level of the longest window. The bitline deck still gives $\tau_{pre}$ (tau_restore_ps), from the shortfall of the bitline at PREB at 50% and 0.2 ns later, but the model no longer uses it, because a line restored from 0 V rises at nearly constant current and not as one time constant.
 
-The NMOS input pair decides only while the higher input is well above its threshold. The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. A read whose $V_{hi}$ is below $V_{floor}$ fails.
+The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. It is reported, and the rules above take $t_{decide}(V_{hi})$ in its place.
 
-The input latches reopen only after EN has fallen, so a change of CE, made at the falling edge, reaches the gate of EN (node G of clkgen) a fixed time after CLK falls. The decode deck gives that time, $t_{CLK\text{-}G}$, from the sixth falling CLK to G falling at 50% when CE drops 0.3 ns after that edge. An access right after an idle cycle is lost, and one is added after the last access, unless
+## 4. Inputs in a short low phase
 
-$$t_{low} \ge t_{CLK\text{-}G},$$
+Every input changes at the falling edge in the column bench and in the timing sweep. CE goes from its pin straight into the gating latch of clkgen, which is transparent while CLK is low, so a change of CE reaches the gate of EN (node G) a fixed time $t_{CE\text{-}G}$ later. The decode deck gives it from CE at 50% to G at 50% when CE falls after the sixth access. An access right after an idle cycle is lost, and one is added after the last access, unless
 
-and the failure probability is 1 below it.
+$$t_{low} \ge t_{CE\text{-}G}.$$
 
-## 4. Read failure
+The address latches reopen only after EN has fallen (LCKB is the NOR of the delayed clock and EN), so a change of A reaches the predecoders a fixed time after CLK falls, however early A changed. The decode deck gives $t_{CLK\text{-}A,fall}$, the latest falling address latch output at 50% after the falling CLK over its six accesses. Only falling outputs are taken, because a late rising output delays the new row, while an output that still holds the old row's predecoder when EN rises opens a second row on the pair for most of the high phase, which discharges the line that the read must leave high. A stale select shorter than the predecoder NAND3's own delay $d_{pnand}$ (section 1) does not pull its output through, so the access is kept when
+
+$$t_{low} + t_{CLK\text{-}EN,rise} + d_{pnand} \ge t_{CLK\text{-}A,fall},$$
+
+with $t_{CLK\text{-}EN,rise}$ the earliest CLK rising to EN rising at 50% over the six accesses. Below either bound the failure probability is 1.
+
+## 5. Read failure
 
 A read that clears the cliffs above fails when the split, less the residue and the amplifier's offset and noise, is not positive. With the mean offset taken at its worse sign,
 
 $$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
 
-The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$.
+The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$, with $t_{decide}$ the decision time on 20 mV.
 
-The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench: CE reaches G ($t_{low} \ge t_{CLK\text{-}G}$), SAE fires ($t_{high} \ge t_{high,min}$), $V_{hi} \ge V_{floor}$, and $V_{split} - V_{res}$ is at least 150 mV.
+The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench, which takes four rules together: CE reaches G ($t_{low} \ge t_{CE\text{-}G}$), the old address lets go of its predecoder in time, SAE lasts for the decision on the restored level ($t_{high} \ge t_{high,min}(V_{hi})$), and $V_{split} - V_{res}$ is at least 150 mV. Each rule's own minimum is printed too, searched from 0.1 to 10 ns, and the model bench names the rule that sets the minimum in its log.
 
-## 5. Figures
+## 6. Figures
 
 The figures printed by the model bench are listed below. Every one of them is from the model or from the short decks that it runs at the same corner, with predec2to4 and rowdrv8 extracted and the other cells schematic.
 
@@ -90,11 +96,17 @@ The figures printed by the model bench are listed below. Every one of them is fr
 | split_100m_mv | mV | split at SAE |
 | t_clk_chain_ns, t_clk_en_fall_ns | ns | CLK rising to the delay chain at the SAE gate, CLK falling to EN falling (decode bench) |
 | t_clk_pre_on_ns, t_clk_pre_off_ns | ns | CLK to precharge on and off (decode bench) |
-| t_clk_ce_g_ns | ns | CLK falling to G falling after CE drops (decode bench) |
-| tau_restore_ps, residual_100m_mv | ps, mV | restore time constant, residue of a full swing at 100 MHz |
+| t_ce_g_ns | ns | CE pin falling to G falling, the gating latch open (decode bench) |
+| t_clk_en_rise_ns | ns | CLK rising to EN rising, earliest (decode bench) |
+| t_clk_a_fall_ns | ns | CLK falling to the latest falling address latch output (decode bench) |
+| t_pnand_ns | ns | modelled delay of the predecoder NAND3 stage |
+| tau_restore_ps | ps | restore time constant of the bitline deck, not used by the rules |
+| residual_100m_mv | mV | residue at 100 MHz, from the restore deck |
 | offset_mean_mv, offset_sigma_mv, offset_samples | mV | sense offset over the samples |
-| noise_mv, t_decide_ns | mV, ns | noise estimate and decision time |
-| t_high_min_ns | ns | shortest CLK high time that reads |
-| input_floor_v | V | lowest higher input at which the amplifier decides in its decision time |
+| noise_mv, t_decide_ns | mV, ns | noise estimate and decision time on 20 mV |
+| t_decide_100m_ns | ns | decision time on the level restored at 100 MHz, DLB at 0 V |
+| t_high_min_ns | ns | shortest CLK high time that reads at 100 MHz |
+| input_floor_v | V | lowest higher input at which the amplifier decides in its decision time on 20 mV |
 | t_cycle_min_ns | ns | shortest cycle at 50% duty by the timing sweep's rule |
+| t_cycle_ce_ns, t_cycle_address_ns, t_cycle_sense_ns, t_cycle_split_ns | ns | shortest cycle by each rule alone |
 | log10_pfail_100m, log10_pfail_tNns | log10 | failure probability per bit at 10 ns and at N ns, 50% duty |
