@@ -21,6 +21,7 @@ CYCLE_RANGE   = (2e-9, 10e-9)     # search of the minimum cycle, as the timing s
 RULE_RANGE    = (0.1e-9, 10e-9)   # search of each rule's own minimum
 SPLIT_MIN     = 0.150             # split that the timing sweep asks of a read
 JOBS          = 2                 # ngspice runs at once
+DECODE_JOBS   = 4                 # the decode part's five small decks
 
 
 def environment():
@@ -51,9 +52,9 @@ def figure(name, number):
 def simulate(setup, decode_only=False):
     """Every deck of the model, two ngspice runs at a time, longest first. The
     decode part alone takes one access of row 63 in place of the decode deck,
-    and the gates of the timed path."""
+    and the gates of the timed path, all at once."""
     folder = setup["folder"]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=DECODE_JOBS if decode_only else JOBS) as pool:
         if decode_only:
             decode = pool.submit(ch.far_row, setup, folder / "row63")
             edge_ps = ch.bench_edge_ps(ch.FAR_ROW_DECK)
