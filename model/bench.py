@@ -20,8 +20,7 @@ CYCLE_100M_NS = 10
 CYCLE_RANGE   = (2e-9, 10e-9)     # search of the minimum cycle, as the timing sweep
 RULE_RANGE    = (0.1e-9, 10e-9)   # search of each rule's own minimum
 SPLIT_MIN     = 0.150             # split that the timing sweep asks of a read
-JOBS          = 2                 # ngspice runs at once
-DECODE_JOBS   = 4                 # the decode part's five small decks
+JOBS          = 4                 # ngspice runs at once
 
 
 def environment():
@@ -50,19 +49,21 @@ def figure(name, number):
 
 # ==== Simulations ==============================================================
 def simulate(setup, decode_only=False):
-    """Every deck of the model, two ngspice runs at a time, longest first. The
-    decode part alone takes one access of row 63 in place of the decode deck,
-    and the gates of the timed path, all at once."""
+    """Every deck of the model, four ngspice runs at a time, longest first, with
+    each fanout chain of a gate as a deck of its own. The decode part alone
+    takes one access of row 63 in place of the decode deck, and the gates of
+    the timed path."""
     folder = setup["folder"]
-    with ThreadPoolExecutor(max_workers=DECODE_JOBS if decode_only else JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         if decode_only:
             decode = pool.submit(ch.far_row, setup, folder / "row63")
             edge_ps = ch.bench_edge_ps(ch.FAR_ROW_DECK)
         else:
             decode = pool.submit(ch.decode, setup, folder / "decode")
             edge_ps = ch.bench_edge_ps()
-        gates = {name: pool.submit(ch.gate, name, setup, folder / "le" / name)
-                 for name in sorted(GATES, key=lambda g: ("nand3" not in g, g))}
+        chains = {(name, fanout): pool.submit(ch.gate_chain, name, setup, folder / "le" / name, fanout)
+                  for fanout in sorted(ch.lechar.FANOUTS, reverse=True)
+                  for name in sorted(GATES, key=lambda g: ("nand3" not in g, g))}
         pins = {name: pool.submit(ch.pin_gate, name, setup, folder / "le" / f"{name}_pin", edge_ps)
                 for name in PIN_GATES}
         others = {}
@@ -74,7 +75,9 @@ def simulate(setup, decode_only=False):
                       "restore": pool.submit(ch.restore, setup, folder / "restore")}
         results = {
             "decode": decode.result(),
-            "gates": {name: future.result() for name, future in gates.items()},
+            "gates": {name: ch.gate_from_chains(name, setup, {key: value for (gate, _), future in chains.items()
+                                                              if gate == name for key, value in future.result().items()})
+                      for name in GATES},
             "pins": {name: future.result() for name, future in pins.items()},
             **{name: future.result() for name, future in others.items()},
         }

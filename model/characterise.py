@@ -52,11 +52,21 @@ def deck(title, setup, body):
 
 
 # ==== Logical effort ===========================================================
-def gate(name, setup, folder):
-    """Delays against fanout and input capacitance of one gate, from lechar's chains."""
+# One deck a chain, so that the chains of a gate can run side by side: the
+# NAND3 chains together take as long as every other deck of the decode part.
+def gate_chain(name, setup, folder, fanout):
+    """lechar's measures of one fanout chain of a gate."""
     try:
-        return lechar.simulate(name, setup["corner"], folder,
-                               includes=[setup["header"], setup["netlist"]], vdd=setup["vdd"])
+        return lechar.run_chains(name, setup["corner"], folder / f"h{fanout}",
+                                 includes=[setup["header"], setup["netlist"]], fanouts=(fanout,))
+    except lechar.CharError as exc:
+        raise ModelError(f"{name}: {exc}") from None
+
+
+def gate_from_chains(name, setup, values):
+    """Delays against fanout and input capacitance from the chains' measures."""
+    try:
+        return lechar.reduce_chains(name, setup["corner"], values, vdd=setup["vdd"])
     except lechar.CharError as exc:
         raise ModelError(f"{name}: {exc}") from None
 

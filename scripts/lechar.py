@@ -147,7 +147,7 @@ def measures(h):
     ])
 
 
-def deck(gate, corner, includes=None):
+def deck(gate, corner, includes=None, fanouts=FANOUTS):
     """Chain deck. Includes, if given, stand in for the kit library call and
     must set the models, .temp and .param vdd themselves."""
     process, vdd, temp = CORNERS[corner]
@@ -167,8 +167,8 @@ def deck(gate, corner, includes=None):
         "VDDP VDDP 0 {vdd}",
         f"VIN in 0 PWL(0 0 {t1}n 0 {t1 + edge:.3f}n {{vdd}} {t2}n {{vdd}} {t2 + edge:.3f}n 0)",
     ]
-    parts += [chain(h) for h in FANOUTS]
-    parts += [measures(h) for h in FANOUTS]
+    parts += [chain(h) for h in fanouts]
+    parts += [measures(h) for h in fanouts]
     parts += [".option method=gear", f".tran 1p {T_STOP_NS}n", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -202,21 +202,33 @@ def parse_measures(text, names):
     return found
 
 
-def expected_names():
-    return [f"{kind}_h{h}" for h in FANOUTS for kind in ("dfall", "drise", "qfall", "qrise")]
+def expected_names(fanouts=FANOUTS):
+    return [f"{kind}_h{h}" for h in fanouts for kind in ("dfall", "drise", "qfall", "qrise")]
 
 
-def simulate(gate, corner, folder, includes=None, vdd=None):
+def run_chains(gate, corner, folder, includes=None, fanouts=FANOUTS):
+    """Measures of the chains at these fanouts, from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck(gate, corner, includes))
+    (folder / "deck.sp").write_text(deck(gate, corner, includes, fanouts))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, check=False)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise CharError(f"ngspice exited {result.returncode} for {gate}; see {folder / 'run.log'}")
-    values = parse_measures(log, expected_names())
+    return parse_measures(log, expected_names(fanouts))
+
+
+def simulate(gate, corner, folder, includes=None, vdd=None):
+    return reduce_chains(gate, corner, run_chains(gate, corner, folder, includes), vdd)
+
+
+def reduce_chains(gate, corner, values, vdd=None):
+    """Delays against fanout and the input capacitance per um, from every chain's measures."""
+    missing = sorted(set(expected_names()) - set(values))
+    if missing:
+        raise CharError(f"measures missing for {gate}: {', '.join(missing)}")
     vdd = CORNERS[corner][1] if vdd is None else vdd
     _, wn, wp, _ = GATES[gate]
     delays = {

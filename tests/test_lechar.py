@@ -157,3 +157,35 @@ def test_committed_tables_read():
         table = lechar.read_table(root / f"le_{corner}.csv")
         assert 5.0 < table[("inv", "avg")]["tau_ps"] < 60.0
         assert math.isclose(table[("inv", "avg")]["g"], 1.0, rel_tol=1e-3)
+
+
+# ==== Chains run one deck each ==================================================
+def chain_values(scale=1.0):
+    """Synthetic measures of every chain: delays on a line, charge in proportion to fanout."""
+    values = {}
+    for h in FANOUT:
+        values[f"dfall_h{h}"] = TAU * (1.2 * h + 1.5) * scale
+        values[f"drise_h{h}"] = TAU * (0.8 * h + 2.0) * scale
+        values[f"qfall_h{h}"] = -1e-15 * h
+        values[f"qrise_h{h}"] = 2e-15 * h
+    return values
+
+
+def test_chains_reduce_to_delays_and_capacitance():
+    delays, cin = lechar.reduce_chains("inv", "tt", chain_values(), vdd=1.8)
+    assert delays["fall"][0] == pytest.approx(TAU * 2.7)
+    assert delays["rise"][-1] == pytest.approx(TAU * (0.8 * 6 + 2.0))
+    assert cin == pytest.approx(1.5e-15 / 1.8 / (0.84 + 1.68) * 1e15)
+
+
+def test_a_missing_chain_raises():
+    values = chain_values()
+    del values["qrise_h6"]
+    with pytest.raises(CharError, match="qrise_h6"):
+        lechar.reduce_chains("inv", "tt", values, vdd=1.8)
+
+
+def test_chain_deck_holds_only_its_fanouts():
+    text = lechar.deck("nand3_lo", "tt", includes=["header.spice"], fanouts=(4,))
+    assert "* fanout 4" in text and "* fanout 3" not in text
+    assert ".meas tran dfall_h4" in text and "dfall_h5" not in text
