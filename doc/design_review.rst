@@ -187,9 +187,32 @@ made once outside CI, and its result is given in section 2.
        value with the lower input's level beside it, and the datasheet
        states 4.25 ns.
      - Own rows column_min_cycle and column_min_cycle_split on the column
-       bench at tclk_ns = 4.25 at every corner; ``make timing`` whole on the
-       new chain; the column bench at the eight crossings; the wake bench at
-       ss_cold at the minimum cycle (section 2).
+       bench at the datasheet's minimum cycle at every corner (4.25 ns then,
+       3.75 ns since R13); ``make timing`` whole on the new chain; the column
+       bench at the eight crossings; the wake bench at ss_cold at the minimum
+       cycle (section 2).
+   * - R13
+     - An idle cycle at the stated minimum cycle of 4.25 ns opened a
+       wordline. At ss_cold EN pulsed to 1.58 V and the previous read's row
+       rose to full VDD, and with WE high WEN reached 1.39 V. CE passed its
+       input latch, which reopens only after EN falls, and then the gating
+       latch of clkgen, so in the short low phase G fell after the rising
+       edge. The column bench checked only sense enable in its idle cycle,
+       so it passed.
+     - serious
+     - CE enters the gating latch of clkgen straight from its pin, and its
+       input latch is removed. The column bench's idle cycle takes WE high,
+       a row holding 1 and D = 0, and counts any wordline, EN, WEN or SAE
+       above 0.2 V and any changed cell or Q as an error, and any cycle
+       counts a second wordline above 0.2 V. The timing sweep judges a cycle
+       by the same checks. The datasheet states tCYC = 3.75 ns, one step
+       above the 3.5 ns minimum at ss_cold, where the previous row's address
+       latch lets go only just before EN rises.
+     - Own rows column_min_cycle, column_min_cycle_split and column_idle_wl
+       on the column bench, and wake_min_cycle_access and
+       wake_min_cycle_wl_quiet on the wake bench, at tclk_ns = 3.75 at every
+       corner; ``make timing`` whole with the cycle bisected at every corner
+       and checked at the eight crossings (section 2).
 
 2. Recorded runs
 ================
@@ -275,6 +298,48 @@ and the corner it used.
        4.125 ns read every kept bit right with no wordline above 0.032 V,
        while VDDP reached only 0.82 VDD by r+1 (wake_rail_r1 is held at
        100 MHz).
+
+   * - R5
+     - ``.ci/run`` on a clean clone with an empty HOME and 8 cores, each run
+       timed by its own closing line: commit d0cb824 (the CE and idle-cycle
+       changes, the wake rows at the minimum cycle), commit ab37f77 (decode
+       bench at 5 ns, the model's decode part four decks at once) and commit
+       c60ba06 (the model's gate chains one deck each, four at a time).
+     - 2,957 s, 2,824 s and 2,622 s, every configuration SIGNOFF PASS and
+       signoff/pending empty each time. The spec check took 2,628 s, 2,501 s
+       and 2,387 s, and the planted faults 305 s, 298 s and 213 s.
+       One pattern run holds 3,543 kit instances once flattened and 2.77 GB
+       at tt.
+   * - R6
+     - A clone of commit c60ba06 in a new folder, with an empty HOME and
+       a new Python virtual environment made by ``python3 -m venv`` and
+       activated: ``make pattern``, then ``make test``.
+     - ``make pattern`` installed numpy, scipy, gdstk, matplotlib and pytest
+       into the new environment, built everything and ran the pattern bench
+       at tt: 0 errors, rc 0, 903 s. ``make test`` then gave 293 passed,
+       rc 0, 15 s.
+   * - R13
+     - Before: a copy with the former CE path (CE through its input latch
+       into clkgen), the column bench with the new idle-cycle checks, ``--at
+       tclk_ns=4.25`` and 3.5 at ss_cold and 3.5 at tt. After: the column
+       bench at ss_cold at 3.25, 3.375, 3.5 and 3.75 ns; ``signoff sim
+       benches/crossings.toml column --at tclk_ns=3.5,3.75`` and the decode
+       bench at the eight crossings; the wake bench at ``--at tclk_ns=3.5``
+       and 3.75 at every corner; ``make timing`` whole (extracted core).
+     - Before, at 4.25 ns, 3 idle errors (a wordline at 1.665 V, EN at
+       1.594 V), and at 3.5 ns 6 errors, with the read after the idle cycle
+       lost; at tt 3.5 ns passed. After, ss_cold passes at 3.5 and 3.75 ns
+       with no idle wordline above 0.45 mV and fails at 3.375 ns, where the
+       previous row opens beside the new one (1.645 V). ``make timing``
+       gives 3.5 ns at ss_cold and passes it at every corner and crossing,
+       with the per-corner minima 2.25 ns (tt), 3.25 ns (sf_cold), 2.875 ns
+       (fs_hot) and below 2 ns at ff_hot (1.875 ns passes, 1.75 ns fails).
+       The low time after a 5 ns high phase is 1.695 ns at ss_cold and
+       1.769 ns at ss_cold_high, so the datasheet states 3.75 ns, whose low
+       phase clears it. At 3.75 ns every crossing passes with no other
+       wordline above 1.5 mV and a smallest split of 1421 mV, and the wake
+       bench reads every kept bit right at every corner, with no wordline
+       above 0.036 V and VDDP at r+1 from 0.81 to 0.91 VDD.
 
 3. Crossings of the ranges
 ==========================
@@ -442,3 +507,96 @@ limits of the rows in the last line.
      - at most 5
      - at most 0.27
      - at most 0.20
+
+CE now enters the gating latch of clkgen straight from its pin (R13), so the
+decode bench, which holds clkgen, and the column bench at the datasheet's
+minimum cycle were run again at every crossing, with ``signoff sim
+benches/crossings.toml decode`` and ``signoff sim benches/crossings.toml
+column --at tclk_ns=3.75``. The column bench then held the idle-cycle and
+second-row checks. Every row was met, and the figures are given in the table
+below.
+
+.. list-table:: Decode and column at the crossings after the CE change
+   :header-rows: 1
+   :widths: 18 10 10 10 8 10 10 10
+
+   * - Crossing
+     - t_clk_wl_ns
+     - precharge off margin, ps
+     - precharge on margin, ps
+     - column errors at 3.75 ns
+     - idle wordline, mV
+     - other wordline, mV
+     - split at 3.75 ns, mV
+   * - ss_cold_high
+     - 0.509
+     - 200.5
+     - 189.8
+     - 0
+     - 0.41
+     - 0.70
+     - 1421
+   * - ff_hot_low_1v62
+     - 0.389
+     - 143.4
+     - 142.2
+     - 0
+     - 0.72
+     - 1.24
+     - 1557
+   * - ss_cold_low
+     - 0.491
+     - 198.3
+     - 219.0
+     - 0
+     - 0.46
+     - 0.74
+     - 1516
+   * - ff_hot_high_1v98
+     - 0.306
+     - 95.8
+     - 80.4
+     - 0
+     - 0.90
+     - 1.42
+     - 1750
+   * - ss_cold_vdda_low
+     - 0.332
+     - 113.1
+     - 133.0
+     - 0
+     - 0.65
+     - 1.08
+     - 1702
+   * - ff_hot_vdda_low
+     - 0.299
+     - 94.8
+     - 93.6
+     - 0
+     - 0.93
+     - 1.47
+     - 1765
+   * - ss_cold_vdda_high
+     - 0.500
+     - 199.5
+     - 204.5
+     - 0
+     - 0.45
+     - 0.72
+     - 1477
+   * - ff_hot_vdda_high
+     - 0.397
+     - 144.2
+     - 129.9
+     - 0
+     - 0.70
+     - 1.21
+     - 1549
+   * - Limit
+     - at most 1.3
+     - at least 50
+     - at least 50
+     - 0
+     - at most 200
+     - at most 200
+     - at least 150

@@ -1,6 +1,6 @@
 # sram128x32: periphery of a 128-word by 32-bit SRAM bank in SKY130
 
-sram128x32 is the row and column periphery of a 128 x 32 SRAM bank in SKY130 (sky130A, 1.8 V devices) for the sequencer microcontroller of a power-management chip. The array is 64 rows by 64 columns of 6T cells on their own supply (VDDA), with a 2:1 column mux. The periphery runs on a gated rail (VDDP) behind a two-section PMOS header from the always-on supply (VDD). It drives the far-end wordline within 1.3 ns of the clock and wakes from power-down in two cycles with every bit kept.
+sram128x32 is the row and column periphery of a 128 x 32 SRAM bank in SKY130 (sky130A, 1.8 V devices) for the sequencer microcontroller of a power-management chip. The array is 64 rows by 64 columns of 6T cells on their own supply (VDDA), with a 2:1 column mux. The periphery runs on a gated rail (VDDP) behind a two-section PMOS header from the always-on supply (VDD). It drives the far-end wordline within 1.3 ns of the clock, runs at a cycle of 3.75 ns or longer, and wakes from power-down in two cycles with every bit kept.
 
 The decoder is sized by end-to-end path effort. A characterisation bench measures the logical effort, parasitic delay and tau of the kit's inverter, NAND2, NAND3 and NOR2 (plain and skewed toward the timed edge), and the sizing script splits the effort from the CLK pin and from the address latch to the far-end wordline into equal stages. The precharge branch from the CLK pin to PREB is sized by the same script as a race against that path, so that every precharge device is off before the selected row opens. One predecoder and one eight-row driver are drawn at the bit-cell row pitch, and every bench that holds them simulates their extraction.
 
@@ -9,12 +9,12 @@ The decoder is sized by end-to-end path effort. A characterisation bench measure
 The blocks below are one SPICE subcircuit each in `cells/`, except the sequencer and the output isolation, which are SystemVerilog in `rtl/` synthesised to sky130_fd_sc_hd.
 
 ```
- CLK  CE WE A[6:0] D[31:0]                                 PD RST_N
-  |    |  |    |      |                                      |
-  |   [latch x41, transparent while CLK is low]        [sram_seq, VDD]
-  |    |       |      |                                 |  CKEN READY CLAMP ISO SLEEP0 SLEEP1
- [clkgen] EN --+---> [predec2to4 x3] -> [rowdrv8 x8] -> WL[63:0] -> 64 x 64 cells (VDDA)
-  |  LCK, EN            (clamps on CLAMP)                    | BL/BLB[63:0]
+ CLK  CE  WE A[6:0] D[31:0]                                PD RST_N
+  |    |   |    |      |                                     |
+  |    |  [latch x40, transparent while CLK is low]    [sram_seq, VDD]
+  |    |   |    |      |                                |  CKEN READY CLAMP ISO SLEEP0 SLEEP1
+ [clkgen, CE gating latch] EN -> [predec2to4 x3] -> [rowdrv8 x8] -> WL[63:0] -> 64 x 64 cells (VDDA)
+  |  LCK, EN                        (clamps on CLAMP)                 | BL/BLB[63:0]
  [senstim, CLK and EN] PREB WEN SAE -------------> [colslice x32: precharge, colmux2,
                                                     wdrv, senseamp] -> [sram_iso x32] -> Q[31:0]
  VDD -> [header, two sections] -> VDDP
@@ -22,12 +22,12 @@ The blocks below are one SPICE subcircuit each in `cells/`, except the sequencer
 
 ## 2. Ports
 
-Every input is held by a transmission-gate latch that is transparent while CLK is low, so inputs must settle before the rising edge and may change from the falling edge.
+Every input is held by a transmission-gate latch that is transparent while CLK is low, so inputs must settle before the rising edge and may change from the falling edge. CE is held by the clock-gating latch of clkgen, which opens as CLK falls, and the other inputs by input latches, which reopen only after EN has fallen.
 
 | Port | Dir | Domain | Function |
 |---|---|---|---|
 | CLK | in | VDD, VDDP | clock; a cycle starts on the rising edge |
-| CE | in | VDDP | access enable |
+| CE | in | VDDP | access enable, into the clock-gating latch |
 | WE | in | VDDP | 1 writes, 0 reads |
 | A[6:0] | in | VDDP | A[0] selects the column of the pair, A[6:1] the row |
 | D[31:0] | in | VDDP | write data |
@@ -45,71 +45,79 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 7fb0e6d (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows of the decode, race and model_decode benches; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner.
+The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit c60ba06 (`.ci/run` on a clean clone with an empty HOME and 8 cores, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
 
 | Row | Limit | Worst value | Corner | From | Bench |
 |---|---|---|---|---|---|
 | wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted core | decode |
 | pattern_100m | 0 errors | 0 | every corner | extracted core | pattern |
 | pattern_tt | 0 errors | 0 | tt | extracted core | pattern |
-| bitline_split | at least 150 mV | 1331 mV | fs_hot | extracted core | pattern |
+| bitline_split | at least 150 mV | 1351 mV | fs_hot | extracted core | pattern |
 | wake_first_access | 0 errors | 0 | every corner | extracted core | wake |
 | wake_wl_quiet | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
 | pd_leakage | at most 5 uA | 0.046 uA | ff_hot | extracted core | leak |
 | sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
-| power_100m | at most 4.0 mW | 2.41 mW | tt | extracted core | power |
+| power_100m | at most 4.0 mW | 2.42 mW | tt | extracted core | power |
 | pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | extracted core | pattern |
-| model_decode_agreement | at most 10% | 3.96% | sf_cold | model against the extracted core | model |
-| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
+| model_decode_agreement | at most 10% | 3.90% | sf_cold | model against the extracted core | model |
+| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.8 | ss_cold | model | model |
 | seq_bench | 0 failures | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_reset | 0 unknown outputs | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_hold_slack | at least 0 ns | 0.119 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_route_violations | 0 | 0 | no corner | routed block | seq_flow |
-| precharge_off_margin (own) | at least 50 ps | 94.3 ps | ff_hot | extracted core | decode |
-| column_split (own) | at least 150 mV | 1337 mV | fs_hot | extracted core | column |
+| precharge_off_margin (own) | at least 50 ps | 94.4 ps | ff_hot | extracted core | decode |
+| precharge_on_margin (own) | at least 50 ps | 93.7 ps | ff_hot | extracted core | decode |
+| precharge_race_margin (own) | at least 50 ps | 100.7 ps | ff_hot | extracted core | race |
+| model_decode_row63 (own) | at most 10% | 3.81% | sf_cold | model against the extracted core | model_decode |
+| column_split (own) | at least 150 mV | 1361 mV | fs_hot | extracted core | column |
+| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | extracted core | column |
+| column_min_cycle_split (own), at tCYC | at least 150 mV | 1357 mV | fs_hot | extracted core | column |
+| column_idle_wl (own), at tCYC | at most 0.2 V | 0.93 mV | ff_hot | extracted core | column |
 | cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
 | cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
-| precharge_race_margin (own) | at least 50 ps | 100.1 ps | ff_hot | extracted core | race |
-| model_decode_row63 (own) | at most 10% | 3.85% | sf_cold | model against the extracted core | model_decode |
+| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | extracted core | wake |
+| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
 
-The rows precharge_race_margin and model_decode_row63 came after that run. Their figures come from `signoff sim signoff/sram128x32.toml race --corner C` and `signoff sim signoff/sram128x32.toml model_decode --corner C` at each of the five corners on the revision that added them. The race bench repeats the precharge race of the decode bench on one access of row 0 from rest, and model_decode is the model's decode part on its own against one access of row 63. Both exist so that the planted circuit faults below are caught in about a minute a corner.
+The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the same CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the drawn core was built and not since, at the bench's former 10 ns period, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance. The bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps against 10 ns.
 
-The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the CI run of commit 7fb0e6d. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the drawn core was built and not since, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance.
-
-| Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge margin, extracted | precharge margin, schematic |
-|---|---|---|---|---|
-| tt | 0.358 ns | 0.310 ns | 125.1 ps | 79.5 ps |
-| ss_cold | 0.500 ns | 0.423 ns | 200.2 ps | 127.3 ps |
-| ff_hot | 0.300 ns | 0.262 ns | 94.3 ps | 62.5 ps |
-| sf_cold | 0.450 ns | 0.382 ns | 170.4 ps | 106.9 ps |
-| fs_hot | 0.444 ns | 0.382 ns | 168.2 ps | 112.1 ps |
+| Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge off margin, extracted | precharge off margin, schematic | precharge on margin, extracted |
+|---|---|---|---|---|---|
+| tt | 0.358 ns | 0.310 ns | 125.0 ps | 79.5 ps | 134.9 ps |
+| ss_cold | 0.500 ns | 0.423 ns | 199.6 ps | 127.3 ps | 204.5 ps |
+| ff_hot | 0.299 ns | 0.262 ns | 94.4 ps | 62.5 ps | 93.7 ps |
+| sf_cold | 0.450 ns | 0.382 ns | 169.6 ps | 106.9 ps | 147.6 ps |
+| fs_hot | 0.443 ns | 0.382 ns | 168.1 ps | 112.1 ps | 197.1 ps |
 
 Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
-The CI run above was `.ci/run` on a clean clone of commit 7fb0e6d with an empty HOME and 8 cores. It ended SIGNOFF PASS on signoff/predec2to4.toml and signoff/rowdrv8.toml, and SIGNOFF PASS on signoff/sram128x32.toml, with all 21 rows met, every planted fault caught and signoff/pending empty. 164 tests passed. It took 9243 s of wall time, over the 30-minute aim, the spec check took 6279 s and the planted faults 2933 s, because each fault's row is simulated at every corner. Most of that is the twelve whole-circuit runs (pattern at five corners and at 150 MHz, wake at five corners, power), each 13 to 25 minutes on one thread and about 5 GB with the extracted core, four at a time. The model bench takes about 4.5 minutes a corner, the sequencer's testbench a second and its flow about a minute.
+The minimum cycle is stated at 3.75 ns. `make timing` found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
 
-Since that run, the wake bench reads one word before its entry in place of all 32, because its cells start from initial conditions and a monitor checks every kept bit at the end. It keeps the entry on the edge of a write, both releases, the reset while parked, the first access at r+2 after each release and the quiet windows. At tt it took 5 min 32 s (319 s of CPU) against 21 min 31 s (1055 s of CPU) before, with 4.96 GB both times and the same figures (errors 0, wl_max_v 0.0340 V, vddp_r1_ratio 0.99963, inrush_ma 10.60), from `signoff sim signoff/sram128x32.toml wake --corner tt --at tclk_ns=10` (extracted core). The other corners and a whole CI run have not been run since.
+The CI run took 2,622 s of wall time on 8 cores, with the parts given in the table below. The drawn cells' configurations run beside the bank's on one core each. signoff ran seven jobs at once, the number of its largest runs (about 2.8 GB each) that fit in the free memory. One pattern run holds 3,543 kit instances once flattened (3,541 transistors and 2 poly resistors) and peaked at 2.77 GB at tt (`signoff sim signoff/sram128x32.toml pattern --corner tt --at tclk_ns=10`, timed outside CI).
 
-Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below. The outcomes of the layout and logic faults are from the CI run of commit 7fb0e6d. The two circuit faults have since been aimed at the own rows of the race and model_decode benches, and their outcomes come from `signoff sim` of that bench at each corner on a copy of the project with the patch applied (extracted core).
+| Part | Wall time |
+|---|---|
+| build (`make clean all`) | 6 s |
+| signoff/sram128x32.toml, whole | 2,600 s |
+| of it, the spec check | 2,387 s |
+| of it, the planted faults | 213 s |
+| signoff/rowdrv8.toml, beside the bank | 34 s |
+| signoff/predec2to4.toml, beside the bank | 15 s |
+| tests (`make test`, 293 passed) | 15 s |
+| whole of `.ci/run` | 2,622 s |
+
+The spec check ends with the 150 MHz pattern at ss_cold, which signoff starts only after the runs of every row before it in the specification's order, about 1,350 s in, and which takes about 1,030 s on its own. The decode bench runs at a 5 ns period and the model characterises each fanout chain of a gate as a deck of its own, four decks at a time, so that the runs ahead of the 150 MHz pattern and the planted model fault are short. The two runs before, on commit d0cb824 without those changes and on commit ab37f77 with the 5 ns period alone, took 2,957 s and 2,824 s, over the 2,700 s that CI is held to (doc/design_notes.md, section 3, note 5).
+
+Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the same CI run.
 
 | Fault | Slip | Must fail | Outcome |
 |---|---|---|---|
-| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 25.8 ps at ff_hot and 41.6 ps at tt (5 corners from 25.8 to 79.6 ps) |
+| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 26.6 ps at ff_hot and 41.6 ps at tt (79.1, 58.1 and 66.2 ps at ss_cold, sf_cold and fs_hot) |
 | tests/faults/layout_wrong_predecode.patch | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 | caught (signoff/rowdrv8.toml) |
-| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.2% to 37.5% at every corner |
+| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.2% (ff_hot) to 37.4% (sf_cold) at every corner |
 | tests/faults/seq_clamp_early.patch | CLAMP decoded without the ramping state, so it falls at the release edge | seq_bench | caught, 1270 failures |
-
-Sign-off runs each fault's row at every corner that the row names, with a share of the cores. The times in the table below are estimates for two cores from the single runs above (one thread a race run, two ngspice runs at a time in a model_decode run), except the layout fault's, which is `signoff run --only faults signoff/rowdrv8.toml` as timed. The copy of the project that sign-off makes for each fault is not counted.
-
-| Fault | Bench and runs | One run | Estimate on two cores |
-|---|---|---|---|
-| decode_precharge_from_en | race, 5 corners | 24 to 30 s | about 85 s |
-| model_en_driver_length | model_decode, 5 corners | 49 to 82 s (83 to 133 s of CPU) | about 335 s |
-| seq_clamp_early | `make seq` and seq_tb | 3 s | about 3 s |
-| layout_wrong_predecode | redrawn rowdrv8 and its LVS | 3 s | 3 s (timed) |
 
 The datasheet (doc/datasheet.md) gives the timing parameters, the power and the model with its equations, agreement and read-failure curve.
 
@@ -167,24 +175,24 @@ Magic's extraction lists every finger as its own device (328 in rowdrv8, 196 in 
 
 The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells. Every row is drawn identically, so every wordline sees the same driver and wire. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries. The EN line and the lines between blocks stay estimates.
 
-The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit 7fb0e6d (extracted).
+The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit c60ba06 (extracted, merged fingers). The wiring capacitance is the sum of the capacitors of that run's merged extraction.
 
 | Cell | Size | Area | Wiring capacitance | Own row | Worst figure |
 |---|---|---|---|---|---|
 | rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
 | predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
 
-The own rows on the merged extraction are given at every corner in the table below, from `signoff run signoff/rowdrv8.toml` and `signoff run signoff/predec2to4.toml` on this extraction, against the same runs at commit d3324a7, which simulated sign-off's own extraction with one device a finger. Both configurations end SIGNOFF PASS on the merged extraction, and the planted layout fault of rowdrv8 is caught by LVS.
+The own rows are given at every corner in the table below, from the same runs. Both configurations ended SIGNOFF PASS, and the planted layout fault of rowdrv8 was caught by LVS.
 
-| Corner | pc_to_wordline, merged | pc_to_wordline, one device a finger | en_to_line, merged | en_to_line, one device a finger |
-|---|---|---|---|---|
-| tt | 0.13421 ns | 0.13421 ns | 0.10282 ns | 0.10282 ns |
-| ss_cold | 0.18123 ns | 0.18123 ns | 0.13594 ns | 0.13594 ns |
-| ff_hot | 0.10810 ns | 0.10810 ns | 0.08678 ns | 0.08678 ns |
-| sf_cold | 0.15762 ns | 0.15762 ns | 0.12263 ns | 0.12263 ns |
-| fs_hot | 0.17323 ns | 0.17323 ns | 0.12489 ns | 0.12489 ns |
+| Corner | pc_to_wordline | en_to_line |
+|---|---|---|
+| tt | 0.1342 ns | 0.1028 ns |
+| ss_cold | 0.1812 ns | 0.1359 ns |
+| ff_hot | 0.1081 ns | 0.0868 ns |
+| sf_cold | 0.1576 ns | 0.1226 ns |
+| fs_hot | 0.1732 ns | 0.1249 ns |
 
-The two extractions agree within 10 fs at every corner.
+Before the merged extraction was adopted, both configurations were run on sign-off's own extraction with one device a finger (commit d3324a7), and their own rows agreed with the merged ones within 10 fs at every corner.
 
 ![rowdrv8](doc/rowdrv8_layout.png)
 ![predec2to4](doc/predec2to4_layout.png)
@@ -209,7 +217,7 @@ The make targets are listed in the table below.
 | `make extract` | extracts the drawn core with Magic and merges its parallel fingers (build/extracted/merged) |
 | `make pattern` | runs the pattern bench at tt |
 | `make model` | runs the model bench at tt (CORNER=C for another corner) |
-| `make timing` | bisects the timing parameters at ss_cold on the column and input-latch benches, runs each minimum at the other corners and bisects again where it misses, and writes tables/timing_ss_cold.csv (outside CI, about an hour) |
+| `make timing` | bisects the timing parameters at ss_cold on the column and input-latch benches, runs each minimum at the other corners and the cycle, low time and CE setup at the crossings, bisects again where one misses, bisects the cycle at every corner, and writes tables/timing_ss_cold.csv and tables/timing_cycle_corners.csv (outside CI, about an hour) |
 | `make plots` | draws the datasheet figures in doc/ from a sign-off folder (SIGNOFF_RUN, default build/signoff/sram128x32; PLOT_LABEL names the run) |
 | `make signoff` | runs the whole sign-off of signoff/sram128x32.toml |
 | `make crossings` | runs each block's shortest bench at the crossings of benches/crossings.toml (outside CI) |

@@ -9,12 +9,12 @@ The decoder is sized by end-to-end path effort from logical-effort tables measur
 The block diagram is given below. Every block is a SPICE subcircuit in cells/, except the sequencer and the output isolation, which are SystemVerilog synthesised to sky130_fd_sc_hd.
 
 ```
- CLK  CE WE A[6:0] D[31:0]                                 PD RST_N
-  |    |  |    |      |                                      |
-  |   [latch x41, transparent while CLK is low]        [sram_seq, VDD]
-  |    |       |      |                                 |  CKEN READY CLAMP ISO SLEEP0 SLEEP1
- [clkgen] EN --+---> [predec2to4 x3] -> [rowdrv8 x8] -> WL[63:0] -> 64 x 64 cells (VDDA)
-  |  LCK, EN            (clamps on CLAMP)                    | BL/BLB[63:0]
+ CLK  CE  WE A[6:0] D[31:0]                                PD RST_N
+  |    |   |    |      |                                     |
+  |    |  [latch x40, transparent while CLK is low]    [sram_seq, VDD]
+  |    |   |    |      |                                |  CKEN READY CLAMP ISO SLEEP0 SLEEP1
+ [clkgen, CE gating latch] EN -> [predec2to4 x3] -> [rowdrv8 x8] -> WL[63:0] -> 64 x 64 cells (VDDA)
+  |  LCK, EN                        (clamps on CLAMP)                 | BL/BLB[63:0]
  [senstim, CLK and EN] PREB WEN SAE -------------> [colslice x32: precharge, colmux2,
                                                     wdrv, senseamp] -> [sram_iso x32] -> Q[31:0]
  VDD -> [header, two sections] -> VDDP
@@ -22,12 +22,12 @@ The block diagram is given below. Every block is a SPICE subcircuit in cells/, e
 
 ## 2. Pins
 
-The pins are listed in the table below. Every input is held by a transmission-gate latch that is transparent while CLK is low, and enters the gated domain on a transistor gate, so a driven input cannot back-power VDDP in power-down.
+The pins are listed in the table below. Every input is held by a transmission-gate latch that is transparent while CLK is low, and enters the gated domain on a transistor gate, so a driven input cannot back-power VDDP in power-down. CE goes straight into the clock-gating latch of clkgen, and A, WE and D into input latches.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| CLK | in | VDD, VDDP | clock, a cycle starts on the rising edge, pin load 40.1 fF (decode bench, ss_cold) |
-| CE | in | VDDP | access enable, latched |
+| CLK | in | VDD, VDDP | clock, a cycle starts on the rising edge, pin load 40.2 to 46.4 fF (decode bench of the CI run of commit c60ba06, ss_cold to ff_hot) |
+| CE | in | VDDP | access enable, held by the clock-gating latch of clkgen |
 | WE | in | VDDP | 1 writes, 0 reads, latched |
 | A[6:0] | in | VDDP | A[0] selects the column of the pair, A[6:1] the row |
 | D[31:0] | in | VDDP | write data, latched |
@@ -43,7 +43,7 @@ The pins are listed in the table below. Every input is held by a transmission-ga
 
 ### 3.1 Read and write
 
-An access starts on a rising CLK edge at which READY and the latched CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. The chain is slow only on its rising edge, so it falls soon after EN, and precharge turns on again once CLK is low and the chain has fallen. That is 94 to 205 ps after the far end of the wordline is below 10% of VDD (decode bench, extracted core), so the bitlines have most of the low phase to recover. The latches reopen after EN has fallen, so inputs may change from the falling edge and must settle before the next rising edge.
+An access starts on a rising CLK edge at which READY and CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. The chain is slow only on its rising edge, so it falls soon after EN, and precharge turns on again once CLK is low and the chain has fallen. That is 93.7 to 204.5 ps after the far end of the wordline is below 10% of VDD (decode bench of the CI run of commit c60ba06, extracted core), so the bitlines have most of the low phase to recover. The input latches reopen after EN has fallen, and the gating latch that holds CE opens as CLK falls, so inputs may change from the falling edge and must settle before the next rising edge.
 
 The cycle is shown below for a read followed by a write. The timing parameters are given in section 5.
 
@@ -77,7 +77,7 @@ The sequencer follows one order, shown in the table below. Edge e is the one tha
 
 While CLAMP is 1, EN and the SR latches are held at 0, so no wordline can fire from a latch that powers up at random. Reset puts the sequencer in the parked state, which it leaves only through the release order.
 
-The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit 7fb0e6d (extracted core). The supply current at the bottom includes the in-rush of the small header section at r.
+The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit c60ba06 (extracted core). The supply current at the bottom includes the in-rush of the small header section at r.
 
 ![Power-down and release](wake.png)
 
@@ -93,44 +93,43 @@ The corners of every run are given in the table below. VDDA equals VDD at every 
 | sf_cold | sf | 1.62 V | -40 C | nominal |
 | fs_hot | fs | 1.62 V | 105 C | nominal |
 
-The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit 7fb0e6d (`signoff run signoff/sram128x32.toml`). "Extracted core" means that predec2to4 and rowdrv8 are simulated from their extraction and every other block from its schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10 unless noted.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit c60ba06 (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). "Extracted core" means that predec2to4 and rowdrv8 are simulated from their extraction and every other block from its schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10, and the rows marked "at tCYC" at the minimum cycle of 3.75 ns.
 
-| Row | Limit | Worst figure | Corner | From | Bench |
+| Row | Limit | Worst value | Corner | From | Bench |
 |---|---|---|---|---|---|
 | wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted core | decode |
 | pattern_100m | 0 errors | 0 | every corner | extracted core | pattern |
 | pattern_tt | 0 errors | 0 | tt | extracted core | pattern |
-| bitline_split | at least 150 mV | 1331 mV | fs_hot | extracted core | pattern |
+| bitline_split | at least 150 mV | 1351 mV | fs_hot | extracted core | pattern |
 | wake_first_access | 0 errors | 0 | every corner | extracted core | wake |
 | wake_wl_quiet | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
 | pd_leakage | at most 5 uA | 0.046 uA | ff_hot | extracted core | leak |
-| sa_offset_sigma | at most 15 mV | 8.48 mV, 50 samples | tt | schematic | saoffset |
-| power_100m | at most 4.0 mW | 2.41 mW | tt | extracted core | power |
-| model_decode_agreement | at most 10% | 3.96% | sf_cold | model | model |
-| seq_bench | 0 failures | 0 | tt | RTL and gate level | seq_tb |
-| seq_reset | 0 unknown outputs | 0 | tt | RTL and gate level | seq_tb |
-| seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast | routed | seq_flow |
-| seq_hold_slack | at least 0 ns | 0.119 ns | flow slow and fast | routed | seq_flow |
-| seq_route_violations | 0 | 0 | | routed | seq_flow |
-| pattern_150m_slow (stretch) | 0 errors | 0, tclk_ns = 6.667 | ss_cold | extracted core | pattern |
-| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
-| precharge_off_margin (own) | at least 50 ps | 94.3 ps | ff_hot | extracted core | decode |
-| precharge_on_margin (own) | at least 50 ps | 93.7 ps, see below | ff_hot | extracted core | decode |
-| column_split (own) | at least 150 mV | 1337 mV | fs_hot | extracted core | column |
-| column_min_cycle (own) | 0 errors | 0, tclk_ns = 4.125, see below | every corner | extracted core | column |
-| column_min_cycle_split (own) | at least 150 mV | 1359 mV, tclk_ns = 4.125, see below | fs_hot | extracted core | column |
-| cell_read_flips (own) | 0 in every sample | 0, 50 samples a corner | every corner | extracted core | cellmargin |
-| cell_write_fails (own) | 0 in every sample | 0, 50 samples a corner | every corner | extracted core | cellmargin |
+| sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
+| power_100m | at most 4.0 mW | 2.42 mW | tt | extracted core | power |
+| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | extracted core | pattern |
+| model_decode_agreement | at most 10% | 3.90% | sf_cold | model against the extracted core | model |
+| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.8 | ss_cold | model | model |
+| seq_bench | 0 failures | 0 | no corner | RTL and gate level, Icarus | seq_tb |
+| seq_reset | 0 unknown outputs | 0 | no corner | RTL and gate level, Icarus | seq_tb |
+| seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast, 5% derate | routed block | seq_flow |
+| seq_hold_slack | at least 0 ns | 0.119 ns | flow slow and fast, 5% derate | routed block | seq_flow |
+| seq_route_violations | 0 | 0 | no corner | routed block | seq_flow |
+| precharge_off_margin (own) | at least 50 ps | 94.4 ps | ff_hot | extracted core | decode |
+| precharge_on_margin (own) | at least 50 ps | 93.7 ps | ff_hot | extracted core | decode |
+| precharge_race_margin (own) | at least 50 ps | 100.7 ps | ff_hot | extracted core | race |
+| model_decode_row63 (own) | at most 10% | 3.81% | sf_cold | model against the extracted core | model_decode |
+| column_split (own) | at least 150 mV | 1361 mV | fs_hot | extracted core | column |
+| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | extracted core | column |
+| column_min_cycle_split (own), at tCYC | at least 150 mV | 1357 mV | fs_hot | extracted core | column |
+| column_idle_wl (own), at tCYC | at most 0.2 V | 0.93 mV | ff_hot | extracted core | column |
+| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
+| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
 | wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
-| precharge_race_margin (own) | at least 50 ps | 100.1 ps | ff_hot | extracted core | race |
-| model_decode_row63 (own) | at most 10% | 3.85% | sf_cold | model | model_decode |
+| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | extracted core | wake |
+| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
 
-The last two rows came after that run, and their figures come from `signoff sim signoff/sram128x32.toml race --corner C` and `signoff sim signoff/sram128x32.toml model_decode --corner C` at each corner on the revision that added them.
-
-The three rows marked "see below" were added with the skewed sense chain, after that CI run, and their figures come from `signoff sim` runs on the extracted core: the decode bench at every corner for precharge_on_margin, and the column bench at tclk_ns = 4.125 at every corner in `make timing` for the other two. The rising edge of the chain was sized to keep its former delay, so sense enable stays where it was (the minimum high time of `make timing` is 1.555 ns, as before), but every other figure of the table is from before the change and is made again by the next CI run. The column bench now reads in the worst order and ends with an idle cycle (section 5), and its split at tclk_ns = 10 is 1566 mV at ss_cold.
-
-The wordline delay of every corner is plotted below from the CI run.
+The wordline delay of every corner is plotted below from the same CI run.
 
 ![Wordline delay per corner](wl_delay.png)
 
@@ -138,49 +137,66 @@ The split at sense enable is far above the limit because the wordline stays high
 
 ## 5. Timing parameters
 
-The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), and each minimum was then run once at the other four corners and bisected again at any corner where it missed. The run writes every result to tables/timing_ss_cold.csv, which holds the whole run of `make timing` on the skewed sense chain and the column bench with its idle cycle (about 70 minutes, two ngspice runs at a time). The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4, and the column bench the extracted rowdrv8 too, so the figures are from the extracted core. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points.
+The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), run whole once on the revision of commit 25a075c with the extracted core, three ngspice runs at a time, in 57 minutes. Each minimum was then run once at the other four corners and bisected again at any corner where it missed, the cycle, the low time and the CE setup were also run at the eight crossings of benches/crossings.toml and bisected again where they missed, and the cycle was bisected at every corner on its own. The run writes its results to tables/timing_ss_cold.csv and tables/timing_cycle_corners.csv. The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4, and the column bench the extracted rowdrv8 too. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points. The column bench's check of a second wordline came during that run, so only its last four runs held it, and the passing cycle of every corner and the passing low and high times at ss_cold were run again with it and still passed, with no other wordline above 3.2 mV.
 
-The value given is the worst over the corners, with the largest value that failed at that corner, so the true limit lies between the two. ss_cold is the worst corner for every parameter except the hold times, which were bisected again at the corners where the ss_cold value missed. A negative hold time means that the input may change before the rising edge.
+The value given is the worst over the corners and crossings, with the largest value that failed there, so the true limit lies between the two. A negative hold time means that the input may change before the rising edge.
 
-| Parameter | Symbol | Value | Corner | Failed at | At ss_cold | Bench |
+| Parameter | Symbol | Value | Where | Failed at | At ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Cycle time at 50% duty, minimum | tCYC | 4.25 ns | ss, -40 C, high passives (crossing) | 4.125 ns | 4.125 ns | column |
+| Cycle time at 50% duty, minimum | tCYC | 3.75 ns, stated | ss_cold | 3.375 ns | 3.5 ns | column |
 | CLK high time, minimum | tHIGH | 1.555 ns | ss_cold | 1.484 ns | 1.555 ns | column |
-| CLK low time, minimum | tLOW | 2.063 ns | ss_cold | 1.989 ns | 2.063 ns | column |
+| CLK low time, minimum | tLOW | 1.769 ns | ss, -40 C, high passives (crossing) | 1.695 ns | 1.695 ns | column |
 | Setup of A, minimum | tSU | 0.523 ns | ss_cold | 0.469 ns | 0.523 ns | input latch |
-| Setup of CE, minimum | tSU | 1.125 ns | ss_cold | 1.070 ns | 1.125 ns | input latch |
+| Setup of CE, minimum | tSU | 0.852 ns | ss_cold | 0.797 ns | 0.852 ns | input latch |
 | Setup of WE, minimum | tSU | 0.414 ns | ss_cold | 0.359 ns | 0.414 ns | input latch |
 | Setup of D, minimum | tSU | 0.414 ns | ss_cold | 0.359 ns | 0.414 ns | input latch |
 | Hold of A, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
-| Hold of CE, minimum | tH | -0.203 ns | ff_hot | -0.250 ns | -0.531 ns | input latch |
+| Hold of CE, minimum | tH | -0.063 ns | tt, ff_hot | -0.109 ns | -0.109 ns | input latch |
 | Hold of WE, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
 | Hold of D, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
-| CLK to Q, maximum | tCQ | 2.74 ns | ss_cold | | 2.74 ns | column |
+| CLK to Q at a 10 ns period, maximum | tCQ | 2.74 ns | ss_cold | | 2.74 ns | column |
+| CLK to Q at tCYC, maximum | tCQ | 2.73 ns | ss_cold | | 2.73 ns | column |
 | Wake latency | | 2 cycles | every corner | | 2 cycles | wake |
 
-The hold of CE at the other corners is -0.297 ns at tt, -0.391 ns at fs_hot and -0.438 ns at sf_cold. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot. The 4.125 ns cycle, the 1.555 ns high time and the 2.063 ns low time passed at every corner, with a smallest split of 1359 mV at 4.125 ns (fs_hot). The minimum cycle stated is 4.25 ns, one step above the 4.125 ns that `make timing` found, because the column bench at the crossing of slow and cold transistors with high passives and wire loads 1.15 times the estimates (benches/crossings.toml, ss_cold_high) failed at 4.125 ns with one error, the read after the idle cycle (its clock to Q grew to 3.10 ns), and passed at 4.25 ns. At 4.25 ns the column bench passed at all eight crossings, with a smallest split of 1509 mV (ss_cold_high), and the own row column_min_cycle holds the bench there at every corner.
+The 3.5 ns cycle passed at every corner and at every crossing, the 1.555 ns high time at every corner, and the 0.852 ns CE setup at every corner and crossing. The 1.695 ns low time passed at every corner and at seven crossings, and missed at ss_cold_high, where 1.769 ns passed. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot, and the hold of CE at -0.109 ns at ss_cold, sf_cold and fs_hot.
 
-Every figure of the column bench holds for the worst orders of accesses, which the bench applies. Each of its first four reads follows a read or a write of the other value on the same column pair, so the line that the read must leave high starts the low phase near 0 V, and its last read follows an idle cycle, so that CE falls and rises in consecutive low phases. The bench writes 0 to row 56, reads row 57 (1), row 56 (0) and row 57 (1), writes 1 to row 56, reads row 58 (0), stays idle for one cycle and reads row 56 (1), all on column 62. It passes when every write flips the cell, Q is right after every read, sense enable stays low in both writes and in the idle cycle, the read cells and the half-selected cell of column 63 keep their data, and the split toward the stored value at sense enable is at least 150 mV in every read. An order that reads the same value twice on a pair, or reads after a write of the same value, restores more and is not a bound.
+The minimum cycle bisected at each corner on its own is given in the table below (tables/timing_cycle_corners.csv). The 2 to 10 ns range of the sweep does not reach the minimum at ff_hot, where a separate run of the column bench (`signoff sim signoff/sram128x32.toml column --corner ff_hot --at tclk_ns=X`) passed at 1.875 ns and failed at 1.75 ns.
 
-At the minimum cycle the low time is the limit, and it is set by CE. The input latches reopen only after EN has fallen, 0.88 ns later at ss_cold (decode bench), so a change of CE made at the falling edge waits at its latch and then has to pass the latch and the gating latch of clkgen before the rising edge. The setup time of CE in the table is measured at a 10 ns period, where the latches are open long before the edge, and does not cover a short low phase. At 4.0 ns (ss_cold) CE fell too late after the last read, and sense enable fired in the idle cycle. At 3.5 ns the read after the idle cycle was lost as well.
+| Corner | Passes at | Fails at | What fails below it |
+|---|---|---|---|
+| tt | 2.25 ns | 2.125 ns | sense enable too short for the output latch (2 errors) |
+| ss_cold | 3.5 ns | 3.375 ns | the previous row opens beside the new one (1 error) |
+| ff_hot | 1.875 ns | 1.75 ns | separate runs, below the sweep's range |
+| sf_cold | 3.25 ns | 3.125 ns | the previous row opens beside the new one (3 errors) |
+| fs_hot | 2.875 ns | 2.75 ns | sense enable too short for the output latch (3 errors) |
 
-The bitlines alone allow a shorter cycle. Precharge turns on 94 to 205 ps after the far end of the wordline is below 10% (section 3.1), and a `make timing` run on a column bench without the idle cycle found 3.50 ns at ss_cold (3.375 ns failed). Below that the residue shows in two ways. At 3.375 ns the smallest split stayed positive at 604 mV, but with the lower input at 0.106 V its higher input was at 0.71 V, too low for the NMOS input pair to decide within the pulse, and the read of a 1 after a read of a 0 kept the old Q. With a 5 ns high time and a 1.475 ns low phase the split was -1487 mV and four reads were wrong. Below the minimum high time sense enable still fires but is too short to set the SR latch, and below 1.06 ns it no longer fires before EN falls.
+The stated minimum cycle is 3.75 ns, one step above the 3.5 ns found at ss_cold. At the slow corners the minimum is set by the address latches. They reopen only after EN has fallen, and their clock LCKB, the NOR of the delayed clock and EN, rises 0.88 ns after EN falls at ss_cold, so a new address reaches the predecoders about 1.9 ns after CLK falls. In a shorter low phase the previous row is still selected when EN rises. At 3.5 ns the stale select overlaps EN by 57 ps, less than the predecoder NAND3's own delay, and no other wordline rises above 1 mV, but at 3.375 ns the previous row opens fully beside the new one and discharges the line that the read must leave high. The low time after a 5 ns high phase is set by the same race, and its 1.769 ns at ss_cold_high is above the 1.75 ns low phase of a 3.5 ns cycle, so the stated cycle is the next step, whose 1.875 ns low phase clears it. The column bench passes at 3.75 ns at every corner and crossing (own rows column_min_cycle, column_min_cycle_split and column_idle_wl in CI, and doc/design_review.rst, section 3).
 
-The former symmetric chain turned precharge on only after it had fallen, about 1.1 ns after EN at tt, and its minimum cycle of 4.5 ns, found with an order that read once after a write of the same value, failed in the worst order. The column bench at tclk_ns = 4.5 and ss_cold on that chain gave 2 errors, and the wake bench gave 128 wrong bits (doc/design_notes.md, section 5, note 6).
+Every figure of the column bench holds for the worst orders of accesses, which the bench applies. Each of its first four reads follows a read or a write of the other value on the same column pair, so the line that the read must leave high starts the low phase near 0 V, and its last read follows an idle cycle, so that CE falls and rises in consecutive low phases. The bench writes 0 to row 56, reads row 57 (1), row 56 (0) and row 57 (1), writes 1 to row 56, reads row 58 (0), stays idle for one cycle with WE high, row 57 and D = 0 at its inputs, and reads row 56 (1), all on column 62. It passes when every write flips the cell, Q is right after every read, sense enable stays low in both writes, the read cells and the half-selected cell of column 63 keep their data, no wordline but the selected one passes 0.2 V in any cycle, no wordline, EN, WEN or SAE passes 0.2 V in the idle cycle, no cell and no Q changes across it, and the split toward the stored value at sense enable is at least 150 mV in every read. An order that reads the same value twice on a pair, or reads after a write of the same value, restores more and is not a bound.
 
-The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE needs the longest setup because it passes through its input latch and then the gating latch before G, while the gating latch closes within two gates of CLK.
+The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE enters the gating latch straight from its pin, and that latch is transparent while CLK is low, so a change of CE needs only its setup before the rising edge in any low phase. Its setup is the longest of the inputs, because before the edge CE must pass the gate of the gating latch, its storage loop and the driver of G, which carries an input of the EN NAND2.
 
-The clock to Q is the slowest of the five reads of the column bench at a 10 ns period, with Q on 10 fF. It is 2.74 ns at ss_cold (`make timing`). The wake latency is two cycles by design, and the first access at r+2 read back every kept bit at every corner in the wake bench of the CI run of commit 7fb0e6d (wake_first_access). `make timing` takes the wake rows from a sign-off folder, and its run above had none, so tables/timing_ss_cold.csv lists wake_latency as a miss with that reason. At the minimum cycle the wake bench at ss_cold (`signoff sim signoff/sram128x32.toml wake --corner ss_cold --at tclk_ns=4.125`, extracted core) read back every kept bit with no error, a smallest split of 1501 mV and no wordline above 0.032 V. VDDP reached only 0.82 VDD by r+1 there, against the 0.95 VDD that wake_rail_r1 asks at 100 MHz, because the small header section has one short cycle to ramp the rail, and the first access at r+2 was still correct.
+The clock to Q is the slowest of the five reads of the column bench, with Q on 10 fF. It is 2.74 ns at ss_cold at a 10 ns period (`make timing`) and 2.73 ns at tCYC (column bench of the CI run of commit c60ba06, ss_cold, whose reads each follow a read or write of the other value or an idle cycle). The wake latency is two cycles by design. The first access at r+2 read back every kept bit at every corner at 100 MHz and at tCYC in the wake bench of the CI run of commit c60ba06 (wake_first_access and wake_min_cycle_access). `make timing` takes the wake rows from a sign-off folder, and its run above had none, so tables/timing_ss_cold.csv lists wake_latency as a miss with that reason.
+
+At tCYC the small header section has one short cycle to ramp VDDP before r+1, so the rail is lower there than at 100 MHz, and the first access at r+2 is still correct. The table below gives VDDP just before r+1 at both cycle times, from the wake bench of the CI run of commit c60ba06 (extracted core). wake_rail_r1 holds 0.95 VDD at 100 MHz only.
+
+| Corner | VDDP at r+1, 10 ns | VDDP at r+1, 3.75 ns | Highest wordline, 3.75 ns | First access and kept bits, 3.75 ns |
+|---|---|---|---|---|
+| tt | 0.9996 VDD | 0.912 VDD | 0.034 V | 0 errors |
+| ss_cold | 0.994 VDD | 0.808 VDD | 0.032 V | 0 errors |
+| ff_hot | 0.990 VDD | 0.832 VDD | 0.036 V | 0 errors |
+| sf_cold | 0.994 VDD | 0.819 VDD | 0.034 V | 0 errors |
+| fs_hot | 0.998 VDD | 0.861 VDD | 0.029 V | 0 errors |
 
 ## 6. Power
 
-Power at 100 MHz with alternating writes and reads is 2.41 mW at tt (power bench, CI run of commit 7fb0e6d, extracted core), with the 48 columns outside the bench counted at the bench's own energy of 0.212 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 22.2 pJ for a write and 26.0 pJ for a read at tt, the mean of four cycles each, from the same run.
+Power at 100 MHz with alternating writes and reads is 2.42 mW at tt (power bench, CI run of commit c60ba06, extracted core), with the 48 columns outside the bench counted at the bench's own energy of 0.214 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 22.4 pJ for a write and 26.0 pJ for a read at tt, the mean of four cycles each, from the same run.
 
-The gated leakage through the off header is given in the table below. CI runs the leak bench at ff_hot alone, because the specification states the leakage there. The other figures come from the same bench run once at the crossings of the specification's ranges, which are all at ss, -40 C or ff, 105 C. No run gives the leakage at tt, sf_cold or fs_hot.
+The gated leakage through the off header is given in the table below. CI runs the leak bench at ff_hot alone, because the specification states the leakage there. The other figures come from the same bench run once at the crossings of the specification's ranges, which are all at ss, -40 C or ff, 105 C, before the CE input latch was removed, so they count one latch more than the circuit has. No run gives the leakage at tt, sf_cold or fs_hot.
 
 | Run | Corner | VDD | Current through the header |
 |---|---|---|---|
-| CI, commit 7fb0e6d | ff_hot | 1.98 V | 0.046 uA |
+| CI, commit c60ba06 | ff_hot | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, high passives | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, low passives | 1.62 V | 0.030 uA |
 | crossings | ss, -40 C | 1.62 V | 0.0008 uA |
@@ -198,7 +214,7 @@ The array's own retention leakage on VDDA is given in the table below, from the 
 
 At the hot corners the array leaks far more than the gated periphery, because its cells are minimum-length SVT devices on VDDA, which stays on. The periphery's header keeps VDDP at 1.3 mV at ff_hot (leak bench).
 
-The in-rush at release is drawn by the small header section alone between r and r+1. Its highest value over both releases of the wake bench is 10.6 mA at tt and 9.7 mA at ff_hot (limit 20 mA), and VDDP reaches at least 0.990 VDD by r+1 at every corner.
+The in-rush at release is drawn by the small header section alone between r and r+1. Its highest value over both releases of the wake bench at 100 MHz is 10.6 mA at tt and 9.7 mA at ff_hot (limit 20 mA), and VDDP reaches at least 0.990 VDD by r+1 at every corner (CI run of commit c60ba06). At tCYC the in-rush is the same within 0.1 mA and VDDP reaches 0.81 to 0.91 VDD by r+1 (section 5).
 
 ## 7. Model
 
@@ -243,29 +259,33 @@ $I_{read}$ and $C_{bl}$ are averaged over that window on one cell at the far end
 
 ### 7.3 Sense enable and precharge
 
-SAE is the AND of the delay chain and EN, and EN falls $t_{CLK\text{-}EN,fall}$ after the falling CLK. The gate therefore passes a pulse of width $t_{high} + t_{CLK\text{-}EN,fall} - t_{CLK\text{-}chain}$, and a read takes place only when that pulse lasts for the amplifier's decision:
+SAE is the AND of the delay chain and EN, and EN falls $t_{CLK\text{-}EN,fall}$ after the falling CLK. The gate therefore passes a pulse of width $t_{high} + t_{CLK\text{-}EN,fall} - t_{CLK\text{-}chain}$, and a read takes place only when that pulse lasts for the amplifier's decision on the inputs that the read presents:
 
-$$t_{high} \ge t_{high,min} = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_{decide}.$$
+$$t_{high} \ge t_{high,min}(V_{hi}) = t_{CLK\text{-}chain} - t_{CLK\text{-}EN,fall} + t_{decide}(V_{hi}).$$
 
-Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses), and $t_{decide}$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart on a 20 mV difference, which is longer than the decision on the full split.
+Both delays are taken from the decode deck of the run (the latest chain and the earliest EN fall over its six accesses). $t_{decide}(V)$ is the time from SAE at 50% until the amplifier's outputs are half a supply apart with DL at $V$ and DLB at 0 V, from the input floor deck at 13 levels from 0.40 to 1.00 VDD, linear between them. A level at which the outputs do not come half a supply apart within the 0.76 ns that the run leaves after SAE does not decide, and below the lowest deciding level, or next to a level that does not decide, no read takes place and the failure probability is 1. The figure t_high_min_ns is $t_{high,min}$ at the level restored at 100 MHz.
 
-Below $t_{high,min}$ no read takes place and the failure probability is 1. The worst order reads a cell right after a write of the other value on its column, so the line that the read must leave high starts the low phase at 0 V. Precharge restores it for
+The worst order reads a cell right after a read or a write of the other value on its column, so the line that the read must leave high starts the low phase near 0 V. Precharge restores it for
 
 $$t_{pre} = t_{low} - t_{CLK\text{-}PRE,on} + t_{CLK\text{-}PRE,off},$$
 
-where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. What is left of the full swing lowers that line at sense enable and opposes the read:
+where $t_{CLK\text{-}PRE,on}$ is the latest CLK falling to PREB falling at 50% and $t_{CLK\text{-}PRE,off}$ the earliest CLK rising to PREB rising at 50%, both from the decode deck. The level that it reaches, $V_{hi}(t_{pre})$, is taken from the restore deck, which holds one column slice (precharge, column mux, write driver and sense amplifier) on the bitline load of the column bench (rows 0 to 47 folded and the 16 real cells of rows 48 to 63 on each line), with VDDP from the header. BL and DL start at 0 V, PREB falls through 100 ohm with the decode bench's edge and rises again after windows of 0.1 to 1.0 ns in steps of 0.1 ns, 1.5 ns and 3 ns, and DL is read 1 ns after PREB has risen, once BL and DL have shared their charge. The column mux passes the restore to DL late, and the equalizer draws on the other line of the pair, so each window is run a second time with the other line starting at the level of the first run, as the read before leaves it. The second run is left out where the first is within 1% of VDD. Between windows $V_{hi}$ is linear, a window shorter than the first gets no restore, and one longer than the last keeps its level. What is missing from a full restore opposes the read:
 
-$$V_{res} = V_{DD}\, e^{-t_{pre} / \tau_{pre}}, \qquad V_{hi} = V_{DD} - V_{res}.$$
+$$V_{res} = V_{hi,full} - V_{hi}(t_{pre}),$$
 
-$\tau_{pre}$ is taken from the bitline deck, from the shortfall of the bitline at PREB at 50% and 0.2 ns later.
+with $V_{hi,full}$ the level of the longest window. The bitline deck still gives $\tau_{pre}$ (tau_restore_ps), from the shortfall of the bitline at PREB at 50% and 0.2 ns later, but the model no longer uses it, because a line restored from 0 V rises at nearly constant current and not as one time constant.
 
-The NMOS input pair decides only while the higher input is well above its threshold. The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. A read whose $V_{hi}$ is below $V_{floor}$ fails.
+The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. It is reported, and the rules above take $t_{decide}(V_{hi})$ in its place.
 
-The input latches reopen only after EN has fallen, so a change of CE, made at the falling edge, reaches the gate of EN (node G of clkgen) a fixed time after CLK falls. The decode deck gives that time, $t_{CLK\text{-}G}$, from the sixth falling CLK to G falling at 50% when CE drops 0.3 ns after that edge. An access right after an idle cycle is lost, and one is added after the last access, unless
+Every input changes at the falling edge in the column bench and in the timing sweep. CE goes from its pin straight into the gating latch of clkgen, which is transparent while CLK is low, so a change of CE reaches the gate of EN (node G) a fixed time $t_{CE\text{-}G}$ later. The decode deck gives it from CE at 50% to G at 50% when CE falls after the sixth access. An access right after an idle cycle is lost, and one is added after the last access, unless
 
-$$t_{low} \ge t_{CLK\text{-}G},$$
+$$t_{low} \ge t_{CE\text{-}G}.$$
 
-and the failure probability is 1 below it.
+The address latches reopen only after EN has fallen (LCKB is the NOR of the delayed clock and EN), so a change of A reaches the predecoders a fixed time after CLK falls, however early A changed. The decode deck gives $t_{CLK\text{-}A,fall}$, the latest falling address latch output at 50% after the falling CLK over its six accesses. Only falling outputs are taken, because a late rising output delays the new row, while an output that still holds the old row's predecoder when EN rises opens a second row on the pair for most of the high phase, which discharges the line that the read must leave high. A stale select shorter than the predecoder NAND3's own delay $d_{pnand}$ (section 7.1) does not pull its output through, so the access is kept when
+
+$$t_{low} + t_{CLK\text{-}EN,rise} + d_{pnand} \ge t_{CLK\text{-}A,fall},$$
+
+with $t_{CLK\text{-}EN,rise}$ the earliest CLK rising to EN rising at 50% over the six accesses. Below either bound the failure probability is 1.
 
 ### 7.4 Read failure
 
@@ -273,50 +293,63 @@ A read that clears the cliffs above fails when the split, less the residue and t
 
 $$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
 
-The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$.
+The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$, with $t_{decide}$ the decision time on 20 mV.
 
-The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench: CE reaches G ($t_{low} \ge t_{CLK\text{-}G}$), SAE fires ($t_{high} \ge t_{high,min}$), $V_{hi} \ge V_{floor}$, and $V_{split} - V_{res}$ is at least 150 mV.
+The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench, which takes four rules together: CE reaches G ($t_{low} \ge t_{CE\text{-}G}$), the old address lets go of its predecoder in time, SAE lasts for the decision on the restored level ($t_{high} \ge t_{high,min}(V_{hi})$), and $V_{split} - V_{res}$ is at least 150 mV. Each rule's own minimum is printed too, searched from 0.1 to 10 ns, and the model bench names the rule that sets the minimum in its log.
 
 ### 7.5 Agreement and read failure
 
-The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is the model bench of the CI run of commit 7fb0e6d at its corner, in which the model's own decode simulation holds the extracted predec2to4 and rowdrv8.
+The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is the model bench of the CI run of commit c60ba06 at its corner, in which the model's own decode simulation holds the extracted predec2to4 and rowdrv8.
 
 | Corner | Model, ns | Transistors, ns | Error |
 |---|---|---|---|
-| tt | 0.3610 | 0.3581 | 0.80% |
-| ss_cold | 0.5136 | 0.5002 | 2.68% |
-| ff_hot | 0.2953 | 0.2996 | 1.43% |
-| sf_cold | 0.4677 | 0.4499 | 3.96% |
-| fs_hot | 0.4295 | 0.4435 | 3.17% |
+| tt | 0.3607 | 0.3583 | 0.65% |
+| ss_cold | 0.5131 | 0.5000 | 2.64% |
+| ff_hot | 0.2950 | 0.2993 | 1.44% |
+| sf_cold | 0.4673 | 0.4497 | 3.90% |
+| fs_hot | 0.4291 | 0.4432 | 3.19% |
 
-The model's decode part also runs on its own (`model/bench.py --decode`, bench model_decode). It characterises the gates of the timed path at the corner and compares the modelled delay through the three predecode lines of row 63, which reach its driver at their far tap, with one access of row 63 on transistors (benches/decode_row63.sp, the decode bench's circuit and loads). Its figures are given in the table below, from `signoff sim signoff/sram128x32.toml model_decode --corner C` on the revision that added it. The transistor figure of one access is within 0.8 ps of the decode bench's worst address in the CI run at every corner.
+The model's decode part also runs on its own (`model/bench.py --decode`, bench model_decode). It characterises the gates of the timed path at the corner and compares the modelled delay through the three predecode lines of row 63, which reach its driver at their far tap, with one access of row 63 on transistors (benches/decode_row63.sp, the decode bench's circuit and loads). Its figures are given in the table below, from the same CI run, where each run shared the machine with the rest of the spec check.
 
 | Corner | Model, ns | Transistors, row 63, ns | Error | Run time |
 |---|---|---|---|---|
-| tt | 0.3610 | 0.3579 | 0.88% | 52 s |
-| ss_cold | 0.5136 | 0.5003 | 2.67% | 67 s |
-| ff_hot | 0.2953 | 0.2989 | 1.20% | 61 s |
-| sf_cold | 0.4677 | 0.4504 | 3.85% | 80 s |
-| fs_hot | 0.4295 | 0.4431 | 3.08% | 72 s |
+| tt | 0.3607 | 0.3577 | 0.84% | 139 s |
+| ss_cold | 0.5131 | 0.5000 | 2.63% | 137 s |
+| ff_hot | 0.2950 | 0.2987 | 1.23% | 129 s |
+| sf_cold | 0.4673 | 0.4501 | 3.81% | 124 s |
+| fs_hot | 0.4291 | 0.4429 | 3.11% | 89 s |
 
-The agreement and the modelled read-failure probability against cycle time are plotted below by `make plots` from the model bench of a sign-off run.
+The model's minimum cycle is the largest of the four rules of section 7.4, and it is compared in the table below with the cycle bisected at each corner on transistors (section 5, tables/timing_cycle_corners.csv, and separate column runs at ff_hot). The model's figures come from the model bench of the CI run of commit c60ba06. The error is taken against the shortest passing cycle on transistors.
+
+| Corner | Model | Rule that sets it | Transistors, passes at | Transistors, fails at | Error |
+|---|---|---|---|---|---|
+| tt | 2.265 ns | address (sense 2.110 ns) | 2.25 ns | 2.125 ns | +0.7% |
+| ss_cold | 3.758 ns | address | 3.5 ns | 3.375 ns | +7.4% |
+| ff_hot | 1.751 ns, below the 2 ns search | address (sense 1.735 ns) | 1.875 ns | 1.75 ns | -6.6% |
+| sf_cold | 3.529 ns | address | 3.25 ns | 3.125 ns | +8.6% |
+| fs_hot | 2.832 ns | sense | 2.875 ns | 2.75 ns | -1.5% |
+
+At ff_hot the model's search, like the timing sweep, starts at 2 ns and the bench prints 2 ns, so the figure given is the largest of its rules' own minima, which the bench prints too. Copies of the sweep's failing column runs with their waveforms saved show the same mechanisms as the model at ss_cold, sf_cold and fs_hot. At ss_cold (3.375 ns) and sf_cold (3.125 ns) the column bench opened the row of the previous read again beside the new one, because the address latch let go of the old row only 0.12 ns after EN rose, and the read after a read of the other value was lost. At fs_hot (2.75 ns) and tt (2.125 ns) no second row opened, but sense enable was too short for the amplifier's outputs to come half a supply apart, so at tt the transistors are limited by the sense rule where the model's address rule comes first. The model puts the address limit 7 to 9% late because the decode bench loads the latch clocks more heavily than the column bench (94 fF and six latches against 77.5 fF and nine), so the address latches let go later after the falling CLK (2.07 ns against 1.92 ns at ss_cold). Its sense rule takes the decision with SAE held high, which is shorter than the pulse that the output latch needs, so its minimum high time at ss_cold (1.448 ns) is 7% below the 1.555 ns of the timing sweep. The restore from 0 V behind the column mux reaches 1.33 V in the 0.55 ns window of a 3.25 ns cycle at ss_cold, where the column bench found 1.18 to 1.29 V, and it sets the minimum at no corner.
+
+The other figures of the model at every corner are given in the table below, from the same runs.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| log10 P_fail at 100 MHz | -40.6 | -23.8 | -63.5 | -37.7 | -23.1 |
+| split at SAE, 100 MHz | 1701 mV | 1579 mV | 1849 mV | 1636 mV | 1371 mV |
+| offset sigma, 20 samples | 7.72 mV | 5.38 mV | 10.17 mV | 5.66 mV | 7.46 mV |
+| noise, estimate from .noise | 0.45 mV | 0.38 mV | 0.54 mV | 0.38 mV | 0.52 mV |
+| minimum CLK high time | 1.037 ns | 1.448 ns | 0.860 ns | 1.325 ns | 1.417 ns |
+| CE pin to G | 0.262 ns | 0.385 ns | 0.205 ns | 0.317 ns | 0.329 ns |
+| CLK falling to the latest address output falling | 1.273 ns | 2.067 ns | 0.992 ns | 1.931 ns | 1.450 ns |
+
+The agreement and the modelled read-failure probability against cycle time are plotted below by `make plots` from the model bench of the CI run of commit c60ba06.
 
 ![Decode delay, model against transistors](model_agreement.png)
 
 ![Modelled read-failure probability against cycle time](pfail.png)
 
-The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V. The plotted curve is from the CI run of commit 7fb0e6d, before the skewed chain. The model bench at ss_cold on the skewed chain (`signoff sim signoff/sram128x32.toml model --corner ss_cold`, extracted core) gives the figures in the table below.
-
-| Figure | Model, ss_cold | Transistors, ss_cold |
-|---|---|---|
-| log10 P_fail at 3, 4, 5, 10 ns | 0, 0, -21.1, -23.8 | |
-| CLK falling to PREB falling, 50% | 1.253 ns | |
-| CLK falling to G falling, after CE drops | 2.417 ns | |
-| input floor of the sense amplifier | 0.969 V | |
-| minimum CLK high time | 1.632 ns | 1.555 ns (`make timing`) |
-| minimum cycle at 50% duty | 4.835 ns | 4.125 ns (`make timing`) |
-
-The cliff of the curve is now set by CE, as on transistors, but the model puts it 17% late. Its rule asks G at 50% before the rising edge, while the gating latch still takes CE when G crosses a little after it, and the decode deck's heavier latch-clock load makes G fall later there (2.42 ns) than in the column bench (2.25 ns in a copy of its ss_cold run at 10 ns that saved G). Above the cliff the model restores the bitline with the time constant of its bitline deck (510 ps at ss_cold), which is faster than the full-swing restore seen behind the column mux. At 3.375 ns the column bench without the idle cycle found the line that had to stay high at 0.71 V, where the model's equations give 1.14 V. The model's minimum CLK high time at ss_cold is 5.0% above the 1.555 ns found on transistors. Its figures at the other corners were not run on the skewed chain.
+The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V, so it is set by the cell-current spread and not by the offset or the noise.
 
 ## 8. Layout
 
@@ -327,7 +360,7 @@ One predec2to4 and one rowdrv8 are drawn by layout/draw_core.py from the widths 
 | rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
 | predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
 
-The worst figures above are from the CI run of commit 7fb0e6d, whose benches simulated each drawn finger as its own device. The benches now simulate Magic's extraction of each cell with its parallel fingers written as one instance with m equal to their count and every capacitor kept (`make extract`), which gives the same figures, and the README (section 6, Drawn core) gives the own rows on it at every corner.
+The figures above are from `signoff run signoff/CELL.toml` in the CI run of commit c60ba06. Every bench simulates Magic's extraction of each cell with its parallel fingers written as one instance with m equal to their count and every capacitor kept (`make extract`), and the wiring capacitance is the sum of that run's extracted capacitors. The README (section 6, Drawn core) gives the own rows at every corner.
 
 The drawn cells are shown below, rendered from their GDS by layout/render_png.py.
 
@@ -342,20 +375,20 @@ CI builds everything from source and runs `signoff run` on each configuration in
 
 | Bench | Corners | Rows |
 |---|---|---|
-| decode | every corner | wl_delay, precharge_off_margin, precharge_on_margin |
+| decode | every corner, 5 ns period | wl_delay, precharge_off_margin, precharge_on_margin |
 | race | every corner | precharge_race_margin |
 | pattern | every corner, and ss_cold at tclk_ns = 6.667 | pattern_100m, pattern_tt, bitline_split, pattern_150m_slow |
-| wake | every corner | wake_first_access, wake_wl_quiet, wake_rail_r1, wake_inrush |
+| wake | every corner, at tclk_ns = 10 and 3.75 | wake_first_access, wake_wl_quiet, wake_rail_r1, wake_inrush, wake_min_cycle_access, wake_min_cycle_wl_quiet |
 | leak | ff_hot | pd_leakage |
 | saoffset | tt, 50 samples | sa_offset_sigma |
 | power | tt | power_100m |
-| column | every corner, at tclk_ns = 10 and 4.125 | column_split, column_min_cycle, column_min_cycle_split |
+| column | every corner, at tclk_ns = 10 and 3.75 | column_split, column_min_cycle, column_min_cycle_split, column_idle_wl |
 | cellmargin | every corner, 50 samples a corner | cell_read_flips, cell_write_fails |
 | model | every corner | model_decode_agreement, model_pfail_100m_slow |
 | model_decode | every corner | model_decode_row63 |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |
 
-signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit 7fb0e6d took 9243 s of wall time on 8 cores, over the 30-minute aim, because each whole-circuit run takes 13 to 25 minutes on one thread. The wake bench has since been cut to one read before its entry and takes 5 min 32 s at tt against 21 min 31 s before, with the same figures.
+signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit c60ba06 (`.ci/run` on a clean clone with an empty HOME and 8 cores) ended SIGNOFF PASS on all three configurations with signoff/pending empty and 290 tests passed, and took 2,622 s of wall time, within the 2,700 s that CI is held to. The spec check of the bank took 2,387 s and its planted faults 213 s, and the README (section 4) gives every part. A whole-circuit run takes about 1,000 s on one thread and holds 2.8 GB, so signoff runs seven at once.
 
 The planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below.
 
@@ -366,9 +399,9 @@ The planted faults are patches that sign-off applies to a copy of the project, a
 | model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_row63 |
 | seq_clamp_early | logic | CLAMP leaves out the ramping state and falls at the release edge | seq_bench |
 
-In the CI run of commit 7fb0e6d every fault was caught: the decode fault gave a precharge margin of 19.35 ps at ff_hot, the layout fault failed the LVS of rowdrv8, the model fault gave decode_err_pct of 31.3% to 37.3% at every corner, and the logic fault gave 1270 failures in seq_tb. The two circuit faults were then aimed at the race and model_decode benches, which take about a minute a corner against about 5 minutes for the decode bench and the model. On a copy with each patch applied, `signoff sim` of the bench at each corner gave a race margin of 41.6 ps (tt), 79.6 ps (ss_cold), 25.8 ps (ff_hot), 58.5 ps (sf_cold) and 65.7 ps (fs_hot), and a model_decode error of 32.0% (tt), 35.0% (ss_cold), 31.2% (ff_hot), 37.5% (sf_cold) and 34.8% (fs_hot), so both are caught.
+In the CI run of commit c60ba06 every fault was caught. The decode fault gave a race margin of 41.6 ps (tt), 79.1 ps (ss_cold), 26.6 ps (ff_hot), 58.1 ps (sf_cold) and 66.2 ps (fs_hot), the layout fault failed the LVS of rowdrv8, the model fault gave a model_decode error of 32.0% (tt), 35.0% (ss_cold), 31.2% (ff_hot), 37.4% (sf_cold) and 34.8% (fs_hot), and the logic fault gave 1270 failures in seq_tb.
 
-Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there.
+Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there. These runs came before the CE input latch was removed. Afterwards the decode bench, and the column bench at the minimum cycle of 3.75 ns with its idle-cycle and second-row checks, were run again at every crossing, and every row was met (doc/design_review.rst, section 3).
 
 | Crossing | t_clk_wl_ns | Precharge margin | Column split | Cell flips, fails | Offset sigma | Header current |
 |---|---|---|---|---|---|---|

@@ -32,6 +32,8 @@ Each note records a design failure met while building the circuit, with its caus
 3. **Column bench over its time limit (sf_cold).** Once predec2to4 and rowdrv8 were simulated from their extraction, one column run took over 5 minutes at sf_cold and timed out. The bench now uses KLU and a 40 ps print step, and takes 108 to 134 s with figures within 0.3% of the slower run.
 4. **Wake bench of 21.5 minutes (tt).** The bench read all 32 words before the entry write, although its cells start from .ic and the monitor checks every kept bit at the end, so 31 of its 51 edges checked nothing that the end check does not. The first wake now reads one word of 1s (so Q must leave 0) and the entry write follows on the next edge, with both releases, the reset while parked, the park of six edges, the three reads after the second release, the quiet windows and the end check as before. The run fell from 21 min 31 s (1055 s of CPU) to 5 min 32 s (319 s of CPU) at tt with the same 4.96 GB, and wl_max_v, vddp_r1_ratio and inrush_ma are unchanged (0.0340 V, 0.99963 VDD, 10.60 mA).
 
+5. **CI at 2,957 s against its 2,700 s (clean clone of commit d0cb824, 8 cores).** The wake rows at the minimum cycle added five whole-circuit runs, and the spec check took 2,628 s. signoff starts runs in the order of the rows, and the specification lists the 150 MHz pattern after the model and sequencer rows, so that run of about 1,050 s started 1,551 s in and ended the check. The planted model fault then took 305 s, because each of its five model_decode runs waited on a NAND3 characterisation deck of about 100 s, two runs at a time. The decode bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps (decode bench at tt, ss_cold and ff_hot, and the model bench at ss_cold). That alone gave 2,824 s (commit ab37f77), with the 150 MHz pattern starting at about 1,460 s and the faults still at 298 s. The model now also characterises each fanout chain of a gate as a deck of its own and runs four decks at once, which moves the model's figures by under 0.01 points of error and takes the model from about 310 s to 200 s a corner in CI. CI on commit c60ba06 took 2,622 s, with the 150 MHz pattern starting at about 1,350 s and the faults at 213 s.
+
 ## 4. Header and sequencer
 
 1. **Small header section too slow at 40 um (ss_cold, header deck).** It took 8.3 ns to bring 10 pF to 0.95 VDD, too close to r+1. It was widened to 60 um.
@@ -55,3 +57,5 @@ Each note records a design failure met while building the circuit, with its caus
 6. **Minimum cycle of 4.5 ns not met in the worst order (ss_cold, wake bench at tclk_ns=4.5, extracted core).** 128 bits were read wrong: every read of a 0 right after a read of a 1 on the same column pair kept Q at 1, and the reverse after the second release. The wordline stays high for the whole high phase, so the previous read left its line near 0 V, and precharge turned on only after the symmetric chain had fallen, about 1.1 ns after EN at tt. In the 2.25 ns low phase the line came back to 0.67 V of 1.62 V by the next sense enable, both inputs of the NMOS pair sat near its threshold, and the amplifier did not decide within the pulse. The column bench that set 4.5 ns read once after a write of the same value, and the pattern never read opposite values in a row on one pair, so neither saw it. The split, printed as the absolute value of DL - DLB, still read 596 mV. The column bench and the pattern now read in the worst order, and the split is signed toward the stored value with the lower input's level beside it. The same column bench at tclk_ns=4.5 and ss_cold on the former chain gave 2 errors, with Q never rising and the line that had to stay high at 0.64 V.
 7. **Precharge returned 22 ps after the wordline (ff_hot, decode bench, first skewed chain).** The chain was made fast on its falling edge by short devices on the stages that pass EN falling, with the long devices that pass EN rising lengthened to keep the rising delay. With a 0.42 x 0.15 um NMOS in the last stage, PREB reached 90% of VDDP falling 139 ps after the far end of the selected wordline reached 10% at ss_cold but only 22 ps after it at ff_hot. That NMOS is now 0.35 um long, which gives 94 ps at ff_hot and 204 ps at ss_cold, and the margin is held by its own row (precharge_on_margin, at least 50 ps).
 8. **Minimum cycle of 3.50 ns lost the first access after an idle cycle (ss_cold, wake bench at tclk_ns=3.5, extracted core).** With the skewed chain, `make timing` on a column bench that held CE high through every access found 3.50 ns (3.375 ns failed). The wake bench at that cycle read every bit right but counted 3 sense errors: the first read after each release fired no sense enable, and the cycle after the last read fired one. The input latches reopen only after EN has fallen, 0.88 ns later at ss_cold (decode bench, t_en_to_reopen_ns), so in a 1.75 ns low phase CE has under 0.9 ns to pass its latch and the gating latch of clkgen, and a change of CE reached G one cycle late. The column bench now ends with an idle cycle and a read after it, which at tclk_ns=4 and ss_cold fired sense enable in the idle cycle, and `make timing` on that bench gives 4.125 ns (4.0 ns failed). The latch clock was not changed, so CE and not the bitlines now sets the minimum cycle.
+9. **Runt wordline in an idle cycle at the minimum cycle (ss_cold, column bench at tclk_ns=4.25, extracted core).** The column bench ran its idle cycle on the previous read's address with WE low and counted only sense enable there, so the stated 4.25 ns passed. Once the idle cycle took another row holding 1, WE high and D = 0, and every wordline, EN, WEN and SAE were checked against 0.2 V, the same bench gave 3 errors, with the near-end wordline at 1.665 V and EN at 1.594 V. CE passed its own input latch, which reopens only after EN has fallen (0.88 ns after CLK falls), and then the gating latch of clkgen, so in a 2.125 ns low phase G fell after the rising edge and EN passed a runt. At 3.5 ns the read after the idle cycle was lost as well (6 errors, 4 of them in the idle cycle). The CE input latch was removed and CE now enters the gating latch straight from its pin. That latch is transparent while CLK is low and alone holds CE through the high phase, as it did before. With it the bench passes at 3.5 ns with no wordline above 0.45 mV in the idle cycle, and the CE setup time at ss_cold fell from 1.125 to 0.852 ns.
+10. **Previous row opened beside the new one below 3.5 ns (ss_cold and sf_cold, column bench at tclk_ns=3.375 and 3.125, extracted core).** With CE fixed, the column bench failed at 3.375 ns at ss_cold with one error, a read right after a read of the other value that left Q unmoved (split 876 mV). Waveforms of that run show the address latch outputs of the previous row falling 0.12 to 0.19 ns after EN rises, so the old row fired a full pulse (1.645 V) beside the new one and discharged the line that the read had to leave high. The address latches reopen only after EN has fallen, and LCKB, the NOR of CKP and EN, rises 0.88 ns after EN falls at ss_cold, because its two 3 um series PMOS drive the latch clock line itself. At 3.5 ns the stale select overlaps EN by 57 ps, less than the predecoder NAND3's own delay, and no other wordline rises above 1 mV. The column bench now counts any wordline but the selected one above 0.2 V in any cycle as an error. The low time after a long high phase is set by the same race, 1.769 ns at the crossing ss_cold_high. The datasheet states 3.75 ns, one bisection step above the 3.5 ns ss_cold minimum, so that the 50% low phase of 1.875 ns clears that low time at every corner and crossing. A latch clock buffered after a small NOR would reopen the latches sooner and move this limit, and was left for a later revision.
