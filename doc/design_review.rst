@@ -339,7 +339,11 @@ and the corner it used.
        phase clears it. At 3.75 ns every crossing passes with no other
        wordline above 1.5 mV and a smallest split of 1421 mV, and the wake
        bench reads every kept bit right at every corner, with no wordline
-       above 0.036 V and VDDP at r+1 from 0.81 to 0.91 VDD.
+       above 0.036 V and VDDP at r+1 from 0.81 to 0.91 VDD. The pattern
+       bench, whose order changes every predecode line, run once at
+       ``--at tclk_ns=3.75`` at ss_cold and sf_cold (commit 91eeb41), gave 0
+       errors with a smallest split of 1491 and 1551 mV. It was not run at
+       the other corners or at the crossings.
 
 3. Crossings of the ranges
 ==========================
