@@ -48,33 +48,40 @@ tables/decoder_sizes.csv: scripts/size_decoder.py tables/le_tt.csv tables/le_ss_
 	$(PYTHON) scripts/size_decoder.py --csv $@
 
 # ==== Drawn core ===============================================================
-LAYOUT := build/gds/rowdrv8.gds build/gds/predec2to4.gds
+CORE_GDS   := build/gds/rowdrv8.gds build/gds/predec2to4.gds
+COLUMN_GDS := build/gds/precharge.gds build/gds/colmux2.gds build/gds/wdrv.gds build/gds/senseamp.gds
+HEADER_GDS := build/gds/header.gds
+LAYOUT     := $(CORE_GDS) $(COLUMN_GDS) $(HEADER_GDS)
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice | setup
+$(CORE_GDS) &: layout/draw_core.py tables/decoder_sizes.csv cells/rowdrv8.spice | setup
 	$(PYTHON) layout/draw_core.py --out build/gds
 
-# ==== Extraction of the drawn core =============================================
-# Magic's extraction with the parallel fingers merged, which the configurations
-# simulate in place of one device a finger. Remade from the GDS on every build.
+$(COLUMN_GDS) &: layout/draw_column.py | setup
+	$(PYTHON) layout/draw_column.py --out build/gds
+
+$(HEADER_GDS): layout/draw_header.py scripts/gen_header.py | setup
+	$(PYTHON) layout/draw_header.py --out build/gds
+
+# ==== Extraction of the drawn cells ============================================
+# Magic's extraction of each drawn cell with its parallel fingers merged, which
+# the configurations simulate in place of one device a finger. Remade from the
+# GDS on every build.
 PDK_ROOT    ?= /opt/pdk
-DRAWN       := rowdrv8 predec2to4
+DRAWN       := rowdrv8 predec2to4 precharge colmux2 wdrv senseamp header
 EXTRACT_DIR := build/extracted/merged
 MERGED      := $(DRAWN:%=$(EXTRACT_DIR)/%.spice)
 
 extract: $(MERGED)
 
-$(MERGED) &: $(LAYOUT) layout/extract_core.tcl scripts/merge_fingers.py $(DRAWN:%=cells/%.spice) | setup
+$(EXTRACT_DIR)/%.spice: build/gds/%.gds cells/%.spice layout/extract_core.tcl scripts/merge_fingers.py | setup
 	mkdir -p $(EXTRACT_DIR)
-	rm -f $(MERGED) $(DRAWN:%=$(EXTRACT_DIR)/%.magic.spice)
-	CELLS="$(DRAWN)" GDS_DIR=build/gds OUT_DIR=$(EXTRACT_DIR) \
+	rm -f $@ $(EXTRACT_DIR)/$*.magic.spice
+	CELLS="$*" GDS_DIR=build/gds OUT_DIR=$(EXTRACT_DIR) \
 		magic -dnull -noconsole -rcfile /dev/null -T $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
-		layout/extract_core.tcl > $(EXTRACT_DIR)/magic.log 2>&1
-	for cell in $(DRAWN); do \
-		$(PYTHON) scripts/merge_fingers.py --source build/gds/$$cell.gds \
-			$(EXTRACT_DIR)/$$cell.magic.spice cells/$$cell.spice $(EXTRACT_DIR)/$$cell.spice || exit 1; \
-	done
+		layout/extract_core.tcl > $(EXTRACT_DIR)/$*.magic.log 2>&1
+	$(PYTHON) scripts/merge_fingers.py --source $< $(EXTRACT_DIR)/$*.magic.spice cells/$*.spice $@
 
 # Logical-effort and gm/ID tables: minutes of ngspice, so not part of all.
 characterise:
@@ -99,7 +106,9 @@ signoff: all
 # Outside CI: each block's shortest bench once at every crossing of
 # benches/crossings.toml, two jobs at a time by default, the drawn blocks' own
 # benches among them.
-CROSSING_BENCHES ?= decode column cellmargin saoffset leak rowdrv8_delay predec_delay
+CROSSING_BENCHES ?= decode column cellmargin saoffset leak rowdrv8_delay predec_delay \
+                    precharge_restore colmux_read wdrv_write sa_decision sa_sysoffset \
+                    header_ron header_leak
 CROSSINGS        ?= build/crossings
 CROSSING_JOBS    ?= 2
 CROSSING_SAMPLES ?= 50

@@ -92,14 +92,14 @@ Xck clk ce cken clamp en lck lckb vddp 0 clkgen
 Xst en clk wet wec preb wen sae vddp 0 senstim
 
 * ==== Loads of the parts outside the bench (estimates) =======================
-* 31 column slices: gates on each control pin and 6.4 um of line a slice at
-* 0.2 fF/um. Their precharge devices and bitlines are the far columns below.
-CXPREB preb 0 {31*1.3f*wire_scale}
-CXCS   a0t  0 {31*(4.49f+1.3f*wire_scale)}
-CXCSB  a0c  0 {31*(4.53f+1.3f*wire_scale)}
-CXWEN  wen  0 {31*(4.13f+1.3f*wire_scale)}
-CXSAE  sae  0 {31*(2.74f+1.3f*wire_scale)}
-CXCLMP clamp 0 {31*(2.5f+1.3f*wire_scale)}
+* 31 drawn column slices at their extracted load (benches/slice_pins.sp). Their
+* precharge devices and bitlines are the far columns below, so PREB takes the line alone.
+CXPREB preb 0 {31*1.59f}
+CXCS   a0t  0 {31*6.67f}
+CXCSB  a0c  0 {31*6.74f}
+CXWEN  wen  0 {31*6.02f}
+CXSAE  sae  0 {31*8.8f}
+CXCLMP clamp 0 {31*3.22f}
 * 31 latches on the latch clocks
 CXLCK  lck  0 {31*(1.5f+1.0f*wire_scale)}
 CXLCKB lckb 0 {31*(1.5f+1.0f*wire_scale)}
@@ -352,6 +352,20 @@ let develop8 = sae_read8 - wl_read8
 compose develop values $&develop2 $&develop3 $&develop4 $&develop6 $&develop8
 let t_wl_sae_ns = vecmin(develop) * 1e9
 
+* sense-enable pulse of each read, the time that the sense amplifier has
+meas tran saeoff_read2 when v(sae)=$&vhalf fall=1 from=$&sae_read2 to=$&next2 > /dev/null
+meas tran saeoff_read3 when v(sae)=$&vhalf fall=1 from=$&sae_read3 to=$&next3 > /dev/null
+meas tran saeoff_read4 when v(sae)=$&vhalf fall=1 from=$&sae_read4 to=$&next4 > /dev/null
+meas tran saeoff_read6 when v(sae)=$&vhalf fall=1 from=$&sae_read6 to=$&next6 > /dev/null
+meas tran saeoff_read8 when v(sae)=$&vhalf fall=1 from=$&sae_read8 to=$&next8 > /dev/null
+let pulse2 = saeoff_read2 - sae_read2
+let pulse3 = saeoff_read3 - sae_read3
+let pulse4 = saeoff_read4 - sae_read4
+let pulse6 = saeoff_read6 - sae_read6
+let pulse8 = saeoff_read8 - sae_read8
+compose pulse values $&pulse2 $&pulse3 $&pulse4 $&pulse6 $&pulse8
+let sae_high_ns = vecmin(pulse) * 1e9
+
 * Split toward the stored value (DL high for a 1, DLB for a 0), so that a
 * residue that outweighs the cell gives a negative split. The lower input's
 * level is taken in the read that gives the smallest split.
@@ -516,6 +530,7 @@ echo "sense_low_v = $&sense_low_v"
 echo "i_read_ua = $&i_read_ua"
 echo "c_bitline_ff = $&c_bitline_ff"
 echo "t_wl_sae_ns = $&t_wl_sae_ns"
+echo "sae_high_ns = $&sae_high_ns"
 
 * clock to Q of each read, in seconds, named by the access before it; a read
 * that leaves Q alone prints none

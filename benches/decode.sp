@@ -89,14 +89,15 @@ CA6T a6t 0 12f
 CA6C a6c 0 12f
 * stub of EN to senstim; the line to the predecoders is in rowdec
 CEN  en   0 2f
-* 32 column slices and their lines
-CWEN  wen  0 250f
-CSAE  sae  0 250f
+* 32 drawn column slices at their extracted load (benches/slice_pins.sp)
+CWEN  wen  0 {32*6.02f}
+CSAE  sae  0 {32*8.8f}
 
-* PREB runs along 32 slices of two precharge cells each, 6.4 um a slice
+* PREB runs along 32 slices of two precharge cells each, 6.4 um a slice. The
+* drawn precharge holds the line's capacitance, and its resistance stays an
+* estimate, since the extraction is of capacitance only.
 .subckt preb_slice PIN POUT VDDP VSS
 RW   PIN POUT {2.56*wire_scale}
-CW   POUT VSS {1.28f*wire_scale}
 Xp0  bl0 blb0 POUT VDDP precharge
 Xp1  bl1 blb1 POUT VDDP precharge
 CB0  bl0  VSS 65f

@@ -52,13 +52,14 @@ Xst  en clk 0 vddp preb wen sae vddp 0 senstim
 CLCK  lck  0 94f
 CLCKB lckb 0 94f
 CEN   en   0 2f
-CWEN  wen  0 250f
-CSAE  sae  0 250f
+CWEN  wen  0 {32*6.02f}
+CSAE  sae  0 {32*8.8f}
 
-* PREB runs along 32 slices of two precharge cells each, 6.4 um a slice
+* PREB runs along 32 slices of two precharge cells each, 6.4 um a slice. The
+* drawn precharge holds the line's capacitance, and its resistance stays an
+* estimate, since the extraction is of capacitance only.
 .subckt preb_slice PIN POUT VDDP VSS
 RW   PIN POUT {2.56*wire_scale}
-CW   POUT VSS {1.28f*wire_scale}
 Xp0  bl0 blb0 POUT VDDP precharge
 Xp1  bl1 blb1 POUT VDDP precharge
 CB0  bl0  VSS 65f

@@ -101,11 +101,11 @@ CXEN   en   0 {8*21.2f + 22f}
 * 36 latches on the latch clocks
 CXLCK  lck  0 {36*(1.5f+1.0f)}
 CXLCKB lckb 0 {36*(1.5f+1.0f)}
-* 64 precharge cells and their line, 32 slices on WEN and SAE
-CXPREB preb 0 352f
-CXWEN  wen  0 {31*(4.13f+1.3f)}
-CXSAE  sae  0 {32*(2.74f+1.3f)}
-CXCLMP clamp 0 {32*2.5f}
+* 32 drawn column slices at their extracted load (benches/slice_pins.sp)
+CXPREB preb 0 {32*9.92f}
+CXWEN  wen  0 {31*6.02f}
+CXSAE  sae  0 {32*8.8f}
+CXCLMP clamp 0 {32*3.22f}
 
 * ==== Analysis ==================================================================
 .save v(clk) v(en) v(xck.g) v(a1t) v(a1c) v(wet) v(wec) v(dt) v(dc) v(vddp)

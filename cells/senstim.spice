@@ -6,21 +6,22 @@
 
 * ==== Delay chain from EN =====================================================
 * Skewed so that only the rising edge is slow. The devices that pass EN rising
-* (N, P, N, P, N, then the last P) are long-channel, and at l = 0.69 um they
-* keep the 0.93 ns from EN to chain at tt of the former symmetric chain, which
-* puts SAE at least 0.5 ns behind the far-end wordline. The others are short,
-* so the chain falls about 0.4 ns after EN and precharge returns soon after
-* the wordline is down.
+* (N, P, N, P, N, then the last P) are long-channel, and at l = 0.5 um they
+* put SAE about 1.1 ns behind the far-end wordline at ss_cold, over the 0.5 ns
+* that the split needs. At l = 0.69 um SAE came 1.48 ns behind, and at the
+* minimum cycle the drawn sense amplifier was left a 0.60 ns pulse there. The
+* others are short, so the chain falls about 0.4 ns after EN and precharge
+* returns soon after the wordline is down.
 XC1P c1    EN    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
-XC1N c1    EN    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
-XC2P c2    c1    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.69 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
+XC1N c1    EN    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
+XC2P c2    c1    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
 XC2N c2    c1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
 XC3P c3    c2    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
-XC3N c3    c2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
-XC4P c4    c3    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.69 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
+XC3N c3    c2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
+XC4P c4    c3    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising edge, long for the delay
 XC4N c4    c3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
 XC5P c5    c4    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge, fast
-XC5N c5    c4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
+XC5N c5    c4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge, long for the delay
 
 * last stage: a short PMOS gives chain a sharp rising edge into three gates
 XC6P chain c5    VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ SAE edge

@@ -19,12 +19,13 @@ ABSENT_LATCHES = 40 - 16
 EDGE = "8e-11"                           # input edge, 80 ps
 SOURCE_OHMS = 100                        # source impedance of every input
 
-# ==== Estimated loads of the parts outside a bench ============================
-# Gate capacitance of one colslice on each control pin (charge over swing at
-# tt, rise and fall averaged; CLAMP estimated from its gate areas) and 6.4 um
-# of wire a slice at 0.2 fF/um.
-SLICE_PIN_FF = {"preb": 8.33, "cs": 4.49, "csb": 4.53, "wen": 4.13, "sae": 2.74, "clamp": 2.5}
-SLICE_WIRE_FF = 1.3
+# ==== Loads of the parts outside a bench ======================================
+# Load of one drawn column slice on each control pin, extracted, with the
+# 6.4 um of line that crosses it (benches/slice_pins.sp, charge over swing at
+# tt, rise and fall averaged). SLICE_PREB_WIRE_FF is the line alone, for the
+# benches that hold the outside columns' precharge devices themselves.
+SLICE_PIN_FF = {"preb": 9.92, "cs": 6.67, "csb": 6.74, "wen": 6.02, "sae": 8.8, "clamp": 3.22}
+SLICE_PREB_WIRE_FF = 1.59
 LATCH_CLOCK_FF = {"lck": 1.5, "lckb": 1.5}
 LATCH_WIRE_FF = 1.0
 Q_PIN_FF = 10.0
@@ -279,12 +280,13 @@ def core(with_far_columns, with_column_meter):
     lines += [f"Xi{bit} qi{bit} iso q{bit} vdd_rail 0 sram_iso" for bit in BENCH_BITS]
     lines += [f"CQ{bit} q{bit} 0 {Q_PIN_FF:g}f" for bit in BENCH_BITS]
 
-    lines += ["", f"* the {ABSENT_SLICES} slices and {ABSENT_LATCHES} latches outside the bench (estimates)"]
+    lines += ["", f"* the {ABSENT_SLICES} slices outside the bench, at the drawn slice's extracted load"]
     for pin, farads in SLICE_PIN_FF.items():
         node = {"cs": "a0t", "csb": "a0c"}.get(pin, pin)
         if pin == "preb" and with_far_columns:
-            farads = 0      # the absent precharge devices are in the bench below
-        lines.append(f"CX{pin} {node} 0 {ABSENT_SLICES * (farads + SLICE_WIRE_FF):g}f")
+            farads = SLICE_PREB_WIRE_FF     # their precharge devices are in the bench below
+        lines.append(f"CX{pin} {node} 0 {ABSENT_SLICES * farads:g}f")
+    lines += [f"* the {ABSENT_LATCHES} latches outside the bench (estimates)"]
     for pin, farads in LATCH_CLOCK_FF.items():
         lines.append(f"CX{pin} {pin} 0 {ABSENT_LATCHES * (farads + LATCH_WIRE_FF):g}f")
     if with_far_columns:

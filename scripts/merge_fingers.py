@@ -127,7 +127,9 @@ def merge(fingers):
     ngspice picks the kit's model bin by an instance's whole width, so fingers
     summed into one wide device can land in another bin (twice the resistance
     of a 5 um HVT finger at ff_hot, for one). m copies of one finger keep the
-    finger's bin. The way most fingers face sets which net is the merged drain, the lower
+    finger's bin. ngspice's m does not reach the kit's own mult, so the m copies
+    would share the mismatch draw of one finger; the output sets mult = m too.
+    The way most fingers face sets which net is the merged drain, the lower
     name on a tie. A finger drawn the other way round keeps its terminals on
     their nets, so its drain area and perimeter go to the merged source and its
     source to the merged drain. Magic lists devices in no fixed order, so the
@@ -163,7 +165,7 @@ def value(x):
     return f"{x:.6g}"
 
 
-def write(name, ports, devices, capacitors, source, fingers):
+def write(name, ports, devices, capacitors, source, fingers, substrate=None):
     lines = [
         f"* {name}, extracted by Magic from {source}, parallel fingers merged",
         "* Written by scripts/merge_fingers.py; remade from the layout on every build.",
@@ -172,15 +174,20 @@ def write(name, ports, devices, capacitors, source, fingers):
         "* model bin. Every finger keeps its drain and source on their nets: its drain",
         "* area and perimeter are added to the merged terminal on its drain net and its",
         "* source to the one on its source net, so a mirrored finger adds its drain to",
-        "* the merged source, and the sums are given for one of the m copies. Every",
-        "* capacitor is kept.",
+        "* the merged source, and the sums are given for one of the m copies. The",
+        "* m copies share one mismatch draw, so mult (the kit's own multiplier, used",
+        "* only in its mismatch term) is set to m as well, which scales that draw to",
+        "* the whole width. Every capacitor is kept.",
         f"* {fingers} fingers as {len(devices)} devices, {len(capacitors)} capacitors",
+        *([f"* The substrate node {substrate}, on capacitors alone, is tied to ground (0)."]
+          if substrate else []),
         f".subckt {name} {' '.join(ports)}",
     ]
     for k, d in enumerate(devices):
         lines.append(f"X{k} {d['drain']} {d['gate']} {d['source']} {d['bulk']} {d['model']} "
                      f"ad={value(d['ad'])} pd={value(d['pd'])} as={value(d['as'])} "
-                     f"ps={value(d['ps'])} w={value(d['w'])} l={value(d['l'])} nf={d['nf']} m={d['m']}")
+                     f"ps={value(d['ps'])} w={value(d['w'])} l={value(d['l'])} nf={d['nf']} m={d['m']}"
+                     + (f" mult={d['m']}" if d["m"] > 1 else ""))
     for k, (a, b, farads) in enumerate(capacitors):
         lines.append(f"Cw{k} {a} {b} {value(farads)}")
     lines += [f".ends {name}", ""]
@@ -203,7 +210,28 @@ def convert(extracted, schematic, source="the layout"):
     if missing:
         raise MergeError(f"{name}: no net of the layout is labelled {', '.join(missing)}")
     devices = merge(fingers)
-    return write(name, order, devices, sorted(capacitors), source, len(fingers))
+    capacitors, substrate = ground_substrate(capacitors, order, fingers)
+    return write(name, order, devices, sorted(capacitors), source, len(fingers), substrate)
+
+
+def ground_substrate(capacitors, ports, fingers):
+    """Tie a floating substrate node to the global ground.
+
+    A cell with no substrate tap (a PMOS-only cell) leaves Magic's substrate
+    node on capacitors alone, which ngspice cannot solve at its operating
+    point. The substrate is the chip's ground, so that node becomes 0. Only a
+    node that no device and no port touches is taken, and only one."""
+    terminals = {f[t] for f in fingers for t in ("drain", "gate", "source", "bulk")}
+    loose = sorted({node for a, b, _ in capacitors for node in (a, b)}
+                   - terminals - set(ports) - {"0"})
+    if not loose:
+        return capacitors, None
+    if len(loose) > 1:
+        raise MergeError(f"nets on capacitors alone: {', '.join(loose)}")
+    node = loose[0]
+    grounded = [("0" if a == node else a, "0" if b == node else b, farads)
+                for a, b, farads in capacitors]
+    return grounded, node
 
 
 def main(argv=None):

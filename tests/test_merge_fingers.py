@@ -154,3 +154,22 @@ X3 VDDP A Y VDDP sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=2 l=0.15
     assert params["m"] == 3
     assert params["ad"] == pytest.approx((0.3 + 0.5 + 0.2) / 3)
     assert params["as"] == pytest.approx((0.4 + 0.6 + 0.1) / 3)
+
+
+# ==== Substrate ================================================================
+def test_floating_substrate_is_grounded():
+    lines = merged("merge_floating_substrate.spice").splitlines()
+    caps = [line for line in lines if line.startswith("C")]
+    assert caps == ["Cw0 A 0 1e-16", "Cw1 Y 0 2e-16", "Cw2 Y A 5e-17"]
+    assert any("SUB" in line and "tied to ground" in line for line in lines)
+
+
+def test_tapped_cell_keeps_its_nets():
+    lines = merged("merge_mirrored.spice").splitlines()
+    assert not any("tied to ground" in line for line in lines)
+
+
+# ==== Mismatch ================================================================
+def test_merged_copies_carry_the_kit_multiplier():
+    for _, params in devices(merged("merge_mirrored.spice")):
+        assert params.get("mult", 1) == params["m"]

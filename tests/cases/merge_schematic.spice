@@ -8,3 +8,6 @@ Xp Y A VDDP VDDP sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.1  as=0.2  pd=1 
 
 .subckt apart A B Y M VSS
 .ends apart
+
+.subckt pull A Y VDDP
+.ends pull

@@ -59,3 +59,15 @@ Each note records a design failure met while building the circuit, with its caus
 8. **Minimum cycle of 3.50 ns lost the first access after an idle cycle (ss_cold, wake bench at tclk_ns=3.5, extracted core).** With the skewed chain, `make timing` on a column bench that held CE high through every access found 3.50 ns (3.375 ns failed). The wake bench at that cycle read every bit right but counted 3 sense errors: the first read after each release fired no sense enable, and the cycle after the last read fired one. The input latches reopen only after EN has fallen, 0.88 ns later at ss_cold (decode bench, t_en_to_reopen_ns), so in a 1.75 ns low phase CE has under 0.9 ns to pass its latch and the gating latch of clkgen, and a change of CE reached G one cycle late. The column bench now ends with an idle cycle and a read after it, which at tclk_ns=4 and ss_cold fired sense enable in the idle cycle, and `make timing` on that bench gives 4.125 ns (4.0 ns failed). The latch clock was not changed, so CE and not the bitlines now sets the minimum cycle.
 9. **Runt wordline in an idle cycle at the minimum cycle (ss_cold, column bench at tclk_ns=4.25, extracted core).** The column bench ran its idle cycle on the previous read's address with WE low and counted only sense enable there, so the stated 4.25 ns passed. Once the idle cycle took another row holding 1, WE high and D = 0, and every wordline, EN, WEN and SAE were checked against 0.2 V, the same bench gave 3 errors, with the near-end wordline at 1.665 V and EN at 1.594 V. CE passed its own input latch, which reopens only after EN has fallen (0.88 ns after CLK falls), and then the gating latch of clkgen, so in a 2.125 ns low phase G fell after the rising edge and EN passed a runt. At 3.5 ns the read after the idle cycle was lost as well (6 errors, 4 of them in the idle cycle). The CE input latch was removed and CE now enters the gating latch straight from its pin. That latch is transparent while CLK is low and alone holds CE through the high phase, as it did before. With it the bench passes at 3.5 ns with no wordline above 0.45 mV in the idle cycle, and the CE setup time at ss_cold fell from 1.125 to 0.852 ns.
 10. **Previous row opened beside the new one below 3.5 ns (ss_cold and sf_cold, column bench at tclk_ns=3.375 and 3.125, extracted core).** With CE fixed, the column bench failed at 3.375 ns at ss_cold with one error, a read right after a read of the other value that left Q unmoved (split 876 mV). Waveforms of that run show the address latch outputs of the previous row falling 0.12 to 0.19 ns after EN rises, so the old row fired a full pulse (1.645 V) beside the new one and discharged the line that the read had to leave high. The address latches reopen only after EN has fallen, and LCKB, the NOR of CKP and EN, rises 0.88 ns after EN falls at ss_cold, because its two 3 um series PMOS drive the latch clock line itself. At 3.5 ns the stale select overlaps EN by 57 ps, less than the predecoder NAND3's own delay, and no other wordline rises above 1 mV. The column bench now counts any wordline but the selected one above 0.2 V in any cycle as an error. The low time after a long high phase is set by the same race, 1.769 ns at the crossing ss_cold_high. The datasheet states 3.75 ns, one bisection step above the 3.5 ns ss_cold minimum, so that the 50% low phase of 1.875 ns clears that low time at every corner and crossing. A latch clock buffered after a small NOR would reopen the latches sooner and move this limit, and was left for a later revision.
+
+## 6. Drawn column slice and header
+
+1. **Offset sigma of 15.6 mV on the extracted sense amplifier against 9.7 mV on its schematic (tt, saoffset, 50 samples).** The extraction writes the parallel fingers of a pair as one instance with m = 2, and ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count. Both copies therefore took the draw of one narrow finger. scripts/merge_fingers.py now sets mult = m on every merged device, which scales the shared draw to the whole width, and the extracted amplifier gives 11.0 mV.
+2. **Operating point lost on the extracted precharge (every corner, precharge bench).** The precharge cell has only PMOS in an n-well and no ground port, so Magic left its substrate node on capacitors alone, and ngspice fell back to a transient start. merge_fingers.py ties such a node, touched by no device and no port, to ground (0), since the substrate is the chip's ground.
+3. **Drawn sense amplifier 1.65 times slower than its schematic (every corner, sa_decision, 20 mV split).** The first drawing was 35.3 um tall with routing rows between the device rows, and carried about 8 fF of wire on each of outn and outp and 5 fF on each of x1 and x2 (0.752 ns at tt against 0.459 ns). The latch is now four rows, NMOS, PMOS, PMOS, NMOS, with each NMOS and PMOS finger on one poly line, and the SR input inverters sit directly under it. The cell is 24.3 um tall and 1.41 times its schematic. Removing every wiring capacitor from the extraction leaves 1.05 times, so most of the rest is the coupling between partner lines and the SR latch's small inverters driving its NOR gates.
+4. **Sense-enable pulse of 0.60 ns at the minimum cycle (ss_cold, column bench at 3.75 ns).** With the drawn amplifier's load on SAE (8.8 fF a slice against 4.0 fF estimated) and the chain's rising delay set for the schematic, SAE rose 1.48 ns after the far-end wordline and stayed high only 0.60 ns before EN fell, less than the 0.75 ns that the drawn amplifier takes to decide a 150 mV split at ss_cold. The long devices of the sense chain are now 0.5 um for 0.69 um, which puts SAE 1.08 ns behind the wordline and gives a 1.01 ns pulse. The split at sense enable stays above 950 mV at every corner. Two rows now hold the pair: column_sae_pulse (at least 0.95 ns at tCYC) and the amplifier's own sa_decision_time (at most 0.95 ns on a 20 mV split).
+5. **Systematic offset of 2.6 mV from the latch dummies (tt, sa_sysoffset).** NMOS latch dummies that shared the x1 or x2 diffusion were extracted with unequal junction areas on the two sides. They are now ground islands of their own.
+6. **Systematic offset of -3 to -4.5 mV from SAE and tail coupling (every corner, sa_sysoffset).** SAE and the tail ran closer to one data line than to the other. DL and DLB now run between two ground lines each.
+7. **Offset search biased by 5 mV on the schematic (ss_cold, first sa_sysoffset).** The first bench read Q at the end of a fixed window, and near the offset the latch had not resolved in time. The bench reads the sign of outp - outn, as saoffset does.
+8. **Write driver slower than its stated 0.5 ns (fs_hot, wdrv_write).** The 2 um stacks take 0.587 ns on the schematic and 0.600 ns extracted to pull 65 fF through the mux to 10% of VDDP. The comment now states 0.6 ns, and the own row holds 0.68 ns, a third of the write window of a 150 MHz cycle less the 1.3 ns wordline limit.
+9. **Per-bit data lines drawn across the whole slice (wdrv layout).** DT and DC first ran from edge to edge like the shared control lines, which would join them to the next slice's. They now stop 0.4 um short of both sides.
