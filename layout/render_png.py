@@ -19,7 +19,7 @@ PIXELS_PER_UM = 30
 MIN_PIXELS = 600              # a column leaf is a few um across
 MAX_PIXELS = 2400             # the header strip is 200 um long
 
-# Shown from diffusion to metal2; implants, wells and text are left out so
+# Shown from diffusion to metal3; implants, wells and text are left out so
 # that the devices and wires stay readable.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
          (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)}

@@ -643,14 +643,28 @@ let noise_uv = inoise_total * 1e6
 echo "noise_uv = $&noise_uv"
 .endc
 """
-FRONT = ("XM0", "XM1", "XM2")
+# The front is found by its nets, not by device names, because the extraction
+# renames devices and splits or merges fingers.
+def front_devices(amplifier):
+    found = {"DL": [], "DLB": [], "tail": []}
+    for line in amplifier[1:]:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "nfet" not in words[5]:
+            continue
+        drain, gate, source = words[1:4]
+        if gate in ("DL", "DLB"):
+            found[gate].append(line)
+        elif gate == "SAE" and "tail" in (drain, source):
+            found["tail"].append(line)
+    if not all(found.values()):
+        missing = ", ".join(key for key, lines in found.items() if not lines)
+        raise ModelError(f"senseamp has no NMOS front device for {missing}")
+    return found["tail"] + found["DL"] + found["DLB"]
 
 
 def noise_deck(setup):
     amplifier = nl.subckt(nl.read(setup["netlist"]), "senseamp")
-    front = [line for line in amplifier[1:] if line.split()[0].upper() in FRONT]
-    if len(front) != len(FRONT):
-        raise ModelError("the tail and input pair (XM0 to XM2) are not all in senseamp")
+    front = front_devices(amplifier)
     body = NOISE.format(front="\n".join(front))
     return deck("sense amplifier noise estimate and decision time", setup, body)
 

@@ -715,3 +715,40 @@ def test_garbled_restore_fails(monkeypatch, text):
     monkeypatch.setattr(ch, "run", fake_run(text))
     with pytest.raises(ModelError):
         ch.restore({"vdd": 1.62, "header": "h", "netlist": "n"}, Path("x"), (0.1, 0.2, 0.3, 0.4))
+
+
+# ==== Sense amplifier front ====================================================
+SCHEMATIC_FRONT = """.subckt senseamp DL DLB SAE CLAMP Q VDDP VSS
+XM0  tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+XM1a x1 DL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45
+XM1b x1 DL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45
+XM2a x2 DLB tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45
+XM2b x2 DLB tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45
+XM3a outn outp x1 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.3
+XM7  outn SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends senseamp
+"""
+
+EXTRACTED_FRONT = """.subckt senseamp DL DLB SAE CLAMP Q VDDP VSS
+X1 x1 DL tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 m=2 mult=2
+X2 tail DLB x2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 m=2 mult=2
+X3 VSS SAE tail VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1
+X4 tail tail tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.45 m=2 mult=2
+X5 VDDP SAE outp VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+.ends senseamp
+"""
+
+
+@pytest.mark.parametrize("text, names", [
+    (SCHEMATIC_FRONT, ["XM0", "XM1a", "XM1b", "XM2a", "XM2b"]),
+    (EXTRACTED_FRONT, ["X3", "X1", "X2"]),
+])
+def test_front_is_found_by_its_nets(text, names):
+    amplifier = nl.subckt(text, "senseamp")
+    assert [line.split()[0] for line in ch.front_devices(amplifier)] == names
+
+
+def test_missing_front_device_fails():
+    text = SCHEMATIC_FRONT.replace("XM0  tail SAE VSS VSS", "XM0  tail CLAMP VSS VSS")
+    with pytest.raises(ModelError, match="tail"):
+        ch.front_devices(nl.subckt(text, "senseamp"))
