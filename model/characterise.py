@@ -631,7 +631,7 @@ XN ndl ndlb nsae nx1 nx2 0 sa_front
 
 .csparam vhalf={{vdd/2}}
 .control
-tran 2p 1.2n
+tran 2p 2.2n
 meas tran t_fire when v(sae)=$&vhalf rise=1
 let separation = abs(v(xt.outp) - v(xt.outn))
 meas tran t_done when separation=$&vhalf rise=1
@@ -716,7 +716,7 @@ let high = vfull
 let step = 0
 alterparam vhigh = $&vnear
 reset
-tran 2p 1.2n
+tran 2p 2.2n
 meas tran t_fire when v(sae)=$&vhalf rise=1
 let separation = abs(v(xt.outp) - v(xt.outn))
 meas tran t_done when separation=$&vhalf rise=1
@@ -731,7 +731,7 @@ while step < {steps}
   set trial = $&middle
   alterparam vhigh = $trial
   reset
-  tran 2p 1.2n
+  tran 2p 2.2n
   meas tran fire when v(sae)=$&vhalf rise=1
   let check = fire + $reference
   let swing = v(xt.outp) - v(xt.outn)
@@ -763,7 +763,7 @@ def decision_runs(fractions):
     lines = []
     for index, fraction in enumerate(fractions):
         lines += [f"let level = {fraction:g} * vfull", "set trial = $&level", "alterparam vhigh = $trial",
-                  "reset", "tran 2p 1.2n",
+                  "reset", "tran 2p 2.2n",
                   "meas tran fire when v(sae)=$&vhalf rise=1",
                   "let swing = v(xt.outp) - v(xt.outn)",
                   "meas tran widest max swing",
