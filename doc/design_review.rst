@@ -9,7 +9,9 @@ The plan was reviewed before design work by reading and arithmetic, with no
 simulation. A second reading of the plan followed and added cases R1 to R3.
 Each finding below gives the failing case, its severity, the fix that the
 design carries and the test or run that covers it. A run named as recorded was
-made once outside CI, and its result is given in section 2.
+made once outside CI, and its result is given in section 2. Cases L1 to L7 were
+met while the column slice and the header were drawn, in the runs that they
+name.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -213,6 +215,82 @@ made once outside CI, and its result is given in section 2.
        wake_min_cycle_wl_quiet on the wake bench, at tclk_ns = 3.75 at every
        corner; ``make timing`` whole with the cycle bisected at every corner
        and checked at the eight crossings (section 2).
+   * - L1
+     - The plan's review found that an interdigitated sense amplifier keeps
+       its offset on extraction, since each finger carries its own mismatch.
+       The merged extraction writes a pair's two fingers as one instance
+       with m = 2, and ngspice's m does not reach the kit's mult, the only
+       place the kit's mismatch term sees the count, so both copies took one
+       narrow finger's draw. The extracted amplifier gave 15.6 mV of offset
+       sigma at tt against 9.7 mV on its schematic, over the 15 mV limit.
+     - serious
+     - scripts/merge_fingers.py sets mult = m on every merged device, which
+       scales the shared draw to the whole width.
+     - sa_offset_sigma on the extracted amplifier in CI; the offset with 50
+       samples at every corner, extracted and schematic (section 2); unit
+       test of the merge.
+   * - L2
+     - The drawn sense amplifier was 1.65 times slower than its schematic,
+       and the sense chain's rising delay, set for the schematic, left it a
+       0.60 ns pulse at the minimum cycle at ss_cold, less than the 0.75 ns
+       that it takes to decide a 150 mV split there. The bank still read
+       right, because its splits at that cycle are above 1.2 V.
+     - serious
+     - The latch is drawn compact (24.3 um tall, 1.41 times its schematic),
+       and the chain's long devices are 0.5 um for 0.69 um, which gives a
+       1.0 ns pulse at ss_cold with splits above 950 mV.
+     - Own rows column_sae_pulse (at least 0.95 ns at tCYC, every corner)
+       and sa_decision_time (at most 0.95 ns on a 20 mV split, every
+       corner, signoff/senseamp.toml); both at the eight crossings
+       (section 3).
+   * - L3
+     - A layout asymmetry that LVS cannot see, such as extra wire on one
+       latch output, adds a systematic offset to the drawn amplifier.
+     - serious
+     - Mirror-symmetric drawing about the slice centre, shielded data lines,
+       dummies as islands of their own.
+     - Own row sa_systematic_offset (at most 2 mV, every corner) and the
+       planted fault tests/faults/layout_sa_outn_stub.patch, which it must
+       catch.
+   * - L4
+     - The sense chain's faster falling edge, a side effect of L2's shorter
+       devices, brings precharge back sooner after the wordline falls. The
+       precharge on margin fell from 93.7 to 68.5 ps at ff_hot and to
+       54.8 ps at the crossing ff_hot_high_1v98.
+     - minor
+     - None. Every corner and crossing keeps the 50 ps of
+       precharge_on_margin, and a slower chain fall would take the same time
+       from the low phase at the slow corners.
+     - precharge_on_margin at every corner in CI; the decode bench at the
+       eight crossings (section 3).
+   * - L5
+     - The header's on-resistance is 7.94 ohm at the crossings at ff, 105 C
+       and 1.62 V, against the 8 ohm that the plan sets at ss_cold (4.62 ohm
+       there).
+     - minor
+     - None. The main section is 1 mm, the top of the plan's range, and the
+       own row holds 8 ohm at every corner, not only at ss_cold.
+     - header_on_resistance at every corner (signoff/header.toml) and at the
+       eight crossings (section 3).
+   * - L6
+     - A cell with no substrate tap (the precharge) leaves Magic's substrate
+       node on capacitors alone, and ngspice loses its operating point.
+     - minor
+     - merge_fingers.py ties a node that no device and no port touches to
+       ground.
+     - Unit test of the merge; precharge_restore at every corner.
+   * - L7
+     - The extracted sense amplifier's offset sigma is 11.7 mV at tt and
+       14.3 mV at ff_hot, above the plan's 10 mV aim, though within the
+       15 mV limit at tt. Its schematic gives 9.68 and 11.9 mV. The drawing
+       splits the latch pair into 0.75 um (NMOS) and 0.5 um (PMOS) fingers
+       for its common centroid, and the kit's mismatch term grows as a
+       finger narrows.
+     - minor
+     - None in this drawing. The specification's row is met with 3.3 mV to
+       spare at tt.
+     - sa_offset_sigma in CI; the offset at every corner, extracted and
+       schematic (section 2).
 
 2. Recorded runs
 ================
@@ -344,6 +422,30 @@ and the corner it used.
        ``--at tclk_ns=3.75`` at ss_cold and sf_cold (commit 91eeb41), gave 0
        errors with a smallest split of 1491 and 1551 mV. It was not run at
        the other corners or at the crossings.
+   * - L1
+     - ``signoff sim signoff/sram128x32.toml saoffset --corner C`` with the
+       row's 50 fixed-seed samples at each corner, once on the extraction
+       (merged fingers with mult = m) and once with ``--schematic``, on the
+       netlists of commit bb31f57. Before the fix, the same at tt on the
+       first drawing with m alone.
+     - Before, 15.6 mV at tt extracted. After, offset sigma extracted
+       against schematic: tt 11.7 against 9.68 mV, ss_cold 8.96 against
+       7.59, ff_hot 14.3 against 11.9, sf_cold 9.29 against 8.30, fs_hot
+       10.7 against 9.20. CI holds tt (sa_offset_sigma, 15 mV). The
+       extraction adds 15 to 20%, and every corner but ss_cold and sf_cold is
+       above the 10 mV aim of the plan (case L7).
+   * - L2
+     - ``signoff sim signoff/senseamp.toml sa_decision --corner C --at
+       split_mv=150`` at every corner, extracted and ``--schematic``; the
+       column bench at ``--at tclk_ns=3.75`` at ss_cold, before and after the
+       chain change, and at fs_hot and tt after it.
+     - Decision on 150 mV, extracted (schematic): tt 0.534 (0.380) ns,
+       ss_cold 0.747 (0.522), ff_hot 0.430 (0.310), sf_cold 0.588 (0.417),
+       fs_hot 0.744 (0.523). Before the change, SAE at ss_cold followed the
+       far-end wordline by 1.476 ns and lasted 0.604 ns, with a split of
+       1394 mV and clock to Q of 3.10 ns. After it, 1.082 ns and 1.008 ns,
+       with 1275 mV and 2.68 ns, and at fs_hot 0.893 ns and 1.165 ns with
+       956 mV. Every read passed in both.
 
 3. Crossings of the ranges
 ==========================
@@ -604,3 +706,146 @@ below.
      - at most 200
      - at most 200
      - at least 150
+
+After the column slice and the header were drawn, the own benches of the five
+new cells were run at every crossing with ``signoff sim benches/crossings.toml
+precharge_restore colmux_read wdrv_write sa_decision sa_sysoffset header_ron
+header_leak`` (drawn cells extracted, commit bb31f57's netlists). Every row was
+met, and the figures are given in the table below. The header's on-resistance
+comes within 0.7% of its limit at the two crossings at ff, 105 C and 1.62 V
+(case L5).
+
+.. list-table:: Drawn column leaves and header at the crossings
+   :header-rows: 1
+   :widths: 18 10 10 10 10 10 10 10
+
+   * - Crossing
+     - precharge restore, ns
+     - mux split passed, %
+     - write pull-down, ns
+     - decision on 20 mV, ns
+     - systematic offset, mV
+     - header on-resistance, ohm
+     - header off current, uA
+   * - ss_cold_high
+     - 0.806
+     - 76.0
+     - 0.502
+     - 0.874
+     - 0.22
+     - 4.62
+     - 0.0004
+   * - ff_hot_low_1v62
+     - 0.479
+     - 76.7
+     - 0.439
+     - 0.685
+     - 0.10
+     - 7.94
+     - 0.0178
+   * - ss_cold_low
+     - 0.726
+     - 73.6
+     - 0.450
+     - 0.874
+     - 0.22
+     - 4.62
+     - 0.0004
+   * - ff_hot_high_1v98
+     - 0.433
+     - 75.9
+     - 0.380
+     - 0.514
+     - -0.10
+     - 5.94
+     - 0.0291
+   * - ss_cold_vdda_low
+     - 0.534
+     - 74.4
+     - 0.345
+     - 0.585
+     - 0.00
+     - 3.24
+     - 0.0010
+   * - ff_hot_vdda_low
+     - 0.411
+     - 76.1
+     - 0.360
+     - 0.514
+     - -0.10
+     - 5.94
+     - 0.0291
+   * - ss_cold_vdda_high
+     - 0.766
+     - 73.8
+     - 0.476
+     - 0.874
+     - 0.22
+     - 4.62
+     - 0.0004
+   * - ff_hot_vdda_high
+     - 0.505
+     - 76.8
+     - 0.465
+     - 0.685
+     - 0.10
+     - 7.94
+     - 0.0178
+   * - Limit
+     - at most 1.67
+     - at least 60
+     - at most 0.68
+     - at most 0.95
+     - within 2
+     - at most 8
+     - at most 0.05
+
+The sense chain's long devices then went from 0.69 to 0.5 um (case L2), so the
+decode bench was run again at every crossing with ``signoff sim
+benches/crossings.toml decode`` (same netlists). Every row was met, and the
+figures are given in the table below.
+
+.. list-table:: Decode at the crossings after the sense chain change
+   :header-rows: 1
+   :widths: 22 14 14 14
+
+   * - Crossing
+     - t_clk_wl_ns
+     - precharge off margin, ps
+     - precharge on margin, ps
+   * - ss_cold_high
+     - 0.509
+     - 199.7
+     - 144.5
+   * - ff_hot_low_1v62
+     - 0.389
+     - 141.1
+     - 114.7
+   * - ss_cold_low
+     - 0.491
+     - 196.0
+     - 173.6
+   * - ff_hot_high_1v98
+     - 0.306
+     - 94.7
+     - 54.8
+   * - ss_cold_vdda_low
+     - 0.332
+     - 111.2
+     - 101.1
+   * - ff_hot_vdda_low
+     - 0.299
+     - 93.2
+     - 68.4
+   * - ss_cold_vdda_high
+     - 0.500
+     - 197.3
+     - 159.2
+   * - ff_hot_vdda_high
+     - 0.396
+     - 142.2
+     - 102.2
+   * - Limit
+     - at most 1.3
+     - at least 50
+     - at least 50

@@ -2,7 +2,7 @@
 
 sram128x32 is the row and column periphery of a 128 x 32 SRAM bank in SKY130 (sky130A, 1.8 V devices) for the sequencer microcontroller of a power-management chip. The array is 64 rows by 64 columns of 6T cells on their own supply (VDDA), with a 2:1 column mux. The periphery runs on a gated rail (VDDP) behind a two-section PMOS header from the always-on supply (VDD). It drives the far-end wordline within 1.3 ns of the clock, runs at a cycle of 3.75 ns or longer, and wakes from power-down in two cycles with every bit kept.
 
-The decoder is sized by end-to-end path effort. A characterisation bench measures the logical effort, parasitic delay and tau of the kit's inverter, NAND2, NAND3 and NOR2 (plain and skewed toward the timed edge), and the sizing script splits the effort from the CLK pin and from the address latch to the far-end wordline into equal stages. The precharge branch from the CLK pin to PREB is sized by the same script as a race against that path, so that every precharge device is off before the selected row opens. One predecoder and one eight-row driver are drawn at the bit-cell row pitch, and every bench that holds them simulates their extraction.
+The decoder is sized by end-to-end path effort. A characterisation bench measures the logical effort, parasitic delay and tau of the kit's inverter, NAND2, NAND3 and NOR2 (plain and skewed toward the timed edge), and the sizing script splits the effort from the CLK pin and from the address latch to the far-end wordline into equal stages. The precharge branch from the CLK pin to PREB is sized by the same script as a race against that path, so that every precharge device is off before the selected row opens. One predecoder and one eight-row driver are drawn at the bit-cell row pitch, the four leaves of a column slice at the 6.4 um pitch of a column pair, and the header as a strip along the periphery rail. Every bench that holds a drawn cell simulates its extraction.
 
 ## 1. Block diagram
 
@@ -45,78 +45,82 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit c60ba06 (`.ci/run` on a clean clone with an empty HOME and 8 cores, `signoff run signoff/sram128x32.toml`). The drawn predec2to4 and rowdrv8 are simulated from their extraction in every bench that holds them, and the other blocks are schematic, so "extracted core" in the table means both. Rows whose bench holds neither drawn cell are plain schematic. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
+The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 009c66b (`.ci/run` on a clean clone with an empty HOME and 8 cores, `signoff run signoff/sram128x32.toml`). The seven drawn cells (predec2to4, rowdrv8, precharge, colmux2, wdrv, senseamp and header) are simulated from their extraction in every bench that holds them, and the latches, clkgen, senstim and the sequencer are schematic. The column "Drawn cells held" names the drawn cells that each row's bench holds, all simulated from their extraction, where "decoder" means predec2to4 and rowdrv8. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
 
-| Row | Limit | Worst value | Corner | From | Bench |
+| Row | Limit | Worst value | Corner | Drawn cells held | Bench |
 |---|---|---|---|---|---|
-| wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted core | decode |
-| pattern_100m | 0 errors | 0 | every corner | extracted core | pattern |
-| pattern_tt | 0 errors | 0 | tt | extracted core | pattern |
-| bitline_split | at least 150 mV | 1351 mV | fs_hot | extracted core | pattern |
-| wake_first_access | 0 errors | 0 | every corner | extracted core | wake |
-| wake_wl_quiet | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
-| pd_leakage | at most 5 uA | 0.046 uA | ff_hot | extracted core | leak |
-| sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
-| power_100m | at most 4.0 mW | 2.42 mW | tt | extracted core | power |
-| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | extracted core | pattern |
-| model_decode_agreement | at most 10% | 3.90% | sf_cold | model against the extracted core | model |
-| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.8 | ss_cold | model | model |
+| wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted decoder, precharge, header | decode |
+| pattern_100m | 0 errors | 0 | every corner | all seven extracted | pattern |
+| pattern_tt | 0 errors | 0 | tt | all seven extracted | pattern |
+| bitline_split | at least 150 mV | 985 mV | fs_hot | all seven extracted | pattern |
+| wake_first_access | 0 errors | 0 | every corner | all seven extracted | wake |
+| wake_wl_quiet | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
+| pd_leakage | at most 5 uA | 0.044 uA | ff_hot | all seven extracted | leak |
+| sa_offset_sigma | at most 15 mV | 11.66 mV (50 samples) | tt | extracted colmux2, wdrv, senseamp | saoffset |
+| power_100m | at most 4.0 mW | 2.66 mW | tt | all seven extracted | power |
+| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | all seven extracted | pattern |
+| model_decode_agreement | at most 10% | 3.94% | sf_cold | model against the extracted cells | model |
+| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
 | seq_bench | 0 failures | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_reset | 0 unknown outputs | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_hold_slack | at least 0 ns | 0.119 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_route_violations | 0 | 0 | no corner | routed block | seq_flow |
-| precharge_off_margin (own) | at least 50 ps | 94.4 ps | ff_hot | extracted core | decode |
-| precharge_on_margin (own) | at least 50 ps | 93.7 ps | ff_hot | extracted core | decode |
-| precharge_race_margin (own) | at least 50 ps | 100.7 ps | ff_hot | extracted core | race |
-| model_decode_row63 (own) | at most 10% | 3.81% | sf_cold | model against the extracted core | model_decode |
-| column_split (own) | at least 150 mV | 1361 mV | fs_hot | extracted core | column |
-| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | extracted core | column |
-| column_min_cycle_split (own), at tCYC | at least 150 mV | 1357 mV | fs_hot | extracted core | column |
-| column_idle_wl (own), at tCYC | at most 0.2 V | 0.93 mV | ff_hot | extracted core | column |
-| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
-| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
-| wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
-| wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
-| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | extracted core | wake |
-| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
+| precharge_off_margin (own) | at least 50 ps | 93.2 ps | ff_hot | extracted decoder, precharge, header | decode |
+| precharge_on_margin (own) | at least 50 ps | 68.5 ps | ff_hot | extracted decoder, precharge, header | decode |
+| precharge_race_margin (own) | at least 50 ps | 99.2 ps | ff_hot | extracted decoder, precharge, header | race |
+| model_decode_row63 (own) | at most 10% | 3.84% | sf_cold | model against the extracted decoder | model_decode |
+| column_split (own) | at least 150 mV | 960 mV | fs_hot | all seven extracted | column |
+| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | column |
+| column_min_cycle_split (own), at tCYC | at least 150 mV | 956 mV | fs_hot | all seven extracted | column |
+| column_sae_pulse (own), at tCYC | at least 0.95 ns | 1.008 ns | ss_cold | all seven extracted | column |
+| column_idle_wl (own), at tCYC | at most 0.2 V | 0.92 mV | ff_hot | all seven extracted | column |
+| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
+| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
+| wake_rail_r1 (own) | at least 0.95 VDD | 0.989 VDD | ff_hot | all seven extracted | wake |
+| wake_inrush (own) | at most 20 mA | 10.6 mA | tt | all seven extracted | wake |
+| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | wake |
+| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
 
-The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the same CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the drawn core was built and not since, at the bench's former 10 ns period, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance. The bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps against 10 ns.
+The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the same CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the decoder was drawn and not since, at the bench's former 10 ns period, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance, and with the former sense chain and slice loads. The bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps against 10 ns.
 
 | Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge off margin, extracted | precharge off margin, schematic | precharge on margin, extracted |
 |---|---|---|---|---|---|
-| tt | 0.358 ns | 0.310 ns | 125.0 ps | 79.5 ps | 134.9 ps |
-| ss_cold | 0.500 ns | 0.423 ns | 199.6 ps | 127.3 ps | 204.5 ps |
-| ff_hot | 0.299 ns | 0.262 ns | 94.4 ps | 62.5 ps | 93.7 ps |
-| sf_cold | 0.450 ns | 0.382 ns | 169.6 ps | 106.9 ps | 147.6 ps |
-| fs_hot | 0.443 ns | 0.382 ns | 168.1 ps | 112.1 ps | 197.1 ps |
+| tt | 0.358 ns | 0.310 ns | 123.9 ps | 79.5 ps | 102.2 ps |
+| ss_cold | 0.500 ns | 0.423 ns | 197.3 ps | 127.3 ps | 159.2 ps |
+| ff_hot | 0.299 ns | 0.262 ns | 93.2 ps | 62.5 ps | 68.5 ps |
+| sf_cold | 0.449 ns | 0.382 ns | 167.2 ps | 106.9 ps | 105.9 ps |
+| fs_hot | 0.443 ns | 0.382 ns | 166.9 ps | 112.1 ps | 161.4 ps |
 
-Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
+Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. The sense chain's long devices are 0.5 um, which puts sense enable 0.57 to 1.08 ns behind the far-end wordline and leaves the drawn sense amplifier a pulse of at least 1.008 ns at the minimum cycle (column_sae_pulse). The precharge on margin is 68.5 ps at ff_hot and 54.8 ps at the crossing ff_hot_high_1v98, down from 93.7 ps with the former chain (doc/design_review.rst, case L4). Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
 The minimum cycle is stated at 3.75 ns. `make timing` found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
 
-The CI run took 2,622 s of wall time on 8 cores, with the parts given in the table below. The drawn cells' configurations run beside the bank's on one core each. signoff ran seven jobs at once, the number of its largest runs (about 2.8 GB each) that fit in the free memory. One pattern run holds 3,543 kit instances once flattened (3,541 transistors and 2 poly resistors) and peaked at 2.77 GB at tt (`signoff sim signoff/sram128x32.toml pattern --corner tt --at tclk_ns=10`, timed outside CI).
+The CI run took 3,431 s of wall time on 8 cores, with the parts given in the table below, within the 3,600 s that CI is held to with the drawn slice. `make timing` ran beside it on the same machine, three ngspice runs at a time, so signoff found memory for six jobs and not seven, and every part ran slower than it would alone. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
 
 | Part | Wall time |
 |---|---|
-| build (`make clean all`) | 6 s |
-| signoff/sram128x32.toml, whole | 2,600 s |
-| of it, the spec check | 2,387 s |
-| of it, the planted faults | 213 s |
-| signoff/rowdrv8.toml, beside the bank | 34 s |
-| signoff/predec2to4.toml, beside the bank | 15 s |
-| tests (`make test`, 293 passed) | 15 s |
-| whole of `.ci/run` | 2,622 s |
+| build (`make clean all`) | 13 s |
+| signoff/sram128x32.toml, whole | 3,402 s |
+| of it, the spec check | 3,123 s |
+| of it, the planted faults | 277 s |
+| signoff/senseamp.toml, beside the bank | 63 s |
+| signoff/rowdrv8.toml, beside the bank | 44 s |
+| signoff/header.toml, beside the bank | 31 s |
+| signoff/predec2to4.toml, precharge.toml, colmux2.toml and wdrv.toml, beside the bank | 16 to 21 s each |
+| tests (`make test`, 305 passed) | 16 s |
+| whole of `.ci/run` | 3,431 s |
 
-The spec check ends with the 150 MHz pattern at ss_cold, which signoff starts only after the runs of every row before it in the specification's order, about 1,350 s in, and which takes about 1,030 s on its own. The decode bench runs at a 5 ns period and the model characterises each fanout chain of a gate as a deck of its own, four decks at a time, so that the runs ahead of the 150 MHz pattern and the planted model fault are short. The two runs before, on commit d0cb824 without those changes and on commit ab37f77 with the 5 ns period alone, took 2,957 s and 2,824 s, over the 2,700 s that CI is held to (doc/design_notes.md, section 3, note 5).
+Two CI runs of the same drawn cells came before it, each alone on the machine with seven jobs: commit bb31f57 in 2,443 s and commit 98b4b90 in 2,557 s. Both failed the model bench, whose noise deck first looked for the sense amplifier's devices by their schematic names and then ended its window before the drawn amplifier had decided at fs_hot. Every other row passed in both (doc/design_notes.md, section 6).
 
-Four planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the same CI run.
+Five planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the CI run of commit 009c66b.
 
 | Fault | Slip | Must fail | Outcome |
 |---|---|---|---|
-| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 26.6 ps at ff_hot and 41.6 ps at tt (79.1, 58.1 and 66.2 ps at ss_cold, sf_cold and fs_hot) |
+| tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 25.3 ps at ff_hot and 40.2 ps at tt (77.0, 56.1 and 64.9 ps at ss_cold, sf_cold and fs_hot) |
 | tests/faults/layout_wrong_predecode.patch | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 | caught (signoff/rowdrv8.toml) |
-| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.2% (ff_hot) to 37.4% (sf_cold) at every corner |
+| tests/faults/layout_sa_outn_stub.patch | the sense amplifier's outn track runs on into a metal1 plate that outp does not get, which LVS passes | sa_systematic_offset | caught at every corner, 3.31 mV (ss_cold) to 10.00 mV (ff_hot) against 2 mV (signoff/senseamp.toml) |
+| tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.1% (ff_hot) to 37.4% (sf_cold) at every corner |
 | tests/faults/seq_clamp_early.patch | CLAMP decoded without the ramping state, so it falls at the release edge | seq_bench | caught, 1270 failures |
 
 The datasheet (doc/datasheet.md) gives the timing parameters, the power and the model with its equations, agreement and read-failure curve.
@@ -167,35 +171,47 @@ Precharge branch, CLK pin to PREB
 
 Widths are per input; NAND and NOR inputs each have their own N and P devices. The race line compares 50% points from the logical-effort model only. The decode bench measures the real figure, PREB at 90% of VDDP against the selected near-end wordline at 10% of VDD.
 
-## 6. Drawn core
+## 6. Drawn cells
 
-One predecoder and one rowdrv8 are drawn by `layout/draw_core.py` (gdstk) from the widths of `tables/decoder_sizes.csv`, and `make layout` writes build/gds/predec2to4.gds and build/gds/rowdrv8.gds. The GDS is never committed. Each cell has a sign-off configuration of kind analog (signoff/predec2to4.toml, signoff/rowdrv8.toml) with DRC in KLayout and Magic, LVS with Magic and netgen, capacitance extraction and one row of its own.
+Seven leaf cells are drawn with gdstk and never committed as GDS: `make layout` writes them to build/gds. layout/draw_core.py draws one predecoder and one rowdrv8 from the widths of `tables/decoder_sizes.csv`, layout/draw_column.py the four leaves of a column slice (precharge, colmux2, wdrv, senseamp), and layout/draw_header.py the header from the sizes of scripts/gen_header.py, which also writes its netlist. Each cell has a sign-off configuration of kind analog (signoff/CELL.toml) with DRC in KLayout and Magic, LVS with Magic and netgen, capacitance extraction and its own rows. The sense amplifier's configuration also holds a planted layout fault.
 
-Magic's extraction lists every finger as its own device (328 in rowdrv8, 196 in predec2to4), and ngspice builds the kit's model once for each instance, at about 1 MB each. `make extract` therefore extracts each GDS with Magic, capacitance only (layout/extract_core.tcl), and writes the fingers that share model, gate, bulk, length, width and pair of diffusion nets as one instance with m equal to their count (scripts/merge_fingers.py). m is used rather than a summed width and nf because ngspice picks the kit's model bin by an instance's whole width, and a wide device can fall in another bin than its fingers. Each finger keeps its drain and source on their nets, so a finger drawn mirrored adds its drain area to the merged source. Every capacitor is kept. rowdrv8 becomes 72 instances and predec2to4 32, with all of their 205.2 fF and 141.6 fF of wiring. The output, build/extracted/merged/CELL.spice, is remade from the GDS on every build and never committed. Every configuration takes it through `extracted`, and sign-off matches it against the schematic. The NAND3 output of each row is labelled in the layout with its schematic name (x0_y), because the model reads its wiring by that name.
+Magic's extraction lists every finger as its own device, and ngspice builds the kit's model once for each instance, at about 1 MB each. `make extract` therefore extracts each GDS with Magic, capacitance only (layout/extract_core.tcl), and writes the fingers that share model, gate, bulk, length, width and pair of diffusion nets as one instance with m equal to their count (scripts/merge_fingers.py). m is used rather than a summed width and nf because ngspice picks the kit's model bin by an instance's whole width, and a wide device can fall in another bin than its fingers. ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count, so every merged instance also carries mult = m, and its shared mismatch draw is scaled to the whole width. Each finger keeps its drain and source on their nets, so a finger drawn mirrored adds its drain area to the merged source. Every capacitor is kept, and a substrate node that no device or port touches (the precharge has no ground port) is tied to ground. The output, build/extracted/merged/CELL.spice, is remade from the GDS on every build and never committed. Every configuration takes it through `extracted`, and sign-off matches it against the schematic. The NAND3 output of each row of rowdrv8 is labelled with its schematic name (x0_y), because the model reads its wiring by that name.
 
-The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells. Every row is drawn identically, so every wordline sees the same driver and wire. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries. The EN line and the lines between blocks stay estimates.
+The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells, and every row is drawn identically. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries.
 
-The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit c60ba06 (extracted, merged fingers). The wiring capacitance is the sum of the capacitors of that run's merged extraction.
+The column slice is 6.4 um wide, the pitch of two bit-cell columns, and its leaves stack from the array edge: two precharge cells of 3.2 um side by side, colmux2, wdrv and senseamp. BL and BLB enter at the top on metal2 on the 3.2 um column grid, DL and DLB run down between the leaves on metal2 at 1.6 and 4.8 um, and the supplies and control lines cross each leaf on metal1 from edge to edge, so that slices side by side join them. DT and DC belong to one bit and stop short of the sides. colslice stays a netlist that includes the four leaves. The sense amplifier is mirror-symmetric about the slice centre. Its input pair is interdigitated in one row with a dummy at each end, and its latch is four rows (NMOS, PMOS, PMOS, NMOS), each NMOS and PMOS finger on one poly line, so that each latch pair is common-centroid over two rows. DL and DLB reach the pair on metal2 of equal length between ground lines, and where two partner nets must cross, each gets one track of each kind. Its NMOS latch dummies are ground islands of their own, because a dummy on x1 or x2 diffusion is extracted with unequal junctions on the two sides.
+
+The header is one diffusion of 224 HVT fingers of 5 um at a 0.87 um gate pitch, 202.7 um long, with its four gate drivers at one end. The 24 fingers of the small section are spread evenly among the 200 of the main section, one in every nine or ten, so that the in-rush at release spreads along the rail. VDDP and VDD run the length of the strip on metal2 and metal3, 2.2 and 4.8 um wide.
+
+The lines between blocks and the wordlines and bitlines of the array stay estimates. The slices outside a bench load each control line with the extracted load of one drawn slice (benches/slice_pins.sp, charge over swing at tt), which includes the 6.4 um of line that crosses it.
+
+The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit 009c66b (extracted, merged fingers). The wiring capacitance is the sum of the capacitors of that run's extraction.
 
 | Cell | Size | Area | Wiring capacitance | Own row | Worst figure |
 |---|---|---|---|---|---|
-| rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
-| predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
+| rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold |
+| predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold |
+| precharge | 3.20 x 4.05 um | 13.0 um2 | 3.9 fF | bitline_restore, at most 1.67 ns | 0.786 ns, sf_cold |
+| colmux2 | 6.40 x 5.30 um | 33.9 um2 | 11.1 fF | read_split_passed, at least 60% | 64.1 %, sf_cold |
+| wdrv | 6.40 x 3.65 um | 23.4 um2 | 6.8 fF | write_pull_down, at most 0.68 ns | 0.603 ns, fs_hot |
+| senseamp | 6.40 x 24.26 um | 155.2 um2 | 40.0 fF | sa_decision_time, at most 0.95 ns; sa_systematic_offset, within 2 mV | 0.886 ns, fs_hot; +0.25 mV, fs_hot |
+| header | 202.71 x 10.37 um | 2102.1 um2 | 621.8 fF | header_on_resistance, at most 8 ohm; header_off_current, at most 0.05 uA, ff_hot and fs_hot | 5.94 ohm, ff_hot; 0.0291 uA, ff_hot |
 
-The own rows are given at every corner in the table below, from the same runs. Both configurations ended SIGNOFF PASS, and the planted layout fault of rowdrv8 was caught by LVS.
+The own rows are given at every corner in the table below, from the same runs. Every configuration ended SIGNOFF PASS, the planted layout fault of rowdrv8 was caught by LVS and that of the sense amplifier by sa_systematic_offset.
 
-| Corner | pc_to_wordline | en_to_line |
-|---|---|---|
-| tt | 0.1342 ns | 0.1028 ns |
-| ss_cold | 0.1812 ns | 0.1359 ns |
-| ff_hot | 0.1081 ns | 0.0868 ns |
-| sf_cold | 0.1576 ns | 0.1226 ns |
-| fs_hot | 0.1732 ns | 0.1249 ns |
-
-Before the merged extraction was adopted, both configurations were run on sign-off's own extraction with one device a finger (commit d3324a7), and their own rows agreed with the merged ones within 10 fs at every corner.
+| Corner | pc_to_wordline | en_to_line | bitline_restore | read_split_passed | write_pull_down | sa_decision_time | sa_systematic_offset | header_on_resistance | header_off_current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.134 ns | 0.103 ns | 0.517 ns | 75.4 % | 0.402 ns | 0.644 ns | +0.05 mV | 3.50 ohm | not run |
+| ss_cold | 0.181 ns | 0.136 ns | 0.766 ns | 74.9 % | 0.476 ns | 0.874 ns | +0.22 mV | 4.62 ohm | not run |
+| ff_hot | 0.108 ns | 0.087 ns | 0.411 ns | 74.7 % | 0.360 ns | 0.514 ns | -0.10 mV | 5.94 ohm | 0.0291 uA |
+| sf_cold | 0.158 ns | 0.123 ns | 0.786 ns | 64.1 % | 0.370 ns | 0.707 ns | +0.06 mV | 4.66 ohm | not run |
+| fs_hot | 0.173 ns | 0.125 ns | 0.509 ns | 84.3 % | 0.603 ns | 0.886 ns | +0.25 mV | 3.81 ohm | 0.0227 uA |
 
 ![rowdrv8](doc/rowdrv8_layout.png)
 ![predec2to4](doc/predec2to4_layout.png)
+![senseamp](doc/senseamp_layout.png)
+![precharge](doc/precharge_layout.png) ![colmux2](doc/colmux2_layout.png) ![wdrv](doc/wdrv_layout.png)
+![header](doc/header_layout.png)
 
 ## 7. Use
 

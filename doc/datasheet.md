@@ -26,7 +26,7 @@ The pins are listed in the table below. Every input is held by a transmission-ga
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| CLK | in | VDD, VDDP | clock, a cycle starts on the rising edge, pin load 40.2 to 46.4 fF (decode bench of the CI run of commit c60ba06, ss_cold to ff_hot) |
+| CLK | in | VDD, VDDP | clock, a cycle starts on the rising edge, pin load 40.2 to 46.5 fF (decode bench of the CI run of commit 009c66b, ss_cold to ff_hot) |
 | CE | in | VDDP | access enable, held by the clock-gating latch of clkgen |
 | WE | in | VDDP | 1 writes, 0 reads, latched |
 | A[6:0] | in | VDDP | A[0] selects the column of the pair, A[6:1] the row |
@@ -43,7 +43,7 @@ The pins are listed in the table below. Every input is held by a transmission-ga
 
 ### 3.1 Read and write
 
-An access starts on a rising CLK edge at which READY and CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. The chain is slow only on its rising edge, so it falls soon after EN, and precharge turns on again once CLK is low and the chain has fallen. That is 93.7 to 204.5 ps after the far end of the wordline is below 10% of VDD (decode bench of the CI run of commit c60ba06, extracted core), so the bitlines have most of the low phase to recover. The input latches reopen after EN has fallen, and the gating latch that holds CE opens as CLK falls, so inputs may change from the falling edge and must settle before the next rising edge.
+An access starts on a rising CLK edge at which READY and CE are 1. EN rises straight from the CLK pin, the input latches close two gates after the edge, and the selected wordline follows through the predecoder and row driver. The wordline stays high for the whole high phase and falls after CLK falls. In a write, WEN (EN and the latched WE) drives the data lines through the column mux. In a read, sense enable (SAE) fires when the delay chain from EN arrives, and the StrongARM sense amplifier sets an SR latch that holds Q until the next read. The chain is slow only on its rising edge, so it falls soon after EN, and precharge turns on again once CLK is low and the chain has fallen. That is 68.5 to 161.4 ps after the far end of the wordline is below 10% of VDD (decode bench of the CI run of commit 009c66b, drawn cells extracted), so the bitlines have most of the low phase to recover. The input latches reopen after EN has fallen, and the gating latch that holds CE opens as CLK falls, so inputs may change from the falling edge and must settle before the next rising edge.
 
 The cycle is shown below for a read followed by a write. The timing parameters are given in section 5.
 
@@ -77,7 +77,7 @@ The sequencer follows one order, shown in the table below. Edge e is the one tha
 
 While CLAMP is 1, EN and the SR latches are held at 0, so no wordline can fire from a latch that powers up at random. Reset puts the sequencer in the parked state, which it leaves only through the release order.
 
-The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit c60ba06 (extracted core). The supply current at the bottom includes the in-rush of the small header section at r.
+The waveform below is the last power-down and release of the wake bench at tt and 100 MHz, from the CI run of commit 009c66b (all seven drawn cells extracted). The supply current at the bottom includes the in-rush of the small header section at r.
 
 ![Power-down and release](wake.png)
 
@@ -93,41 +93,42 @@ The corners of every run are given in the table below. VDDA equals VDD at every 
 | sf_cold | sf | 1.62 V | -40 C | nominal |
 | fs_hot | fs | 1.62 V | 105 C | nominal |
 
-The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit c60ba06 (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). "Extracted core" means that predec2to4 and rowdrv8 are simulated from their extraction and every other block from its schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10, and the rows marked "at tCYC" at the minimum cycle of 3.75 ns.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the CI run of commit 009c66b (`.ci/run` on a clean clone, `signoff run signoff/sram128x32.toml`). The column "Drawn cells held" names the drawn cells that the row's bench holds, each simulated from its extraction ("decoder" is predec2to4 and rowdrv8), and the latches, clkgen, senstim and the sequencer are schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10, and the rows marked "at tCYC" at the minimum cycle of 3.75 ns.
 
-| Row | Limit | Worst value | Corner | From | Bench |
+| Row | Limit | Worst value | Corner | Drawn cells held | Bench |
 |---|---|---|---|---|---|
-| wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted core | decode |
-| pattern_100m | 0 errors | 0 | every corner | extracted core | pattern |
-| pattern_tt | 0 errors | 0 | tt | extracted core | pattern |
-| bitline_split | at least 150 mV | 1351 mV | fs_hot | extracted core | pattern |
-| wake_first_access | 0 errors | 0 | every corner | extracted core | wake |
-| wake_wl_quiet | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
-| pd_leakage | at most 5 uA | 0.046 uA | ff_hot | extracted core | leak |
-| sa_offset_sigma | at most 15 mV | 8.48 mV (50 samples) | tt | schematic | saoffset |
-| power_100m | at most 4.0 mW | 2.42 mW | tt | extracted core | power |
-| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | extracted core | pattern |
-| model_decode_agreement | at most 10% | 3.90% | sf_cold | model against the extracted core | model |
-| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.8 | ss_cold | model | model |
+| wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted decoder, precharge, header | decode |
+| pattern_100m | 0 errors | 0 | every corner | all seven extracted | pattern |
+| pattern_tt | 0 errors | 0 | tt | all seven extracted | pattern |
+| bitline_split | at least 150 mV | 985 mV | fs_hot | all seven extracted | pattern |
+| wake_first_access | 0 errors | 0 | every corner | all seven extracted | wake |
+| wake_wl_quiet | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
+| pd_leakage | at most 5 uA | 0.044 uA | ff_hot | all seven extracted | leak |
+| sa_offset_sigma | at most 15 mV | 11.66 mV (50 samples) | tt | extracted colmux2, wdrv, senseamp | saoffset |
+| power_100m | at most 4.0 mW | 2.66 mW | tt | all seven extracted | power |
+| pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | all seven extracted | pattern |
+| model_decode_agreement | at most 10% | {MDA} | {MDA_C} | model against the extracted cells | model |
+| model_pfail_100m_slow (stretch) | log10 at most -9 | {PF} | ss_cold | model | model |
 | seq_bench | 0 failures | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_reset | 0 unknown outputs | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_hold_slack | at least 0 ns | 0.119 ns | flow slow and fast, 5% derate | routed block | seq_flow |
 | seq_route_violations | 0 | 0 | no corner | routed block | seq_flow |
-| precharge_off_margin (own) | at least 50 ps | 94.4 ps | ff_hot | extracted core | decode |
-| precharge_on_margin (own) | at least 50 ps | 93.7 ps | ff_hot | extracted core | decode |
-| precharge_race_margin (own) | at least 50 ps | 100.7 ps | ff_hot | extracted core | race |
-| model_decode_row63 (own) | at most 10% | 3.81% | sf_cold | model against the extracted core | model_decode |
-| column_split (own) | at least 150 mV | 1361 mV | fs_hot | extracted core | column |
-| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | extracted core | column |
-| column_min_cycle_split (own), at tCYC | at least 150 mV | 1357 mV | fs_hot | extracted core | column |
-| column_idle_wl (own), at tCYC | at most 0.2 V | 0.93 mV | ff_hot | extracted core | column |
-| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
-| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted core | cellmargin |
-| wake_rail_r1 (own) | at least 0.95 VDD | 0.990 VDD | ff_hot | extracted core | wake |
-| wake_inrush (own) | at most 20 mA | 10.6 mA | tt | extracted core | wake |
-| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | extracted core | wake |
-| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.036 V | ff_hot | extracted core | wake |
+| precharge_off_margin (own) | at least 50 ps | 93.2 ps | ff_hot | extracted decoder, precharge, header | decode |
+| precharge_on_margin (own) | at least 50 ps | 68.5 ps | ff_hot | extracted decoder, precharge, header | decode |
+| precharge_race_margin (own) | at least 50 ps | 99.2 ps | ff_hot | extracted decoder, precharge, header | race |
+| model_decode_row63 (own) | at most 10% | 3.84% | sf_cold | model against the extracted decoder | model_decode |
+| column_split (own) | at least 150 mV | 960 mV | fs_hot | all seven extracted | column |
+| column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | column |
+| column_min_cycle_split (own), at tCYC | at least 150 mV | 956 mV | fs_hot | all seven extracted | column |
+| column_sae_pulse (own), at tCYC | at least 0.95 ns | 1.008 ns | ss_cold | all seven extracted | column |
+| column_idle_wl (own), at tCYC | at most 0.2 V | 0.92 mV | ff_hot | all seven extracted | column |
+| cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
+| cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
+| wake_rail_r1 (own) | at least 0.95 VDD | 0.989 VDD | ff_hot | all seven extracted | wake |
+| wake_inrush (own) | at most 20 mA | 10.6 mA | tt | all seven extracted | wake |
+| wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | wake |
+| wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
 
 The wordline delay of every corner is plotted below from the same CI run.
 
@@ -190,13 +191,14 @@ At tCYC the small header section has one short cycle to ramp VDDP before r+1, so
 
 ## 6. Power
 
-Power at 100 MHz with alternating writes and reads is 2.42 mW at tt (power bench, CI run of commit c60ba06, extracted core), with the 48 columns outside the bench counted at the bench's own energy of 0.214 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 22.4 pJ for a write and 26.0 pJ for a read at tt, the mean of four cycles each, from the same run.
+Power at 100 MHz with alternating writes and reads is 2.66 mW at tt (power bench, CI run of commit 009c66b, all seven drawn cells extracted), with the 48 columns outside the bench counted at the bench's own energy of 0.244 pJ a column a cycle. The bench also integrates each cycle of its window on its own, with the outside columns counted in the same way, and gives 23.7 pJ for a write and 29.4 pJ for a read at tt, the mean of four cycles each, from the same run. The same bench gave 2.42 mW with the schematic slices and header and the former sense chain (CI run of commit c60ba06).
 
-The gated leakage through the off header is given in the table below. CI runs the leak bench at ff_hot alone, because the specification states the leakage there. The other figures come from the same bench run once at the crossings of the specification's ranges, which are all at ss, -40 C or ff, 105 C, before the CE input latch was removed, so they count one latch more than the circuit has. No run gives the leakage at tt, sf_cold or fs_hot.
+The gated leakage through the off header is given in the table below. CI runs the leak bench at ff_hot alone, because the specification states the leakage there, on the drawn header and column slices. The crossing figures come from the same bench run once at the crossings of the specification's ranges, which are all at ss, -40 C or ff, 105 C, before the CE input latch was removed and before the header and column slices were drawn, so they count one latch more than the circuit has and use the schematic header. The header's own bench (signoff/header.toml) gives its off current alone on its extraction, 0.0291 uA at ff_hot and 0.0227 uA at fs_hot, the same as its schematic within 0.0001 uA. No run gives the bank's leakage at tt, sf_cold or fs_hot.
 
 | Run | Corner | VDD | Current through the header |
 |---|---|---|---|
-| CI, commit c60ba06 | ff_hot | 1.98 V | 0.046 uA |
+| CI, commit 009c66b, drawn cells extracted | ff_hot | 1.98 V | 0.044 uA |
+| CI, commit c60ba06, schematic header and slices | ff_hot | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, high passives | 1.98 V | 0.046 uA |
 | crossings | ff, 105 C, low passives | 1.62 V | 0.030 uA |
 | crossings | ss, -40 C | 1.62 V | 0.0008 uA |
@@ -214,7 +216,7 @@ The array's own retention leakage on VDDA is given in the table below, from the 
 
 At the hot corners the array leaks far more than the gated periphery, because its cells are minimum-length SVT devices on VDDA, which stays on. The periphery's header keeps VDDP at 1.3 mV at ff_hot (leak bench).
 
-The in-rush at release is drawn by the small header section alone between r and r+1. Its highest value over both releases of the wake bench at 100 MHz is 10.6 mA at tt and 9.7 mA at ff_hot (limit 20 mA), and VDDP reaches at least 0.990 VDD by r+1 at every corner (CI run of commit c60ba06). At tCYC the in-rush is the same within 0.1 mA and VDDP reaches 0.81 to 0.91 VDD by r+1 (section 5).
+The in-rush at release is drawn by the small header section alone between r and r+1. Its highest value over both releases of the wake bench at 100 MHz is 10.6 mA at tt and 9.7 mA at ff_hot (limit 20 mA), and VDDP reaches at least 0.989 VDD by r+1 at every corner (CI run of commit 009c66b, drawn header and slices). At tCYC the in-rush is the same within 0.1 mA and VDDP reaches 0.79 to 0.90 VDD by r+1 (section 5).
 
 ## 7. Model
 
@@ -299,75 +301,84 @@ The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the tim
 
 ### 7.5 Agreement and read failure
 
-The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is the model bench of the CI run of commit c60ba06 at its corner, in which the model's own decode simulation holds the extracted predec2to4 and rowdrv8.
+The agreement of the decode delay is given in the table below, with the limit of 10%. Each line is the model bench of the CI run of commit 009c66b at its corner, in which the model's own decode simulation holds the extracted predec2to4, rowdrv8, precharge and header.
 
 | Corner | Model, ns | Transistors, ns | Error |
 |---|---|---|---|
-| tt | 0.3607 | 0.3583 | 0.65% |
-| ss_cold | 0.5131 | 0.5000 | 2.64% |
-| ff_hot | 0.2950 | 0.2993 | 1.44% |
-| sf_cold | 0.4673 | 0.4497 | 3.90% |
-| fs_hot | 0.4291 | 0.4432 | 3.19% |
+| tt | 0.3606 | 0.3582 | 0.66% |
+| ss_cold | 0.5130 | 0.4997 | 2.66% |
+| ff_hot | 0.2949 | 0.2992 | 1.41% |
+| sf_cold | 0.4671 | 0.4494 | 3.94% |
+| fs_hot | 0.4290 | 0.4431 | 3.18% |
 
 The model's decode part also runs on its own (`model/bench.py --decode`, bench model_decode). It characterises the gates of the timed path at the corner and compares the modelled delay through the three predecode lines of row 63, which reach its driver at their far tap, with one access of row 63 on transistors (benches/decode_row63.sp, the decode bench's circuit and loads). Its figures are given in the table below, from the same CI run, where each run shared the machine with the rest of the spec check.
 
 | Corner | Model, ns | Transistors, row 63, ns | Error | Run time |
 |---|---|---|---|---|
-| tt | 0.3607 | 0.3577 | 0.84% | 139 s |
-| ss_cold | 0.5131 | 0.5000 | 2.63% | 137 s |
-| ff_hot | 0.2950 | 0.2987 | 1.23% | 129 s |
-| sf_cold | 0.4673 | 0.4501 | 3.81% | 124 s |
-| fs_hot | 0.4291 | 0.4429 | 3.11% | 89 s |
+| tt | 0.3606 | 0.3575 | 0.86% | 152 s |
+| ss_cold | 0.5130 | 0.4997 | 2.65% | 152 s |
+| ff_hot | 0.2949 | 0.2985 | 1.20% | 149 s |
+| sf_cold | 0.4671 | 0.4499 | 3.84% | 146 s |
+| fs_hot | 0.4290 | 0.4427 | 3.10% | 106 s |
 
-The model's minimum cycle is the largest of the four rules of section 7.4, and it is compared in the table below with the cycle bisected at each corner on transistors (section 5, tables/timing_cycle_corners.csv, and separate column runs at ff_hot). The model's figures come from the model bench of the CI run of commit c60ba06. The error is taken against the shortest passing cycle on transistors.
+The model's minimum cycle is the largest of the four rules of section 7.4, and it is compared in the table below with the cycle bisected at each corner on transistors (section 5, tables/timing_cycle_corners.csv). The model's figures come from the model bench of the CI run of commit 009c66b. The error is taken against the shortest passing cycle on transistors.
 
 | Corner | Model | Rule that sets it | Transistors, passes at | Transistors, fails at | Error |
 |---|---|---|---|---|---|
-| tt | 2.265 ns | address (sense 2.110 ns) | 2.25 ns | 2.125 ns | +0.7% |
+| tt | 2.266 ns | address (sense 1.993 ns) | 2.25 ns | 2.125 ns | +0.7% |
 | ss_cold | 3.758 ns | address | 3.5 ns | 3.375 ns | +7.4% |
-| ff_hot | 1.751 ns, below the 2 ns search | address (sense 1.735 ns) | 1.875 ns | 1.75 ns | -6.6% |
-| sf_cold | 3.529 ns | address | 3.25 ns | 3.125 ns | +8.6% |
-| fs_hot | 2.832 ns | sense | 2.875 ns | 2.75 ns | -1.5% |
+| ff_hot | 1.750 ns, below the 2 ns search | address (sense 1.599 ns) | 2 ns, the bottom of the sweep | not reached | not known |
+| sf_cold | 3.530 ns | address | 3.25 ns | 3.125 ns | +8.6% |
+| fs_hot | 2.538 ns | address (sense 2.477 ns) | 2.75 ns | 2.625 ns | -7.7% |
 
-At ff_hot the model's search, like the timing sweep, starts at 2 ns and the bench prints 2 ns, so the figure given is the largest of its rules' own minima, which the bench prints too. Copies of the sweep's failing column runs with their waveforms saved show the same mechanisms as the model at ss_cold, sf_cold and fs_hot. At ss_cold (3.375 ns) and sf_cold (3.125 ns) the column bench opened the row of the previous read again beside the new one, because the address latch let go of the old row only 0.12 ns after EN rose, and the read after a read of the other value was lost. At fs_hot (2.75 ns) and tt (2.125 ns) no second row opened, but sense enable was too short for the amplifier's outputs to come half a supply apart, so at tt the transistors are limited by the sense rule where the model's address rule comes first. The model puts the address limit 7 to 9% late because the decode bench loads the latch clocks more heavily than the column bench (94 fF and six latches against 77.5 fF and nine), so the address latches let go later after the falling CLK (2.07 ns against 1.92 ns at ss_cold). Its sense rule takes the decision with SAE held high, which is shorter than the pulse that the output latch needs, so its minimum high time at ss_cold (1.448 ns) is 7% below the 1.555 ns of the timing sweep. The restore from 0 V behind the column mux reaches 1.33 V in the 0.55 ns window of a 3.25 ns cycle at ss_cold, where the column bench found 1.18 to 1.29 V, and it sets the minimum at no corner.
+At ff_hot the model's search, like the timing sweep, starts at 2 ns and the bench prints 2 ns, so the figure given is the largest of its rules' own minima, which the bench prints too. The transistors were not bisected below 2 ns at ff_hot in this run. The model puts the address limit 7 to 9% late at the slow corners because the decode bench loads the latch clocks more heavily than the column bench (94 fF and six latches against 77.5 fF and nine), so the address latches let go later after the falling CLK (2.07 ns at ss_cold in this run's decode deck, against 1.92 ns in the column bench of the earlier timing run). Since the sense chain's long devices went from 0.69 to 0.5 um, the sense-enable pulse is about 0.4 ns longer, so the sense rule sets the minimum at no corner in the model, and the transistors' minimum at fs_hot fell from 2.875 to 2.75 ns, where the model is now 7.7% early. Every corner but ff_hot, whose transistor minimum is below the sweep, is within the 10% aim.
 
 The other figures of the model at every corner are given in the table below, from the same runs.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| log10 P_fail at 100 MHz | -40.6 | -23.8 | -63.5 | -37.7 | -23.1 |
-| split at SAE, 100 MHz | 1701 mV | 1579 mV | 1849 mV | 1636 mV | 1371 mV |
-| offset sigma, 20 samples | 7.72 mV | 5.38 mV | 10.17 mV | 5.66 mV | 7.46 mV |
-| noise, estimate from .noise | 0.45 mV | 0.38 mV | 0.54 mV | 0.38 mV | 0.52 mV |
-| minimum CLK high time | 1.037 ns | 1.448 ns | 0.860 ns | 1.325 ns | 1.417 ns |
+| log10 P_fail at 100 MHz | -40.1 | -23.7 | -62.0 | -37.6 | -22.8 |
+| split at SAE, 100 MHz | 1382 mV | 1340 mV | 1486 mV | 1584 mV | 1005 mV |
+| offset sigma, 20 samples | 13.23 mV | 9.87 mV | 16.40 mV | 10.06 mV | 12.28 mV |
+| noise, estimate from .noise | 0.40 mV | 0.35 mV | 0.47 mV | 0.34 mV | 0.46 mV |
+| minimum CLK high time | 0.849 ns | 1.178 ns | 0.694 ns | 1.020 ns | 1.191 ns |
 | CE pin to G | 0.262 ns | 0.385 ns | 0.205 ns | 0.317 ns | 0.329 ns |
-| CLK falling to the latest address output falling | 1.273 ns | 2.067 ns | 0.992 ns | 1.931 ns | 1.450 ns |
+| CLK falling to the latest address output falling | 1.273 ns | 2.068 ns | 0.991 ns | 1.932 ns | 1.450 ns |
 
-The agreement and the modelled read-failure probability against cycle time are plotted below by `make plots` from the model bench of the CI run of commit c60ba06.
+The agreement and the modelled read-failure probability against cycle time are plotted below by `make plots` from the model bench of the CI run of commit 009c66b.
 
 ![Decode delay, model against transistors](model_agreement.png)
 
 ![Modelled read-failure probability against cycle time](pfail.png)
 
-The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.3 V, so it is set by the cell-current spread and not by the offset or the noise.
+The failure probability stays far below the stretch limit of 1e-9 at 100 MHz because the split at sense enable is over 1.0 V, so it is set by the cell-current spread and not by the offset or the noise. The model's 20 amplifiers are the extracted drawing, whose offset sigma is larger than its schematic's (doc/design_review.rst, case L7), and its 20-sample figures scatter more than the 50-sample saoffset row.
 
 ## 8. Layout
 
-One predec2to4 and one rowdrv8 are drawn by layout/draw_core.py from the widths of the sizing table, at the bit-cell row pitch of 2.4 um. The rowdrv8 rows are mirrored in pairs so that neighbours share their rails and wells, and every row is drawn identically. The predecoder uses the same row drawing at 4.8 um a line. Each drawn cell passes DRC in KLayout and Magic and LVS with Magic and netgen in its own sign-off configuration. Their figures are given in the table below.
+Seven leaf cells are drawn: one predec2to4 and one rowdrv8 (layout/draw_core.py) at the bit-cell row pitch of 2.4 um, the four leaves of a column slice (layout/draw_column.py) at the 6.4 um pitch of a column pair, and the header (layout/draw_header.py) as a strip along the periphery rail. Each passes DRC in KLayout and Magic and LVS with Magic and netgen in its own sign-off configuration, and every bench that holds a drawn cell simulates its extraction. The cells are given in the table below.
 
-| Cell | Size | Area | Wiring capacitance | Own row | Worst figure |
+| Cell | Size (W x H) | Pitch | Area | Wiring capacitance | Drawing |
 |---|---|---|---|---|---|
-| rowdrv8 | 27.15 x 19.20 um | 521.3 um2 | 205.2 fF | pc_to_wordline, at most 0.27 ns | 0.181 ns, ss_cold, extracted |
-| predec2to4 | 29.79 x 19.20 um | 572.0 um2 | 141.6 fF | en_to_line, at most 0.20 ns | 0.136 ns, ss_cold, extracted |
+| rowdrv8 | 27.15 x 19.20 um | 2.4 um row, 8 rows | 521.3 um2 | 205.2 fF | rowdrv8_layout.png |
+| predec2to4 | 29.79 x 19.20 um | 4.8 um a line, 4 lines | 572.0 um2 | 141.6 fF | predec2to4_layout.png |
+| precharge | 3.20 x 4.05 um | 3.2 um, one column | 13.0 um2 | 3.9 fF | precharge_layout.png |
+| colmux2 | 6.40 x 5.30 um | 6.4 um, a column pair | 33.9 um2 | 11.1 fF | colmux2_layout.png |
+| wdrv | 6.40 x 3.65 um | 6.4 um, a column pair | 23.4 um2 | 6.8 fF | wdrv_layout.png |
+| senseamp | 6.40 x 24.26 um | 6.4 um, a column pair | 155.2 um2 | 40.0 fF | senseamp_layout.png |
+| header | 202.71 x 10.37 um | strip along 32 slices | 2102.1 um2 | 621.8 fF | header_layout.png |
 
-The figures above are from `signoff run signoff/CELL.toml` in the CI run of commit c60ba06. Every bench simulates Magic's extraction of each cell with its parallel fingers written as one instance with m equal to their count and every capacitor kept (`make extract`), and the wiring capacitance is the sum of that run's extracted capacitors. The README (section 6, Drawn core) gives the own rows at every corner.
+The figures above are from `signoff run signoff/CELL.toml` in the CI run of commit 009c66b. The wiring capacitance is the sum of the capacitors of Magic's extraction, which every bench simulates with its parallel fingers written as one instance with m (and the kit's mult) equal to their count and every capacitor kept (`make extract`).
 
-The drawn cells are shown below, rendered from their GDS by layout/render_png.py.
+The rowdrv8 rows are mirrored in pairs so that neighbours share their rails and wells, and every row is drawn identically. The column slice stacks its leaves from the array edge: two precharge cells side by side, colmux2, wdrv and senseamp, 37.3 um tall in all. BL and BLB enter at the top on the 3.2 um column grid, DL and DLB run down between the leaves at 1.6 and 4.8 um, and the control lines and supplies cross every leaf from edge to edge. The sense amplifier is mirror-symmetric about the slice centre, with its input pair interdigitated and each latch pair common-centroid over two rows, dummies at both ends of every row, and equal wires on DL and DLB and on outp and outn. Its systematic offset on the extraction is held within 2 mV at every corner by its own row. The header is one diffusion of 224 identical 5 um HVT fingers with the small section's 24 spread among the main section's 200, so that the in-rush at release spreads along the rail.
+
+The drawn cells are shown below, rendered from their GDS by layout/render_png.py (diffusion to metal3, without implants, wells and text).
 
 ![rowdrv8](rowdrv8_layout.png)
 ![predec2to4](predec2to4_layout.png)
+![precharge](precharge_layout.png) ![colmux2](colmux2_layout.png) ![wdrv](wdrv_layout.png) ![senseamp](senseamp_layout.png)
+![header](header_layout.png)
 
-The rest of the periphery (latches, clkgen, senstim, column slices and header) is not drawn and is simulated from its schematic with junction areas and estimated wire loads.
+The rest of the periphery (input latches, clkgen and senstim) is not drawn and is simulated from its schematic with junction areas and estimated wire loads.
 
 ## 9. Verification
 
@@ -382,13 +393,13 @@ CI builds everything from source and runs `signoff run` on each configuration in
 | leak | ff_hot | pd_leakage |
 | saoffset | tt, 50 samples | sa_offset_sigma |
 | power | tt | power_100m |
-| column | every corner, at tclk_ns = 10 and 3.75 | column_split, column_min_cycle, column_min_cycle_split, column_idle_wl |
+| column | every corner, at tclk_ns = 10 and 3.75 | column_split, column_min_cycle, column_min_cycle_split, column_sae_pulse, column_idle_wl |
 | cellmargin | every corner, 50 samples a corner | cell_read_flips, cell_write_fails |
 | model | every corner | model_decode_agreement, model_pfail_100m_slow |
 | model_decode | every corner | model_decode_row63 |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |
 
-signoff/predec2to4.toml and signoff/rowdrv8.toml hold each drawn cell to DRC, LVS and its own delay row on the extraction. The CI run of commit c60ba06 (`.ci/run` on a clean clone with an empty HOME and 8 cores) ended SIGNOFF PASS on all three configurations with signoff/pending empty and 290 tests passed, and took 2,622 s of wall time, within the 2,700 s that CI is held to. The spec check of the bank took 2,387 s and its planted faults 213 s, and the README (section 4) gives every part. A whole-circuit run takes about 1,000 s on one thread and holds 2.8 GB, so signoff runs seven at once.
+signoff/predec2to4.toml, signoff/rowdrv8.toml, signoff/precharge.toml, signoff/colmux2.toml, signoff/wdrv.toml, signoff/senseamp.toml and signoff/header.toml hold each drawn cell to DRC, LVS and its own rows on the extraction (section 8). The CI run of commit 009c66b (`.ci/run` on a clean clone with an empty HOME and 8 cores) ended SIGNOFF PASS on all eight configurations with signoff/pending empty and 305 tests passed, and took 3,431 s of wall time, within the 3,600 s that CI is held to with the drawn slice and header. `make timing` ran beside it, three ngspice runs at a time, so signoff ran six jobs and not seven. The spec check of the bank took 3,123 s and its planted faults 277 s, and the README (section 4) gives every part.
 
 The planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below.
 
@@ -396,12 +407,13 @@ The planted faults are patches that sign-off applies to a copy of the project, a
 |---|---|---|---|
 | decode_precharge_from_en | circuit | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin |
 | layout_wrong_predecode | layout | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 |
+| layout_sa_outn_stub | layout, passes LVS | the sense amplifier's outn track runs on into a metal1 plate that outp does not get | sa_systematic_offset (signoff/senseamp.toml) |
 | model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_row63 |
 | seq_clamp_early | logic | CLAMP leaves out the ramping state and falls at the release edge | seq_bench |
 
-In the CI run of commit c60ba06 every fault was caught. The decode fault gave a race margin of 41.6 ps (tt), 79.1 ps (ss_cold), 26.6 ps (ff_hot), 58.1 ps (sf_cold) and 66.2 ps (fs_hot), the layout fault failed the LVS of rowdrv8, the model fault gave a model_decode error of 32.0% (tt), 35.0% (ss_cold), 31.2% (ff_hot), 37.4% (sf_cold) and 34.8% (fs_hot), and the logic fault gave 1270 failures in seq_tb.
+In the CI run of commit 009c66b every fault was caught. The decode fault gave a race margin of 40.2 ps (tt), 77.0 ps (ss_cold), 25.3 ps (ff_hot), 56.1 ps (sf_cold) and 64.9 ps (fs_hot), the rowdrv8 layout fault failed its LVS, the sense amplifier's layout fault passed LVS and gave a systematic offset of 6.18 mV (tt), 3.31 mV (ss_cold), 10.00 mV (ff_hot), 4.72 mV (sf_cold) and 4.72 mV (fs_hot), the model fault gave a model_decode error of 31.1% (ff_hot) to 37.4% (sf_cold), and the logic fault gave 1270 failures in seq_tb.
 
-Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there. These runs came before the CE input latch was removed. Afterwards the decode bench, and the column bench at the minimum cycle of 3.75 ns with its idle-cycle and second-row checks, were run again at every crossing, and every row was met (doc/design_review.rst, section 3).
+Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there. These runs came before the CE input latch was removed and before the column slice and header were drawn. After the CE change the decode bench, and the column bench at the minimum cycle of 3.75 ns with its idle-cycle and second-row checks, were run again at every crossing, and every row was met. After the drawing, the own benches of precharge, colmux2, wdrv, senseamp and header and the decode bench were run again at every crossing, and every row was met, with the header's on-resistance at 7.94 ohm against 8 ohm at ff, 105 C and 1.62 V and the precharge on margin at 54.8 ps against 50 ps at ff_hot_high_1v98 (doc/design_review.rst, section 3). The offset, leakage and cell benches were not run again at the crossings after the drawing.
 
 | Crossing | t_clk_wl_ns | Precharge margin | Column split | Cell flips, fails | Offset sigma | Header current |
 |---|---|---|---|---|---|---|

@@ -62,7 +62,7 @@ Each note records a design failure met while building the circuit, with its caus
 
 ## 6. Drawn column slice and header
 
-1. **Offset sigma of 15.6 mV on the extracted sense amplifier against 9.7 mV on its schematic (tt, saoffset, 50 samples).** The extraction writes the parallel fingers of a pair as one instance with m = 2, and ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count. Both copies therefore took the draw of one narrow finger. scripts/merge_fingers.py now sets mult = m on every merged device, which scales the shared draw to the whole width, and the extracted amplifier gives 11.0 mV.
+1. **Offset sigma of 15.6 mV on the extracted sense amplifier against 9.7 mV on its schematic (tt, saoffset, 50 samples).** The extraction writes the parallel fingers of a pair as one instance with m = 2, and ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count. Both copies therefore took the draw of one narrow finger. scripts/merge_fingers.py now sets mult = m on every merged device, which scales the shared draw to the whole width. The first drawing then gave 11.0 mV, and the final one gives 11.7 mV at tt (9.68 mV on its schematic).
 2. **Operating point lost on the extracted precharge (every corner, precharge bench).** The precharge cell has only PMOS in an n-well and no ground port, so Magic left its substrate node on capacitors alone, and ngspice fell back to a transient start. merge_fingers.py ties such a node, touched by no device and no port, to ground (0), since the substrate is the chip's ground.
 3. **Drawn sense amplifier 1.65 times slower than its schematic (every corner, sa_decision, 20 mV split).** The first drawing was 35.3 um tall with routing rows between the device rows, and carried about 8 fF of wire on each of outn and outp and 5 fF on each of x1 and x2 (0.752 ns at tt against 0.459 ns). The latch is now four rows, NMOS, PMOS, PMOS, NMOS, with each NMOS and PMOS finger on one poly line, and the SR input inverters sit directly under it. The cell is 24.3 um tall and 1.41 times its schematic. Removing every wiring capacitor from the extraction leaves 1.05 times, so most of the rest is the coupling between partner lines and the SR latch's small inverters driving its NOR gates.
 4. **Sense-enable pulse of 0.60 ns at the minimum cycle (ss_cold, column bench at 3.75 ns).** With the drawn amplifier's load on SAE (8.8 fF a slice against 4.0 fF estimated) and the chain's rising delay set for the schematic, SAE rose 1.48 ns after the far-end wordline and stayed high only 0.60 ns before EN fell, less than the 0.75 ns that the drawn amplifier takes to decide a 150 mV split at ss_cold. The long devices of the sense chain are now 0.5 um for 0.69 um, which puts SAE 1.08 ns behind the wordline and gives a 1.01 ns pulse. The split at sense enable stays above 950 mV at every corner. Two rows now hold the pair: column_sae_pulse (at least 0.95 ns at tCYC) and the amplifier's own sa_decision_time (at most 0.95 ns on a 20 mV split).
