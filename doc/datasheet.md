@@ -107,8 +107,8 @@ The table below gives every row of the specification and the project's own rows 
 | sa_offset_sigma | at most 15 mV | 11.66 mV (50 samples) | tt | extracted colmux2, wdrv, senseamp | saoffset |
 | power_100m | at most 4.0 mW | 2.66 mW | tt | all seven extracted | power |
 | pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | all seven extracted | pattern |
-| model_decode_agreement | at most 10% | {MDA} | {MDA_C} | model against the extracted cells | model |
-| model_pfail_100m_slow (stretch) | log10 at most -9 | {PF} | ss_cold | model | model |
+| model_decode_agreement | at most 10% | 3.94% | sf_cold | model against the extracted cells | model |
+| model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
 | seq_bench | 0 failures | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_reset | 0 unknown outputs | 0 | no corner | RTL and gate level, Icarus | seq_tb |
 | seq_setup_slack | at least 0 ns | 4.371 ns | flow slow and fast, 5% derate | routed block | seq_flow |
