@@ -94,7 +94,7 @@ The decode bench gives the figures of the decoder at every corner in the table b
 
 Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. The sense chain's long devices are 0.5 um, which puts sense enable 0.57 to 1.08 ns behind the far-end wordline and leaves the drawn sense amplifier a pulse of at least 1.008 ns at the minimum cycle (column_sae_pulse). The precharge on margin is 68.5 ps at ff_hot and 54.8 ps at the crossing ff_hot_high_1v98, down from 93.7 ps with the former chain (doc/design_review.rst, case L4). Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
-The minimum cycle is stated at 3.75 ns. `make timing` found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
+The minimum cycle is stated at 3.75 ns. `make timing`, run whole once on the netlists of commit 009c66b with every drawn cell extracted, found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
 
 The CI run took 3,431 s of wall time on 8 cores, with the parts given in the table below, within the 3,600 s that CI is held to with the drawn slice. `make timing` ran beside it on the same machine, three ngspice runs at a time, so signoff found memory for six jobs and not seven, and every part ran slower than it would alone. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
 

@@ -138,14 +138,14 @@ The split at sense enable is far above the limit because the wordline stays high
 
 ## 5. Timing parameters
 
-The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), run whole once on the revision of commit 25a075c with the extracted core, three ngspice runs at a time, in 57 minutes. Each minimum was then run once at the other four corners and bisected again at any corner where it missed, the cycle, the low time and the CE setup were also run at the eight crossings of benches/crossings.toml and bisected again where they missed, and the cycle was bisected at every corner on its own. The run writes its results to tables/timing_ss_cold.csv and tables/timing_cycle_corners.csv. The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4, and the column bench the extracted rowdrv8 too. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points. The column bench's check of a second wordline came during that run, so only its last four runs held it, and the passing cycle of every corner and the passing low and high times at ss_cold were run again with it and still passed, with no other wordline above 3.2 mV.
+The timing parameters are given in the table below. Each was found at ss_cold by bisection in six steps with `make timing` (scripts/timing_sweep.py), run whole once on the netlists of commit 009c66b with all seven drawn cells extracted, three ngspice runs at a time, in 82 minutes beside that commit's CI run. Each minimum was then run once at the other four corners and bisected again at any corner where it missed, the cycle, the low time and the CE setup were also run at the eight crossings of benches/crossings.toml and bisected again where they missed, and the cycle was bisected at every corner on its own. The run writes its results to tables/timing_ss_cold.csv and tables/timing_cycle_corners.csv. The cycle, high time, low time and clock to Q come from the column bench, and the setup and hold times from the input-latch bench (benches/timing_inputs.sp). Both benches hold the extracted predec2to4 and header, and the column bench every other drawn cell too. CLK and every input are driven through 100 ohm with 80 ps edges, and times are taken between 50% points.
 
 The value given is the worst over the corners and crossings, with the largest value that failed there, so the true limit lies between the two. A negative hold time means that the input may change before the rising edge.
 
 | Parameter | Symbol | Value | Where | Failed at | At ss_cold | Bench |
 |---|---|---|---|---|---|---|
 | Cycle time at 50% duty, minimum | tCYC | 3.75 ns, stated | ss_cold | 3.375 ns | 3.5 ns | column |
-| CLK high time, minimum | tHIGH | 1.555 ns | ss_cold | 1.484 ns | 1.555 ns | column |
+| CLK high time, minimum | tHIGH | 1.484 ns | ss_cold | 1.414 ns | 1.484 ns | column |
 | CLK low time, minimum | tLOW | 1.769 ns | ss, -40 C, high passives (crossing) | 1.695 ns | 1.695 ns | column |
 | Setup of A, minimum | tSU | 0.523 ns | ss_cold | 0.469 ns | 0.523 ns | input latch |
 | Setup of CE, minimum | tSU | 0.852 ns | ss_cold | 0.797 ns | 0.852 ns | input latch |
@@ -155,39 +155,39 @@ The value given is the worst over the corners and crossings, with the largest va
 | Hold of CE, minimum | tH | -0.063 ns | tt, ff_hot | -0.109 ns | -0.109 ns | input latch |
 | Hold of WE, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
 | Hold of D, minimum | tH | 0.125 ns | sf_cold | 0.078 ns | 0.078 ns | input latch |
-| CLK to Q at a 10 ns period, maximum | tCQ | 2.74 ns | ss_cold | | 2.74 ns | column |
-| CLK to Q at tCYC, maximum | tCQ | 2.73 ns | ss_cold | | 2.73 ns | column |
+| CLK to Q at a 10 ns period, maximum | tCQ | 2.80 ns | ss_cold | | 2.80 ns | column |
+| CLK to Q at tCYC, maximum | tCQ | 2.80 ns | ss_cold | | 2.80 ns | column |
 | Wake latency | | 2 cycles | every corner | | 2 cycles | wake |
 
-The 3.5 ns cycle passed at every corner and at every crossing, the 1.555 ns high time at every corner, and the 0.852 ns CE setup at every corner and crossing. The 1.695 ns low time passed at every corner and at seven crossings, and missed at ss_cold_high, where 1.769 ns passed. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot, and the hold of CE at -0.109 ns at ss_cold, sf_cold and fs_hot.
+The 3.5 ns cycle passed at every corner and at every crossing, the 1.484 ns high time at every corner, and the 0.852 ns CE setup at every corner and crossing. The 1.695 ns low time passed at every corner and at seven crossings, and missed at ss_cold_high, where 1.769 ns passed. The hold of A, WE and D passes at 0.078 ns at tt, ff_hot and fs_hot, and the hold of CE at -0.109 ns at ss_cold, sf_cold and fs_hot.
 
-The minimum cycle bisected at each corner on its own is given in the table below (tables/timing_cycle_corners.csv). The 2 to 10 ns range of the sweep does not reach the minimum at ff_hot, where a separate run of the column bench (`signoff sim signoff/sram128x32.toml column --corner ff_hot --at tclk_ns=X`) passed at 1.875 ns and failed at 1.75 ns.
+The minimum cycle bisected at each corner on its own is given in the table below (tables/timing_cycle_corners.csv). The 2 to 10 ns range of the sweep does not reach the minimum at ff_hot, and the runs below it were not repeated on the drawn cells. The failing runs of this sweep were not examined for their mechanism, so the last column gives what the earlier sweep found at the same failing cycles (commit 25a075c, schematic slices and header).
 
 | Corner | Passes at | Fails at | What fails below it |
 |---|---|---|---|
 | tt | 2.25 ns | 2.125 ns | sense enable too short for the output latch (2 errors) |
 | ss_cold | 3.5 ns | 3.375 ns | the previous row opens beside the new one (1 error) |
-| ff_hot | 1.875 ns | 1.75 ns | separate runs, below the sweep's range |
+| ff_hot | 2 ns, the bottom of the sweep | not reached | |
 | sf_cold | 3.25 ns | 3.125 ns | the previous row opens beside the new one (3 errors) |
-| fs_hot | 2.875 ns | 2.75 ns | sense enable too short for the output latch (3 errors) |
+| fs_hot | 2.75 ns | 2.625 ns | not examined; the earlier sweep failed at 2.75 ns with sense enable too short for the output latch |
 
-The stated minimum cycle is 3.75 ns, one step above the 3.5 ns found at ss_cold. At the slow corners the minimum is set by the address latches. They reopen only after EN has fallen, and their clock LCKB, the NOR of the delayed clock and EN, rises 0.88 ns after EN falls at ss_cold, so a new address reaches the predecoders about 1.9 ns after CLK falls. In a shorter low phase the previous row is still selected when EN rises. At 3.5 ns the stale select overlaps EN by 57 ps, less than the predecoder NAND3's own delay, and no other wordline rises above 1 mV, but at 3.375 ns the previous row opens fully beside the new one and discharges the line that the read must leave high. The low time after a 5 ns high phase is set by the same race, and its 1.769 ns at ss_cold_high is above the 1.75 ns low phase of a 3.5 ns cycle, so the stated cycle is the next step, whose 1.875 ns low phase clears it. The column bench passes at 3.75 ns at every corner and crossing (own rows column_min_cycle, column_min_cycle_split and column_idle_wl in CI, and doc/design_review.rst, section 3).
+The stated minimum cycle is 3.75 ns, one step above the 3.5 ns found at ss_cold. At the slow corners the minimum is set by the address latches. They reopen only after EN has fallen, and their clock LCKB, the NOR of the delayed clock and EN, rises 0.88 ns after EN falls at ss_cold, so a new address reaches the predecoders about 1.9 ns after CLK falls. In a shorter low phase the previous row is still selected when EN rises. At 3.5 ns the stale select overlaps EN by 57 ps, less than the predecoder NAND3's own delay, and no other wordline rises above 1 mV, but at 3.375 ns the previous row opens fully beside the new one and discharges the line that the read must leave high. The low time after a 5 ns high phase is set by the same race, and its 1.769 ns at ss_cold_high is above the 1.75 ns low phase of a 3.5 ns cycle, so the stated cycle is the next step, whose 1.875 ns low phase clears it. The column bench passes at 3.75 ns at every corner and crossing (own rows column_min_cycle, column_min_cycle_split, column_sae_pulse and column_idle_wl in CI at every corner; the crossings were run at 3.75 ns before the column slice was drawn and at 3.5 ns by this sweep after it, doc/design_review.rst, section 3).
 
 Every figure of the column bench holds for the worst orders of accesses, which the bench applies. Each of its first four reads follows a read or a write of the other value on the same column pair, so the line that the read must leave high starts the low phase near 0 V, and its last read follows an idle cycle, so that CE falls and rises in consecutive low phases. The bench writes 0 to row 56, reads row 57 (1), row 56 (0) and row 57 (1), writes 1 to row 56, reads row 58 (0), stays idle for one cycle with WE high, row 57 and D = 0 at its inputs, and reads row 56 (1), all on column 62. It passes when every write flips the cell, Q is right after every read, sense enable stays low in both writes, the read cells and the half-selected cell of column 63 keep their data, no wordline but the selected one passes 0.2 V in any cycle, no wordline, EN, WEN or SAE passes 0.2 V in the idle cycle, no cell and no Q changes across it, and the split toward the stored value at sense enable is at least 150 mV in every read. An order that reads the same value twice on a pair, or reads after a write of the same value, restores more and is not a bound.
 
 The input-latch bench passes when the outputs of the input's latch (A, WE or D) stay within 10% of VDD of their new level from EN rising to EN falling, for a falling and a rising input. CE passes the same rule at the clock-gating node G of clkgen from CLK rising to CLK falling. CE enters the gating latch straight from its pin, and that latch is transparent while CLK is low, so a change of CE needs only its setup before the rising edge in any low phase. Its setup is the longest of the inputs, because before the edge CE must pass the gate of the gating latch, its storage loop and the driver of G, which carries an input of the EN NAND2.
 
-The clock to Q is the slowest of the five reads of the column bench, with Q on 10 fF. It is 2.74 ns at ss_cold at a 10 ns period (`make timing`) and 2.73 ns at tCYC (column bench of the CI run of commit c60ba06, ss_cold, whose reads each follow a read or write of the other value or an idle cycle). The wake latency is two cycles by design. The first access at r+2 read back every kept bit at every corner at 100 MHz and at tCYC in the wake bench of the CI run of commit c60ba06 (wake_first_access and wake_min_cycle_access). `make timing` takes the wake rows from a sign-off folder, and its run above had none, so tables/timing_ss_cold.csv lists wake_latency as a miss with that reason.
+The clock to Q is the slowest of the five reads of the column bench, with Q on 10 fF. It is 2.80 ns at ss_cold at a 10 ns period (`make timing`) and at tCYC (column bench of the CI run of commit 009c66b, ss_cold, whose reads each follow a read or write of the other value or an idle cycle), against 2.74 ns with the schematic slices, because the drawn sense amplifier decides more slowly. The wake latency is two cycles by design. The first access at r+2 read back every kept bit at every corner at 100 MHz and at tCYC in the wake bench of the CI run of commit 009c66b (wake_first_access and wake_min_cycle_access), and `make timing` took those rows from that run's sign-off folder (tables/timing_ss_cold.csv, wake_latency).
 
-At tCYC the small header section has one short cycle to ramp VDDP before r+1, so the rail is lower there than at 100 MHz, and the first access at r+2 is still correct. The table below gives VDDP just before r+1 at both cycle times, from the wake bench of the CI run of commit c60ba06 (extracted core). wake_rail_r1 holds 0.95 VDD at 100 MHz only.
+At tCYC the small header section has one short cycle to ramp VDDP before r+1, so the rail is lower there than at 100 MHz, and the first access at r+2 is still correct. The table below gives VDDP just before r+1 at both cycle times, from the wake bench of the CI run of commit 009c66b (all seven drawn cells extracted). wake_rail_r1 holds 0.95 VDD at 100 MHz only.
 
 | Corner | VDDP at r+1, 10 ns | VDDP at r+1, 3.75 ns | Highest wordline, 3.75 ns | First access and kept bits, 3.75 ns |
 |---|---|---|---|---|
-| tt | 0.9996 VDD | 0.912 VDD | 0.034 V | 0 errors |
-| ss_cold | 0.994 VDD | 0.808 VDD | 0.032 V | 0 errors |
-| ff_hot | 0.990 VDD | 0.832 VDD | 0.036 V | 0 errors |
-| sf_cold | 0.994 VDD | 0.819 VDD | 0.034 V | 0 errors |
-| fs_hot | 0.998 VDD | 0.861 VDD | 0.029 V | 0 errors |
+| tt | 0.9995 VDD | 0.903 VDD | 0.041 V | 0 errors |
+| ss_cold | 0.993 VDD | 0.790 VDD | 0.037 V | 0 errors |
+| ff_hot | 0.989 VDD | 0.818 VDD | 0.043 V | 0 errors |
+| sf_cold | 0.993 VDD | 0.806 VDD | 0.039 V | 0 errors |
+| fs_hot | 0.998 VDD | 0.840 VDD | 0.035 V | 0 errors |
 
 ## 6. Power
 
