@@ -8,7 +8,8 @@
 * Sizes from tables/gmid_nfet_tt.csv. The pair is biased near gm/ID = 5 /V at
 * the start of integration (about 30 uA/um at L = 0.45 um, so near 100 uA a
 * side at W = 3 um). A higher gm/ID lowers the latch-pair share of the offset
-* but slows the decision, and 5 /V keeps Q within about 0.3 ns of SAE.
+* but slows the decision. At 5 /V, Q follows SAE by 0.64 ns on a 20 mV split at
+* tt as drawn (0.46 ns on the schematic), within the sense-enable pulse.
 
 * tail, short and narrow so that it sets the pair current
 XM0  tail SAE  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.171 as=0.171 pd=1.77 ps=1.77
