@@ -5,7 +5,6 @@
 
 .param vdd=1.8
 .param diff_mv=0
-.param split_cm=0.125
 .param wire_scale=1
 
 * ==== Supply ==================================================================
@@ -15,9 +14,11 @@ rvddp   vdd_node vddp 1
 * ==== Column loads (estimates) ================================================
 * Each bitline stands for 64 cells and wire (60 fF, of which the 28 fF of wire
 * scales with wire_scale) and is held by a source through 1 kohm, so that the
-* kickback of the latch reaches the inputs much as it would from a cell.
-vbl0  bl0_src  0 {vdd - split_cm + diff_mv / 2000}
-vblb0 blb0_src 0 {vdd - split_cm - diff_mv / 2000}
+* kickback of the latch reaches the inputs much as it would from a cell. Both
+* start at the precharge level and the difference lowers one of them, as a
+* read presents its split.
+vbl0  bl0_src  0 {vdd - max(0, -diff_mv) / 1000}
+vblb0 blb0_src 0 {vdd - max(0, diff_mv) / 1000}
 rbl0  bl0_src  bl0  1k
 rblb0 blb0_src blb0 1k
 cbl0  bl0  0 {32f+28f*wire_scale}
