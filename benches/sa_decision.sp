@@ -4,7 +4,6 @@ sa_decision bench: sense enable to Q on a 20 mV split, one drawn sense amplifier
 * ------------------------------------------------------------------------------
 
 .param split_mv=20
-.param split_cm=0.125
 .param wire_scale=1
 
 * ==== Supply ==================================================================
@@ -14,9 +13,9 @@ rvddp   vdd_node vddp 1
 * ==== Data lines ==============================================================
 * Each data line stands for the column mux and a 64-cell bitline: 1 kohm from
 * a held source and 60 fF, of which the 28 fF of wire scales with wire_scale.
-* The split is centred 125 mV below VDD, half the split targeted at SAE.
-vdl_src  dl_src  0 {vdd - split_cm + split_mv / 2000}
-vdlb_src dlb_src 0 {vdd - split_cm - split_mv / 2000}
+* DL stays at the precharge level and DLB is lowered by the split, as in a read.
+vdl_src  dl_src  0 {vdd}
+vdlb_src dlb_src 0 {vdd - split_mv / 1000}
 rdl      dl_src  dl  1k
 rdlb     dlb_src dlb 1k
 cdl      dl  0 {32f+28f*wire_scale}

@@ -4,7 +4,6 @@ sa_sysoffset bench: systematic offset of one drawn sense amplifier, by bisection
 * ------------------------------------------------------------------------------
 
 .param split_mv=0
-.param split_cm=0.125
 .param wire_scale=1
 
 * ==== Supply ==================================================================
@@ -12,9 +11,10 @@ vdd_src vdd_node 0 {vdd}
 rvddp   vdd_node vddp 1
 
 * ==== Data lines ==============================================================
-* As in sa_decision.sp: 1 kohm and 60 fF a side, centred 125 mV below VDD.
-vdl_src  dl_src  0 {vdd - split_cm + split_mv / 2000}
-vdlb_src dlb_src 0 {vdd - split_cm - split_mv / 2000}
+* As in sa_decision.sp: 1 kohm and 60 fF a side. Both start at the precharge
+* level and the split lowers one of them, as a read presents it.
+vdl_src  dl_src  0 {vdd - max(0, -split_mv) / 1000}
+vdlb_src dlb_src 0 {vdd - max(0, split_mv) / 1000}
 rdl      dl_src  dl  1k
 rdlb     dlb_src dlb 1k
 cdl      dl  0 {32f+28f*wire_scale}
