@@ -98,7 +98,7 @@ CXPREB preb 0 {31*1.59f}
 CXCS   a0t  0 {31*6.67f}
 CXCSB  a0c  0 {31*6.74f}
 CXWEN  wen  0 {31*6.02f}
-CXSAE  sae  0 {31*8.8f}
+CXSAE  sae  0 {31*10.21f}
 CXCLMP clamp 0 {31*3.22f}
 * 31 latches on the latch clocks
 CXLCK  lck  0 {31*(1.5f+1.0f*wire_scale)}

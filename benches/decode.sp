@@ -91,7 +91,7 @@ CA6C a6c 0 12f
 CEN  en   0 2f
 * 32 drawn column slices at their extracted load (benches/slice_pins.sp)
 CWEN  wen  0 {32*6.02f}
-CSAE  sae  0 {32*8.8f}
+CSAE  sae  0 {32*10.21f}
 
 * PREB runs along 32 slices of two precharge cells each, 6.4 um a slice. The
 * drawn precharge holds the line's capacitance, and its resistance stays an

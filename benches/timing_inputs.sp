@@ -104,7 +104,7 @@ CXLCKB lckb 0 {36*(1.5f+1.0f)}
 * 32 drawn column slices at their extracted load (benches/slice_pins.sp)
 CXPREB preb 0 {32*9.92f}
 CXWEN  wen  0 {31*6.02f}
-CXSAE  sae  0 {32*8.8f}
+CXSAE  sae  0 {32*10.21f}
 CXCLMP clamp 0 {32*3.22f}
 
 * ==== Analysis ==================================================================

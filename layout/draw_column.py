@@ -312,6 +312,13 @@ def wdrv():
 SA_WIDTH  = 6.4
 SA_LABEL  = {MET1: TEXT[MET1], MET2: TEXT[MET2]}
 
+# Device widths, as in cells/senseamp.spice
+TAIL_W    = 1.2
+PAIR_W    = 2.0
+LATCH_N_W = 1.5
+INV_P_W   = 1.68
+INV_N_W   = 0.84
+
 # Matching kept by the drawing
 # The input pair is interdigitated in one row (A B A B) with a tail dummy at
 # both ends. The latch is four rows, NMOS, PMOS, PMOS, NMOS, each NMOS finger
@@ -508,19 +515,23 @@ def senseamp():
     # contacted at both ends, so that it and its SAE wiring are symmetric.
     d.tap_rail(-0.495)
     tail_top = -1.0
-    d.rect(DIFF, 2.9, tail_top - 0.72, 3.5, tail_top)
+    tail_left, tail_right = 3.2 - TAIL_W / 2, 3.2 + TAIL_W / 2
+    d.rect(DIFF, tail_left, tail_top - 0.72, tail_right, tail_top)
     gate_y = tail_top - 0.36
-    d.rect(POLY, 2.49, gate_y - 0.075, 3.91, gate_y + 0.075)
-    for x in (2.625, 3.775):
+    tail_pads = (tail_left - 0.275, tail_right + 0.275)
+    d.rect(POLY, tail_pads[0] - 0.135, gate_y - 0.075, tail_pads[1] + 0.135, gate_y + 0.075)
+    for x in tail_pads:
         d.rect(POLY, x - 0.135, gate_y - 0.165, x + 0.135, gate_y + 0.165)
         d.rect(LICON, x - 0.085, gate_y - 0.085, x + 0.085, gate_y + 0.085)
         d.rect(NPC, x - 0.185, gate_y - 0.185, x + 0.185, gate_y + 0.185)
+    tail_cuts = [3.2 + 0.34 * k for k in range(-int((TAIL_W - 0.4) / 0.68), int((TAIL_W - 0.4) / 0.68) + 1)]
     for y in (tail_top - 0.145, tail_top - 0.575):
-        d.rect(LICON, 3.115, y - 0.085, 3.285, y + 0.085)
-        d.rect(LI, 3.035, y - 0.085, 3.365, y + 0.085)
+        for x in tail_cuts:
+            d.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        d.rect(LI, tail_cuts[0] - 0.165, y - 0.085, tail_cuts[-1] + 0.165, y + 0.085)
     d.li(3.2, tail_top - 0.145, -0.495)
     sae_y = tail_top - 1.02
-    for x in (2.625, 3.775):
+    for x in tail_pads:
         d.li(x, gate_y + 0.08, sae_y)
         d.mcon(x, sae_y)
     d.rect(MET1, 0, sae_y - 0.13, w, sae_y + 0.13)
@@ -538,9 +549,9 @@ def senseamp():
     pad_in = dlb_y - 0.8
     for y in (shield_y, dlb_y - 0.4):
         d.rect(MET1, 0, y - 0.13, w, y + 0.13)
-    rows_in = [d.strip(0.305, pad_in - 0.355, 1.5, ["tail", ("tail", 0.45), "tail", ("DL", 0.45), "x1"], "up"),
-               d.strip(2.325, pad_in - 0.355, 1.5, ["x2", ("DLB", 0.45), "tail", ("DL", 0.45), "x1"], "up"),
-               d.strip(4.345, pad_in - 0.355, 1.5, ["x2", ("DLB", 0.45), "tail", ("tail", 0.45), "tail"], "up")]
+    rows_in = [d.strip(0.305, pad_in - 0.355, PAIR_W, ["tail", ("tail", 0.45), "tail", ("DL", 0.45), "x1"], "up"),
+               d.strip(2.325, pad_in - 0.355, PAIR_W, ["x2", ("DLB", 0.45), "tail", ("DL", 0.45), "x1"], "up"),
+               d.strip(4.345, pad_in - 0.355, PAIR_W, ["x2", ("DLB", 0.45), "tail", ("tail", 0.45), "tail"], "up")]
     d.track(dl_y, 1.6, *d.gates_to(rows_in, "DL", dl_y))
     d.track(dlb_y, 4.8, *d.gates_to(rows_in, "DLB", dlb_y, reach=dl_y))
     d.via(1.6, dl_y)
@@ -564,7 +575,7 @@ def senseamp():
     x1_y = in_bottom - 0.35
     x2_y = x1_y - 0.4
     n1_top = x2_y - 0.355
-    mid_in = in_bottom + 0.75
+    mid_in = in_bottom + PAIR_W / 2
     d.li(3.93, mid_in, x2_y)
     d.li(2.47, mid_in, x2_y)
     d.li(2.81, x1_y, x2_y)
@@ -579,18 +590,24 @@ def senseamp():
     d.via(4.49, x2_y)
     d.via(1.91, x2_y)
 
+    # Ground in metal2 under the SAE trunk where x1 and x2 cross. Without it
+    # the trunk sees x2's metal1 jog and not x1's li, and SAE's edge kicks x2
+    # alone, about 0.9 mV of systematic offset.
+    d.rect(MET2, 2.98, x2_y - 0.3, 3.42, dlb_y - 0.24)
+    d.via(3.2, dlb_y - 0.4)
+
     # ==== Latch, upper half ====================================================
     # NMOS above PMOS on shared poly, XM3a and XM5a left, XM4a and XM6a right.
     def nmos_row(top, left, right):
-        return [d.strip(0.625, top, 0.75, ["VSS", ("VSS", 0.3), "VSS"], None),
-                d.strip(1.765, top, 0.75, left, None),
-                d.strip(3.765, top, 0.75, right, None),
-                d.strip(4.905, top, 0.75, ["VSS", ("VSS", 0.3), "VSS"], None)]
+        return [d.strip(0.625, top, LATCH_N_W, ["VSS", ("VSS", 0.3), "VSS"], None),
+                d.strip(1.765, top, LATCH_N_W, left, None),
+                d.strip(3.765, top, LATCH_N_W, right, None),
+                d.strip(4.905, top, LATCH_N_W, ["VSS", ("VSS", 0.3), "VSS"], None)]
 
     n1 = nmos_row(n1_top, ["x1", ("outp", 0.3), "outn"], ["outp", ("outn", 0.3), "x2"])
-    n1_bottom = n1_top - 0.75
-    d.li(1.91, mid_in, n1_top - 0.375)
-    d.li(4.49, mid_in, n1_top - 0.375)
+    n1_bottom = n1_top - LATCH_N_W
+    d.li(1.91, mid_in, n1_top - LATCH_N_W / 2)
+    d.li(4.49, mid_in, n1_top - LATCH_N_W / 2)
 
     # ground dummies, out to the edges on the lower track level
     for gx in (1.06, 5.34):
@@ -598,7 +615,7 @@ def senseamp():
         d.pad(gx, 0.3, x2_y)
         d.rect(LI, gx - 0.375, x2_y - 0.165, gx + 0.375, x2_y + 0.165)
     for x in (0.77, 1.35, 5.05, 5.63):
-        d.li(x, n1_top - 0.375, x2_y)
+        d.li(x, n1_top - LATCH_N_W / 2, x2_y)
         d.mcon(x, x2_y)
     d.rect(MET1, 0, x2_y - 0.13, 1.51, x2_y + 0.13)
     d.rect(MET1, 4.89, x2_y - 0.13, w, x2_y + 0.13)
@@ -702,19 +719,22 @@ def senseamp():
         d.rect(LI, min(gx, cx) - 0.085, yb2 - 0.165, max(gx, cx) + 0.085, yb2 + 0.165)
         d.li(cx, p2_mid, yb2)
 
-    # reset gates bridged below the row and contacted on the centre line
+    # Reset gates bridged below the row and contacted on the centre line. The
+    # gates and the SAE trunk run on past the lower track as dead ends. Both
+    # then cross each outp and outn track alike, because a 0.026 fF excess of
+    # SAE on outp gave -2.6 mV of systematic offset at ff_hot.
     for gx in (2.755, 3.645):
-        d.rect(POLY, gx - 0.075, yc2, gx + 0.075, p2_bottom)
+        d.rect(POLY, gx - 0.075, ya2 - 0.2, gx + 0.075, p2_bottom)
     d.rect(POLY, 2.68, yc2 - 0.165, 3.72, yc2 + 0.165)
     d.pad(3.2, 0.15, yc2)
     d.rect(NPC, 3.015, yc2, 3.385, yb2)
     d.mcon(3.2, yc2)
     d.via(3.2, yc2)
     d.via2(3.2, yc2)
-    d.rect(MET3, 3.05, yc2, 3.35, sae_y)
+    d.rect(MET3, 3.05, ya2 - 0.3, 3.35, sae_y)
 
     n2 = nmos_row(n2_top, ["x2", ("outn", 0.3), "outp"], ["outn", ("outp", 0.3), "x1"])
-    n2_bottom = n2_top - 0.75
+    n2_bottom = n2_top - LATCH_N_W
     for gx, edge in ((2.2, 2.05), (4.2, 4.2)):
         d.rect(POLY, gx - 0.15, p2_bottom - 0.13, gx + 0.15, p2_bottom)
         d.rect(POLY, gx - 0.15, n2_top, gx + 0.15, n2_top + 0.13)
@@ -722,7 +742,7 @@ def senseamp():
     d.rect(POLY, 2.05, n2_top, 2.35, n2_top + 0.52)
     d.rect(POLY, 4.05, p2_bottom - 0.52, 4.35, p2_bottom)
     for x0, x1 in ((2.405, 2.6), (3.8, 3.995)):
-        d.rect(LI, x0, n2_top - 0.375, x1, p2_bottom + 0.21)
+        d.rect(LI, x0, n2_top - LATCH_N_W / 2, x1, p2_bottom + 0.21)
     d.pad(2.15, 0.3, ya2)
     d.pad(4.25, 0.3, yb2)
     d.track(yb2, 2.5, 4.25)
@@ -734,7 +754,7 @@ def senseamp():
     # inverter gates
     x_low = n2_bottom - 0.355
     for x in (1.91, 4.49):
-        d.li(x, n2_top - 0.375, x_low)
+        d.li(x, n2_top - LATCH_N_W / 2, x_low)
         d.mcon(x, x_low)
         d.rect(MET1, x - 0.16, x_low - 0.13, x + 0.16, x_low + 0.13)
         d.via(x, x_low)
@@ -763,9 +783,9 @@ def senseamp():
     # Mirror images on outn and outp, PMOS above NMOS on one poly line, the
     # gates contacted on the row below the latch. The well is tapped at both
     # sides of its supply line, which leaves the centre to the gates and drains.
-    inv_p = d.strip(2.6, x_low - 0.355, 0.84, ["s", ("outn", 0.15), "VDDP", ("outp", 0.15), "r"], None)
+    inv_p = d.strip(2.6, x_low - 0.355, INV_P_W, ["s", ("outn", 0.15), "VDDP", ("outp", 0.15), "r"], None)
     vddp_inv = inv_p["bottom"] - 0.46
-    inv_n = d.strip(2.6, vddp_inv - 0.725, 0.42, ["s", ("outn", 0.15), "VSS", ("outp", 0.15), "r"], None)
+    inv_n = d.strip(2.6, vddp_inv - 0.725, INV_N_W, ["s", ("outn", 0.15), "VSS", ("outp", 0.15), "r"], None)
     for gx, px in ((2.96, 2.86), (3.44, 3.54)):
         d.rect(POLY, gx - 0.075, inv_n["top"], gx + 0.075, x_low)
         d.pad(px, 0.15, x_low)
@@ -785,7 +805,7 @@ def senseamp():
 
     t_sn = inv_n["bottom"] - 0.35
     vss_low = t_sn - 0.46
-    inv_mid = inv_p["top"] - 0.42
+    inv_mid = inv_p["top"] - INV_P_W / 2
     d.li(2.745, inv_mid, t_sn)
     d.li(3.655, inv_mid, t_sn)
     d.track(t_sn, 2.745, 2.95)

@@ -514,7 +514,6 @@ def cell_currents(setup, folder, count=CELL_SAMPLES):
 def offset_deck(setup, count=OFFSET_SAMPLES):
     parts = [
         ".param MC_MM_SWITCH=1",
-        ".param split_cm=0.125",
         *[f".param diff{k}=0" for k in range(count)],
         "",
         "* ==== Shared controls ===========================================================",
@@ -530,12 +529,13 @@ def offset_deck(setup, count=OFFSET_SAMPLES):
         "",
         "* ==== Amplifiers, each with its own mismatch ====================================",
         "* Inputs and loads as in the offset search bench: 60 fF bitlines behind 1 kohm,",
-        "* the mux and the idle write driver on DL and DLB.",
+        "* the mux and the idle write driver on DL and DLB. Both bitlines start at the",
+        "* precharge level and the difference lowers one of them, as in a read.",
     ]
     for k in range(count):
         parts += [
-            f"VBL{k}  bl{k}_src  0 {{vdd - split_cm + diff{k} / 2000}}",
-            f"VBLB{k} blb{k}_src 0 {{vdd - split_cm - diff{k} / 2000}}",
+            f"VBL{k}  bl{k}_src  0 {{vdd - max(0, -diff{k}) / 1000}}",
+            f"VBLB{k} blb{k}_src 0 {{vdd - max(0, diff{k}) / 1000}}",
             f"RBL{k}  bl{k}_src  bl{k}  1k",
             f"RBLB{k} blb{k}_src blb{k} 1k",
             f"CBL{k}  bl{k}  0 60f",
@@ -593,15 +593,15 @@ def offsets(setup, folder, count=OFFSET_SAMPLES):
 
 # ==== Sense amplifier noise and decision time ==================================
 NOISE = """
-.param split_cm=0.125
 .param diff_mv=20
 
 * ==== Decision ================================================================
-* One amplifier fires on a 20 mV difference for its decision time.
+* One amplifier fires on a 20 mV difference for its decision time, DL at the
+* precharge level and DLB below it, as in a read.
 VVDD  vdd_node 0 {{vdd}}
 RVDDP vdd_node vddp 1
-VDL   dl_src  0 {{vdd - split_cm + diff_mv / 2000}}
-VDLB  dlb_src 0 {{vdd - split_cm - diff_mv / 2000}}
+VDL   dl_src  0 {{vdd}}
+VDLB  dlb_src 0 {{vdd - diff_mv / 1000}}
 RDL   dl_src  dl  1k
 RDLB  dlb_src dlb 1k
 CDL   dl  0 60f
@@ -622,8 +622,8 @@ XT dl dlb sae clamp qt vddp 0 senseamp
 .subckt sa_front DL DLB SAE x1 x2 VSS
 {front}
 .ends sa_front
-VNDL  ndl  0 {{vdd - split_cm}} ac 1
-VNDLB ndlb 0 {{vdd - split_cm}}
+VNDL  ndl  0 {{vdd}} ac 1
+VNDLB ndlb 0 {{vdd}}
 VNSAE nsae 0 {{vdd}}
 RNX1  vddp nx1 1k noisy=0
 RNX2  vddp nx2 1k noisy=0
@@ -678,10 +678,9 @@ def noise(setup, folder):
 
 # ==== Sense amplifier input floor ==============================================
 FLOOR = """
-.param split_cm=0.125
 .param diff_mv=20
 .param vhigh={{vdd}}
-.param vlow={{vdd - split_cm - diff_mv / 2000}}
+.param vlow={{vdd - diff_mv / 1000}}
 
 * ==== Amplifier ===============================================================
 * Inputs and loads as in the decision deck. The first run is the decision on
@@ -707,7 +706,7 @@ XT dl dlb sae clamp qt vddp 0 senseamp
 * DL winning, within the decision time of the first run.
 .csparam vhalf={{vdd/2}}
 .csparam vfull={{vdd}}
-.csparam vnear={{vdd - split_cm + diff_mv / 2000}}
+.csparam vnear={{vdd}}
 .control
 * Loop values go in the constant plot or in variables, because every run
 * opens a new plot that cannot see the vectors of the last one.

@@ -24,7 +24,7 @@ SOURCE_OHMS = 100                        # source impedance of every input
 # 6.4 um of line that crosses it (benches/slice_pins.sp, charge over swing at
 # tt, rise and fall averaged). SLICE_PREB_WIRE_FF is the line alone, for the
 # benches that hold the outside columns' precharge devices themselves.
-SLICE_PIN_FF = {"preb": 9.92, "cs": 6.67, "csb": 6.74, "wen": 6.02, "sae": 8.8, "clamp": 3.22}
+SLICE_PIN_FF = {"preb": 9.92, "cs": 6.67, "csb": 6.74, "wen": 6.02, "sae": 10.21, "clamp": 3.22}
 SLICE_PREB_WIRE_FF = 1.59
 LATCH_CLOCK_FF = {"lck": 1.5, "lckb": 1.5}
 LATCH_WIRE_FF = 1.0
