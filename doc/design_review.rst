@@ -11,7 +11,8 @@ Each finding below gives the failing case, its severity, the fix that the
 design carries and the test or run that covers it. A run named as recorded was
 made once outside CI, and its result is given in section 2. Cases L1 to L7 were
 met while the column slice and the header were drawn, in the runs that they
-name.
+name, and case L8 once the offset bench took its inputs from the precharge
+level.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -92,9 +93,10 @@ name.
    * - DR10
      - The offset target was below the input pair's own mismatch.
      - serious
-     - Input pair near 3 x 0.45 um, latch pair at least 1 x 0.3 um, set from
-       gm/ID tables.
-     - saoffset bench, 50 fixed-seed samples at tt.
+     - Input pair 4 x 0.45 um and latch NMOS 3 x 0.3 um a side (case L8),
+       set from gm/ID tables.
+     - saoffset bench, 50 fixed-seed samples at every corner, inputs from
+       the precharge level.
    * - DR11
      - The whole-circuit benches can exceed the CI time.
      - serious
@@ -236,7 +238,7 @@ name.
        that it takes to decide a 150 mV split there. The bank still read
        right, because its splits at that cycle are above 1.2 V.
      - serious
-     - The latch is drawn compact (24.3 um tall, 1.41 times its schematic),
+     - The latch is drawn compact (27.5 um tall, 1.30 times its schematic),
        and the chain's long devices are 0.5 um for 0.69 um, which gives a
        1.0 ns pulse at ss_cold with splits above 950 mV.
      - Own rows column_sae_pulse (at least 0.95 ns at tCYC, every corner)
@@ -287,10 +289,15 @@ name.
        for its common centroid, and the kit's mismatch term grows as a
        finger narrows.
      - minor
-     - None in this drawing. The specification's row is met with 3.3 mV to
-       spare at tt.
+     - The latch NMOS fingers are 1.5 um since case L8.
      - sa_offset_sigma in CI; the offset at every corner, extracted and
        schematic (section 2).
+   * - L8
+     - With the inputs at VDDP, as in a read, the offset sigma was 17.5 mV
+       at ff_hot.
+     - minor
+     - Latch NMOS fingers 1.5 um, input pair 2 x 2 um a side, tail 1.2 um.
+     - sa_offset_sigma at every corner in CI.
 
 2. Recorded runs
 ================
@@ -431,7 +438,7 @@ and the corner it used.
      - Before, 15.6 mV at tt extracted. After, offset sigma extracted
        against schematic: tt 11.7 against 9.68 mV, ss_cold 8.96 against
        7.59, ff_hot 14.3 against 11.9, sf_cold 9.29 against 8.30, fs_hot
-       10.7 against 9.20. CI holds tt (sa_offset_sigma, 15 mV). The
+       10.7 against 9.20. CI then held tt alone (sa_offset_sigma, 15 mV). The
        extraction adds 15 to 20%, and every corner but ss_cold and sf_cold is
        above the 10 mV aim of the plan (case L7).
    * - L2
@@ -848,4 +855,69 @@ figures are given in the table below.
    * - Limit
      - at most 1.3
      - at least 50
+     - at least 50
+
+The sense amplifier was then resized and drawn again (case L8), and each slice
+loads SAE with 10.21 fF in place of 8.8 fF. Its own benches and the offset
+bench with 50 samples, from the precharge level, and the decode bench were run
+at every crossing with ``signoff sim benches/crossings.toml sa_decision
+sa_sysoffset saoffset decode --samples 50`` (commit 51dab7e's netlists). Every
+row was met, and the figures are given in the table below. The decode figures
+are those of the table above to 0.1 ps. The run was stopped once the nominal
+decode runs had ended, while it ran the decode bench with mismatch at
+ss_cold_high, which no row reads.
+
+.. list-table:: Sense amplifier at the crossings after its resize
+   :header-rows: 1
+   :widths: 22 14 14 14 14
+
+   * - Crossing
+     - decision on 20 mV, ns
+     - systematic offset, mV
+     - offset sigma, mV (50)
+     - precharge on margin, ps
+   * - ss_cold_high
+     - 0.750
+     - 0.81
+     - 7.78
+     - 144.5
+   * - ff_hot_low_1v62
+     - 0.548
+     - 0.46
+     - 9.77
+     - 114.7
+   * - ss_cold_low
+     - 0.751
+     - 0.81
+     - 7.77
+     - 173.7
+   * - ff_hot_high_1v98
+     - 0.404
+     - 0.30
+     - 10.69
+     - 54.8
+   * - ss_cold_vdda_low
+     - 0.468
+     - 0.67
+     - 8.87
+     - 101.1
+   * - ff_hot_vdda_low
+     - 0.404
+     - 0.30
+     - 10.68
+     - 68.4
+   * - ss_cold_vdda_high
+     - 0.750
+     - 0.81
+     - 7.78
+     - 159.2
+   * - ff_hot_vdda_high
+     - 0.547
+     - 0.46
+     - 9.77
+     - 102.2
+   * - Limit
+     - at most 0.95
+     - within 2
+     - at most 15
      - at least 50

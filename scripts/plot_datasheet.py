@@ -22,7 +22,7 @@ CONFIGS = ("signoff/sram128x32.limits.toml", "signoff/sram128x32.toml")
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 LOGS = ("run.log", "command.log", "post.log")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-EXTRACTED = "extracted core (predec2to4 and rowdrv8 extracted, other blocks schematic)"
+EXTRACTED = "the seven drawn cells extracted, latches, clkgen and senstim schematic"
 WAVES = ("v(clk)", "v(clamp)", "v(iso)", "v(vddp)", "v(ready)", "v(sae)")
 
 

@@ -45,19 +45,19 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it, from the CI run of commit 009c66b (`.ci/run` on a clean clone with an empty HOME and 8 cores, `signoff run signoff/sram128x32.toml`). The seven drawn cells (predec2to4, rowdrv8, precharge, colmux2, wdrv, senseamp and header) are simulated from their extraction in every bench that holds them, and the latches, clkgen, senstim and the sequencer are schematic. The column "Drawn cells held" names the drawn cells that each row's bench holds, all simulated from their extraction, where "decoder" means predec2to4 and rowdrv8. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, the model's agreement and the own rows; ff_hot for pd_leakage; tt for sa_offset_sigma, pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (build/signoff/sram128x32/spec/table.md) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
+The table below gives the worst figure of every row over the corners at which CI runs it. The figures come from the bank run of commit 51dab7e, `signoff sim signoff/sram128x32.toml decode race pattern wake leak saoffset power column cellmargin model model_decode`, which runs every bench of the bank at the corners, cycle times and samples of its rows, as `signoff run` does. The sequencer rows come from the CI run of commit 009c66b, since the RTL and the flow have not changed. The seven drawn cells (predec2to4, rowdrv8, precharge, colmux2, wdrv, senseamp and header) are simulated from their extraction in every bench that holds them, and the latches, clkgen, senstim and the sequencer are schematic. The column "Drawn cells held" names the drawn cells that each row's bench holds, all simulated from their extraction, where "decoder" means predec2to4 and rowdrv8. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, sa_offset_sigma, the model's agreement and the own rows; ff_hot for pd_leakage; tt for pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (spec/table.md in the run's folder) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
 
 | Row | Limit | Worst value | Corner | Drawn cells held | Bench |
 |---|---|---|---|---|---|
 | wl_delay | at most 1.3 ns | 0.500 ns | ss_cold | extracted decoder, precharge, header | decode |
 | pattern_100m | 0 errors | 0 | every corner | all seven extracted | pattern |
 | pattern_tt | 0 errors | 0 | tt | all seven extracted | pattern |
-| bitline_split | at least 150 mV | 985 mV | fs_hot | all seven extracted | pattern |
+| bitline_split | at least 150 mV | 973 mV | fs_hot | all seven extracted | pattern |
 | wake_first_access | 0 errors | 0 | every corner | all seven extracted | wake |
 | wake_wl_quiet | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
 | pd_leakage | at most 5 uA | 0.044 uA | ff_hot | all seven extracted | leak |
-| sa_offset_sigma | at most 15 mV | 11.66 mV (50 samples) | tt | extracted colmux2, wdrv, senseamp | saoffset |
-| power_100m | at most 4.0 mW | 2.66 mW | tt | all seven extracted | power |
+| sa_offset_sigma | at most 15 mV | 10.68 mV (50 samples) | ff_hot | extracted colmux2, wdrv, senseamp | saoffset |
+| power_100m | at most 4.0 mW | 2.74 mW | tt | all seven extracted | power |
 | pattern_150m_slow (stretch) | 0 errors | 0 | ss_cold | all seven extracted | pattern |
 | model_decode_agreement | at most 10% | 3.94% | sf_cold | model against the extracted cells | model |
 | model_pfail_100m_slow (stretch) | log10 at most -9 | -23.7 | ss_cold | model | model |
@@ -70,10 +70,10 @@ The table below gives the worst figure of every row over the corners at which CI
 | precharge_on_margin (own) | at least 50 ps | 68.5 ps | ff_hot | extracted decoder, precharge, header | decode |
 | precharge_race_margin (own) | at least 50 ps | 99.2 ps | ff_hot | extracted decoder, precharge, header | race |
 | model_decode_row63 (own) | at most 10% | 3.84% | sf_cold | model against the extracted decoder | model_decode |
-| column_split (own) | at least 150 mV | 960 mV | fs_hot | all seven extracted | column |
+| column_split (own) | at least 150 mV | 961 mV | fs_hot | all seven extracted | column |
 | column_min_cycle (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | column |
-| column_min_cycle_split (own), at tCYC | at least 150 mV | 956 mV | fs_hot | all seven extracted | column |
-| column_sae_pulse (own), at tCYC | at least 0.95 ns | 1.008 ns | ss_cold | all seven extracted | column |
+| column_min_cycle_split (own), at tCYC | at least 150 mV | 955 mV | fs_hot | all seven extracted | column |
+| column_sae_pulse (own), at tCYC | at least 0.95 ns | 0.988 ns | ss_cold | all seven extracted | column |
 | column_idle_wl (own), at tCYC | at most 0.2 V | 0.92 mV | ff_hot | all seven extracted | column |
 | cell_read_flips (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
 | cell_write_fails (own) | 0 a sample | 0 (50 samples) | every corner | extracted column leaves and rowdrv8 | cellmargin |
@@ -81,8 +81,11 @@ The table below gives the worst figure of every row over the corners at which CI
 | wake_inrush (own) | at most 20 mA | 10.6 mA | tt | all seven extracted | wake |
 | wake_min_cycle_access (own), at tCYC | 0 errors | 0 | every corner | all seven extracted | wake |
 | wake_min_cycle_wl_quiet (own), at tCYC | at most 0.2 V | 0.043 V | ff_hot | all seven extracted | wake |
+| sa_offset_read_level (own) | at most 15 mV | 10.68 mV (50 samples) | ff_hot | extracted colmux2, wdrv, senseamp | saoffset |
 
-The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the same CI run. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the decoder was drawn and not since, at the bench's former 10 ns period, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance, and with the former sense chain and slice loads. The bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps against 10 ns.
+The offset bench starts both bitlines at VDDP and lowers one of them by the applied difference, as a read presents its split. Its offset sigma over seeds 1 to 50, from the same run with colmux2, wdrv and senseamp extracted, is 9.31 mV at tt, 7.78 mV at ss_cold, 10.68 mV at ff_hot, 7.86 mV at sf_cold and 9.42 mV at fs_hot.
+
+The decode bench gives the figures of the decoder at every corner in the table below. The extracted figures come from the same bank run, and are the same as in the CI run of commit 009c66b to 0.1 ps. The schematic figures come from `signoff sim signoff/sram128x32.toml decode --corner C --schematic`, run once while the decoder was drawn and not since, at the bench's former 10 ns period, on a copy whose rowdec was written with `scripts/gen_rowdec.py --schematic`, so that the predecode lines keep their estimated capacitance, and with the former sense chain and slice loads. The bench now runs at a 5 ns period, which moves no figure by more than 0.5 ps against 10 ns.
 
 | Corner | t_clk_wl_ns, extracted | t_clk_wl_ns, schematic | precharge off margin, extracted | precharge off margin, schematic | precharge on margin, extracted |
 |---|---|---|---|---|---|
@@ -92,11 +95,11 @@ The decode bench gives the figures of the decoder at every corner in the table b
 | sf_cold | 0.449 ns | 0.382 ns | 167.2 ps | 106.9 ps | 105.9 ps |
 | fs_hot | 0.443 ns | 0.382 ns | 166.9 ps | 112.1 ps | 161.4 ps |
 
-Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. The sense chain's long devices are 0.5 um, which puts sense enable 0.57 to 1.08 ns behind the far-end wordline and leaves the drawn sense amplifier a pulse of at least 1.008 ns at the minimum cycle (column_sae_pulse). The precharge on margin is 68.5 ps at ff_hot and 54.8 ps at the crossing ff_hot_high_1v98, down from 93.7 ps with the former chain (doc/design_review.rst, case L4). Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
+Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn cells (205 fF in a rowdrv8, 142 fF in a predecoder), and the wordline delay keeps a wide margin to its limit. The split is far above the 250 mV aim because the wordline stays high for the whole first half of the cycle, so the bitlines are nearly discharged when sense enable fires. The sense chain's long devices are 0.5 um, which puts sense enable 0.59 to 1.13 ns behind the far-end wordline and leaves the drawn sense amplifier a pulse of at least 0.988 ns at the minimum cycle (column_sae_pulse), against its 0.750 ns decision on 20 mV at ss_cold. The precharge on margin is 68.5 ps at ff_hot and 54.8 ps at the crossing ff_hot_high_1v98, down from 93.7 ps with the former chain (doc/design_review.rst, case L4). Each block's shortest bench was also run at the crossings of the specification's ranges, and every block met every row there (doc/design_review.rst, section 3).
 
-The minimum cycle is stated at 3.75 ns. `make timing`, run whole once on the netlists of commit 009c66b with every drawn cell extracted, found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
+The minimum cycle is stated at 3.75 ns. `make timing`, run whole once on the netlists of commit 51dab7e with every drawn cell extracted, found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
 
-The CI run took 3,431 s of wall time on 8 cores, with the parts given in the table below, within the 3,600 s that CI is held to with the drawn slice. `make timing` ran beside it on the same machine, three ngspice runs at a time, so signoff found memory for six jobs and not seven, and every part ran slower than it would alone. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
+The CI run of commit 009c66b took 3,431 s of wall time on 8 cores, with the parts given in the table below. `make timing` ran beside it on the same machine, three ngspice runs at a time, so signoff found memory for six jobs and not seven, and every part ran slower than it would alone. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
 
 | Part | Wall time |
 |---|---|
@@ -111,15 +114,15 @@ The CI run took 3,431 s of wall time on 8 cores, with the parts given in the tab
 | tests (`make test`, 305 passed) | 16 s |
 | whole of `.ci/run` | 3,431 s |
 
-Two CI runs of the same drawn cells came before it, each alone on the machine with seven jobs: commit bb31f57 in 2,443 s and commit 98b4b90 in 2,557 s. Both failed the model bench, whose noise deck first looked for the sense amplifier's devices by their schematic names and then ended its window before the drawn amplifier had decided at fs_hot. Every other row passed in both (doc/design_notes.md, section 6).
+Two CI runs of the same drawn cells came before it, each alone on the machine with seven jobs: commit bb31f57 in 2,443 s and commit 98b4b90 in 2,557 s. Both failed the model bench, whose noise deck first looked for the sense amplifier's devices by their schematic names and then ended its window before the drawn amplifier had decided at fs_hot. Every other row passed in both (doc/design_notes.md, section 6). CI is held to 45 minutes (2,700 s) on 8 cores. Since those runs the offset bench runs at every corner and not at tt alone, four more sets of 50 samples. The five corners took 590 s of CPU and 82 s of wall time together in `signoff sim signoff/sram128x32.toml saoffset -j 8` (extracted cells, before the sense amplifier's resize).
 
-Five planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the CI run of commit 009c66b.
+Five planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the CI run of commit 009c66b, except the sense amplifier's, which comes from `signoff run signoff/senseamp.toml` on commit 51dab7e.
 
 | Fault | Slip | Must fail | Outcome |
 |---|---|---|---|
 | tests/faults/decode_precharge_from_en.patch | the precharge NOR takes EN in place of the CLK pin | precharge_race_margin | caught, 25.3 ps at ff_hot and 40.2 ps at tt (77.0, 56.1 and 64.9 ps at ss_cold, sf_cold and fs_hot) |
 | tests/faults/layout_wrong_predecode.patch | rowdrv8 taps the PB lines as if they interleaved like the PA lines | LVS of rowdrv8 | caught (signoff/rowdrv8.toml) |
-| tests/faults/layout_sa_outn_stub.patch | the sense amplifier's outn track runs on into a metal1 plate that outp does not get, which LVS passes | sa_systematic_offset | caught at every corner, 3.31 mV (ss_cold) to 10.00 mV (ff_hot) against 2 mV (signoff/senseamp.toml) |
+| tests/faults/layout_sa_outn_stub.patch | the sense amplifier's outn track runs on into a metal1 plate that outp does not get, which LVS passes | sa_systematic_offset | caught at every corner, 6.92 mV (ss_cold) to 13.57 mV (ff_hot) against 2 mV (signoff/senseamp.toml) |
 | tests/faults/model_en_driver_length.patch | the EN driver PMOS in clkgen typed at l=0.5 for 0.15, which the model, reading widths, does not see | model_decode_row63 | caught, 31.1% (ff_hot) to 37.4% (sf_cold) at every corner |
 | tests/faults/seq_clamp_early.patch | CLAMP decoded without the ramping state, so it falls at the release edge | seq_bench | caught, 1270 failures |
 
@@ -179,13 +182,13 @@ Magic's extraction lists every finger as its own device, and ngspice builds the 
 
 The rowdrv8 rows are 2.4 um high and mirrored in pairs, so that neighbours share their rails and wells, and every row is drawn identically. The predecoder uses the same row drawing at 4.8 um a line. In rowdec the segments of predecode line that run through a drawn rowdrv8 input bus keep their estimated resistance and lose their estimated capacitance, which the extraction carries.
 
-The column slice is 6.4 um wide, the pitch of two bit-cell columns, and its leaves stack from the array edge: two precharge cells of 3.2 um side by side, colmux2, wdrv and senseamp. BL and BLB enter at the top on metal2 on the 3.2 um column grid, DL and DLB run down between the leaves on metal2 at 1.6 and 4.8 um, and the supplies and control lines cross each leaf on metal1 from edge to edge, so that slices side by side join them. DT and DC belong to one bit and stop short of the sides. colslice stays a netlist that includes the four leaves. The sense amplifier is mirror-symmetric about the slice centre. Its input pair is interdigitated in one row with a dummy at each end, and its latch is four rows (NMOS, PMOS, PMOS, NMOS), each NMOS and PMOS finger on one poly line, so that each latch pair is common-centroid over two rows. DL and DLB reach the pair on metal2 of equal length between ground lines, and where two partner nets must cross, each gets one track of each kind. Its NMOS latch dummies are ground islands of their own, because a dummy on x1 or x2 diffusion is extracted with unequal junctions on the two sides.
+The column slice is 6.4 um wide, the pitch of two bit-cell columns, and 40.5 um tall. Its leaves stack from the array edge: two precharge cells of 3.2 um side by side, colmux2, wdrv and senseamp. BL and BLB enter at the top on metal2 on the 3.2 um column grid, DL and DLB run down between the leaves on metal2 at 1.6 and 4.8 um, and the supplies and control lines cross each leaf on metal1 from edge to edge, so that slices side by side join them. DT and DC belong to one bit and stop short of the sides. colslice stays a netlist that includes the four leaves. The sense amplifier is mirror-symmetric about the slice centre. Its input pair is interdigitated in one row with a dummy at each end, and its latch is four rows (NMOS, PMOS, PMOS, NMOS), each NMOS and PMOS finger on one poly line, so that each latch pair is common-centroid over two rows. DL and DLB reach the pair on metal2 of equal length between ground lines, and where two partner nets must cross, each gets one track of each kind. SAE reaches the lower latch half on a metal3 trunk down the centre line, which crosses each outp and outn track alike and is shielded by metal2 ground where x1 and x2 cross. Its NMOS latch dummies are ground islands of their own, because a dummy on x1 or x2 diffusion is extracted with unequal junctions on the two sides.
 
 The header is one diffusion of 224 HVT fingers of 5 um at a 0.87 um gate pitch, 202.7 um long, with its four gate drivers at one end. The 24 fingers of the small section are spread evenly among the 200 of the main section, one in every nine or ten, so that the in-rush at release spreads along the rail. VDDP and VDD run the length of the strip on metal2 and metal3, 2.2 and 4.8 um wide.
 
 The lines between blocks and the wordlines and bitlines of the array stay estimates. The slices outside a bench load each control line with the extracted load of one drawn slice (benches/slice_pins.sp, charge over swing at tt), which includes the 6.4 um of line that crosses it.
 
-The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` in the CI run of commit 009c66b (extracted, merged fingers). The wiring capacitance is the sum of the capacitors of that run's extraction.
+The figures of the drawn cells are given in the table below, from `signoff run signoff/CELL.toml` (extracted, merged fingers), for the sense amplifier on commit 51dab7e and for the other cells in the CI run of commit 009c66b, which they have not changed since. The wiring capacitance is the sum of the capacitors of that run's extraction.
 
 | Cell | Size | Area | Wiring capacitance | Own row | Worst figure |
 |---|---|---|---|---|---|
@@ -194,18 +197,18 @@ The figures of the drawn cells are given in the table below, from `signoff run s
 | precharge | 3.20 x 4.05 um | 13.0 um2 | 3.9 fF | bitline_restore, at most 1.67 ns | 0.786 ns, sf_cold |
 | colmux2 | 6.40 x 5.30 um | 33.9 um2 | 11.1 fF | read_split_passed, at least 60% | 64.1 %, sf_cold |
 | wdrv | 6.40 x 3.65 um | 23.4 um2 | 6.8 fF | write_pull_down, at most 0.68 ns | 0.603 ns, fs_hot |
-| senseamp | 6.40 x 24.26 um | 155.2 um2 | 40.0 fF | sa_decision_time, at most 0.95 ns; sa_systematic_offset, within 2 mV | 0.886 ns, fs_hot; +0.25 mV, fs_hot |
+| senseamp | 6.40 x 27.52 um | 176.1 um2 | 43.4 fF | sa_decision_time, at most 0.95 ns; sa_systematic_offset, within 2 mV | 0.750 ns, ss_cold; +0.81 mV, ss_cold |
 | header | 202.71 x 10.37 um | 2102.1 um2 | 621.8 fF | header_on_resistance, at most 8 ohm; header_off_current, at most 0.05 uA, ff_hot and fs_hot | 5.94 ohm, ff_hot; 0.0291 uA, ff_hot |
 
-The own rows are given at every corner in the table below, from the same runs. Every configuration ended SIGNOFF PASS, the planted layout fault of rowdrv8 was caught by LVS and that of the sense amplifier by sa_systematic_offset.
+The own rows are given at every corner in the table below, from the same runs. The sense amplifier's two rows take their inputs from the precharge level, DL at VDD and DLB lowered. Every configuration ended SIGNOFF PASS, the planted layout fault of rowdrv8 was caught by LVS and that of the sense amplifier by sa_systematic_offset.
 
 | Corner | pc_to_wordline | en_to_line | bitline_restore | read_split_passed | write_pull_down | sa_decision_time | sa_systematic_offset | header_on_resistance | header_off_current |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.134 ns | 0.103 ns | 0.517 ns | 75.4 % | 0.402 ns | 0.644 ns | +0.05 mV | 3.50 ohm | not run |
-| ss_cold | 0.181 ns | 0.136 ns | 0.766 ns | 74.9 % | 0.476 ns | 0.874 ns | +0.22 mV | 4.62 ohm | not run |
-| ff_hot | 0.108 ns | 0.087 ns | 0.411 ns | 74.7 % | 0.360 ns | 0.514 ns | -0.10 mV | 5.94 ohm | 0.0291 uA |
-| sf_cold | 0.158 ns | 0.123 ns | 0.786 ns | 64.1 % | 0.370 ns | 0.707 ns | +0.06 mV | 4.66 ohm | not run |
-| fs_hot | 0.173 ns | 0.125 ns | 0.509 ns | 84.3 % | 0.603 ns | 0.886 ns | +0.25 mV | 3.81 ohm | 0.0227 uA |
+| tt | 0.134 ns | 0.103 ns | 0.517 ns | 75.4 % | 0.402 ns | 0.518 ns | +0.60 mV | 3.50 ohm | not run |
+| ss_cold | 0.181 ns | 0.136 ns | 0.766 ns | 74.9 % | 0.476 ns | 0.750 ns | +0.81 mV | 4.62 ohm | not run |
+| ff_hot | 0.108 ns | 0.087 ns | 0.411 ns | 74.7 % | 0.360 ns | 0.404 ns | +0.30 mV | 5.94 ohm | 0.0291 uA |
+| sf_cold | 0.158 ns | 0.123 ns | 0.786 ns | 64.1 % | 0.370 ns | 0.637 ns | +0.69 mV | 4.66 ohm | not run |
+| fs_hot | 0.173 ns | 0.125 ns | 0.509 ns | 84.3 % | 0.603 ns | 0.686 ns | +0.62 mV | 3.81 ohm | 0.0227 uA |
 
 ![rowdrv8](doc/rowdrv8_layout.png)
 ![predec2to4](doc/predec2to4_layout.png)

@@ -5,7 +5,7 @@ Each note records a design failure met while building the circuit, with its caus
 ## 1. Sense amplifier and column
 
 1. **Systematic offset of 22 mV (tt, saoffset).** The first SR latch was a NAND pair taken straight off the StrongARM outputs. In its held state one NAND input device had a floating source, so outp and outn saw unequal loads. Equal inverters now buffer both outputs ahead of a NOR latch, and the nominal offset is 0.03 mV.
-2. **Offset sigma of 9.6 to 9.9 mV with a 1.0 x 0.3 um NMOS latch pair (tt, 50 samples).** This was within the limit but too close to the 10 mV aim. The pair was widened to 1.5 x 0.3 um, which gave 7.3 mV, and 8.5 mV once the tail was widened for speed.
+2. **Offset sigma of 9.6 to 9.9 mV with a 1.0 x 0.3 um NMOS latch pair (tt, 50 samples).** This was within the limit but too close to the 10 mV aim. The pair was widened to 1.5 x 0.3 um, which gave 7.3 mV, and 8.5 mV once the tail was widened for speed. That bench centred its inputs 125 mV below VDD, and the latch has since been resized for inputs at the precharge level (section 6, note 10).
 3. **Q valid 0.41 ns after sense enable (tt).** Q came from a NOR3 with three PMOS in series. CLAMP was moved to the other latch node, Q is driven through an inverter, and the NOR2 pull-up and the tail were widened (2.0 um and 0.6 x 0.15 um). Q is now valid 0.31 to 0.36 ns after sense enable.
 4. **Precharge released as late as the far-end wordline reached 10% (tt, slice bench).** PREB reached 1.3 V 0.38 ns after CLK. A larger NOR2 and final driver (32 um PMOS) bring this to 0.335 ns. The margin against the near-end wordline is thin and is measured in the whole-circuit benches.
 
@@ -62,12 +62,14 @@ Each note records a design failure met while building the circuit, with its caus
 
 ## 6. Drawn column slice and header
 
-1. **Offset sigma of 15.6 mV on the extracted sense amplifier against 9.7 mV on its schematic (tt, saoffset, 50 samples).** The extraction writes the parallel fingers of a pair as one instance with m = 2, and ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count. Both copies therefore took the draw of one narrow finger. scripts/merge_fingers.py now sets mult = m on every merged device, which scales the shared draw to the whole width. The first drawing then gave 11.0 mV, and the final one gives 11.7 mV at tt (9.68 mV on its schematic).
+1. **Offset sigma of 15.6 mV on the extracted sense amplifier against 9.7 mV on its schematic (tt, saoffset, 50 samples).** The extraction writes the parallel fingers of a pair as one instance with m = 2, and ngspice's m does not reach the kit's own multiplier mult, which is the only place the kit's mismatch term sees the device count. Both copies therefore took the draw of one narrow finger. scripts/merge_fingers.py now sets mult = m on every merged device, which scales the shared draw to the whole width. The first drawing then gave 11.0 mV, and the drawing of that time 11.7 mV at tt (9.68 mV on its schematic).
 2. **Operating point lost on the extracted precharge (every corner, precharge bench).** The precharge cell has only PMOS in an n-well and no ground port, so Magic left its substrate node on capacitors alone, and ngspice fell back to a transient start. merge_fingers.py ties such a node, touched by no device and no port, to ground (0), since the substrate is the chip's ground.
-3. **Drawn sense amplifier 1.65 times slower than its schematic (every corner, sa_decision, 20 mV split).** The first drawing was 35.3 um tall with routing rows between the device rows, and carried about 8 fF of wire on each of outn and outp and 5 fF on each of x1 and x2 (0.752 ns at tt against 0.459 ns). The latch is now four rows, NMOS, PMOS, PMOS, NMOS, with each NMOS and PMOS finger on one poly line, and the SR input inverters sit directly under it. The cell is 24.3 um tall and 1.41 times its schematic. Removing every wiring capacitor from the extraction leaves 1.05 times, so most of the rest is the coupling between partner lines and the SR latch's small inverters driving its NOR gates.
+3. **Drawn sense amplifier 1.65 times slower than its schematic (every corner, sa_decision, 20 mV split).** The first drawing was 35.3 um tall with routing rows between the device rows, and carried about 8 fF of wire on each of outn and outp and 5 fF on each of x1 and x2 (0.752 ns at tt against 0.459 ns). The latch is now four rows, NMOS, PMOS, PMOS, NMOS, with each NMOS and PMOS finger on one poly line, and the SR input inverters sit directly under it. The cell was then 24.3 um tall and 1.41 times its schematic (27.5 um and 1.30 times since note 10). Removing every wiring capacitor from the extraction leaves 1.05 times, so most of the rest is the coupling between partner lines and the SR latch's small inverters driving its NOR gates.
 4. **Sense-enable pulse of 0.60 ns at the minimum cycle (ss_cold, column bench at 3.75 ns).** With the drawn amplifier's load on SAE (8.8 fF a slice against 4.0 fF estimated) and the chain's rising delay set for the schematic, SAE rose 1.48 ns after the far-end wordline and stayed high only 0.60 ns before EN fell, less than the 0.75 ns that the drawn amplifier takes to decide a 150 mV split at ss_cold. The long devices of the sense chain are now 0.5 um for 0.69 um, which puts SAE 1.08 ns behind the wordline and gives a 1.01 ns pulse. The split at sense enable stays above 950 mV at every corner. Two rows now hold the pair: column_sae_pulse (at least 0.95 ns at tCYC) and the amplifier's own sa_decision_time (at most 0.95 ns on a 20 mV split).
 5. **Systematic offset of 2.6 mV from the latch dummies (tt, sa_sysoffset).** NMOS latch dummies that shared the x1 or x2 diffusion were extracted with unequal junction areas on the two sides. They are now ground islands of their own.
 6. **Systematic offset of -3 to -4.5 mV from SAE and tail coupling (every corner, sa_sysoffset).** SAE and the tail ran closer to one data line than to the other. DL and DLB now run between two ground lines each.
 7. **Offset search biased by 5 mV on the schematic (ss_cold, first sa_sysoffset).** The first bench read Q at the end of a fixed window, and near the offset the latch had not resolved in time. The bench reads the sign of outp - outn, as saoffset does.
 8. **Write driver slower than its stated 0.5 ns (fs_hot, wdrv_write).** The 2 um stacks take 0.587 ns on the schematic and 0.600 ns extracted to pull 65 fF through the mux to 10% of VDDP. The comment now states 0.6 ns, and the own row holds 0.68 ns, a third of the write window of a 150 MHz cycle less the 1.3 ns wordline limit.
 9. **Per-bit data lines drawn across the whole slice (wdrv layout).** DT and DC first ran from edge to edge like the shared control lines, which would join them to the next slice's. They now stop 0.4 um short of both sides.
+10. **Offset sigma of 17.48 mV at ff_hot with the inputs at the precharge level (saoffset, 50 samples, extracted).** The offset bench had centred its inputs 125 mV below VDD, half the split that the plan aimed at, and CI ran it at tt alone. A read leaves both bitlines at VDDP and lowers one, and there the same bench gave 14.88 mV at tt, 12.12 at ss_cold, 17.48 at ff_hot, 12.16 at sf_cold and 14.40 at fs_hot. With both inputs at VDDP the input pair starts integration at about 60 uA/um, and a 10 mV gate step on one latch NMOS finger moved the offset by 4.9 mV at tt and 5.5 mV at ff_hot (schematic), more than the same step on an input finger (4.6 mV at tt). The kit's Vt mismatch of a 0.75 x 0.3 um finger is 1.9 times its area law, so the latch NMOS held 87% of the offset variance. Three schematic attempts followed (seeds 1 to 50, the bench's own loads). Latch NMOS fingers of 1.5 um alone gave 9.9 mV at ff_hot but slowed the 20 mV decision from 0.648 to 0.703 ns at fs_hot and from 0.643 to 0.739 ns at ss_cold, beyond what the drawn cell could hold within 0.95 ns, and were left out. A 1.2 um tail and SR input inverters of twice minimum added to them gave 9.9 mV and 0.583 ns. With the input pair at two 2 um fingers a side as well, the schematic gives 8.00 to 8.96 mV and 0.570 ns at ss_cold, which was taken. Drawn, the cell is 27.5 um tall and 1.30 times its schematic in decision time, and gives 9.31 mV at tt and 10.68 mV at ff_hot. Each slice now loads SAE with 10.21 fF (8.8 before), and the sense-enable pulse at tCYC fell from 1.008 to 0.988 ns at ss_cold.
+11. **Systematic offset of -2.6 mV after the resize (ff_hot, sa_sysoffset).** The wider devices made the latch more sensitive to the wiring around it. SAE's metal3 trunk and the reset gates' poly crossed the outp track of the lower latch half but not its outn track, 0.026 fF more SAE on outp, which alone gave -4.4 mV at tt when every other pair of capacitors was made equal in the extraction. The trunk also passed over x2's metal1 jog where x1 and x2 cross, and not over x1's li, worth -0.9 mV. Both the trunk and the reset gates now run on past the lower outn track as dead ends, and metal2 ground shields the crossing from the trunk. The offset is +0.30 to +0.81 mV, from the remaining asymmetry of the x1 and x2 crossing.

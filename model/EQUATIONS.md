@@ -57,7 +57,7 @@ $$V_{res} = V_{hi,full} - V_{hi}(t_{pre}),$$
 
 with $V_{hi,full}$ the level of the longest window. The bitline deck still gives $\tau_{pre}$ (tau_restore_ps), from the shortfall of the bitline at PREB at 50% and 0.2 ns later, but the model no longer uses it, because a line restored from 0 V rises at nearly constant current and not as one time constant.
 
-The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference near VDDP, found by bisection in twelve steps. It is reported, and the rules above take $t_{decide}(V_{hi})$ in its place.
+The input floor $V_{floor}$ is the lowest DL level, with DLB at 0 V, at which the amplifier's outputs are half a supply apart within its decision time on a 20 mV difference, DL at VDDP and DLB below it, found by bisection in twelve steps. It is reported, and the rules above take $t_{decide}(V_{hi})$ in its place.
 
 ## 4. Inputs in a short low phase
 
@@ -77,7 +77,7 @@ A read that clears the cliffs above fails when the split, less the residue and t
 
 $$V_m = V_{split} - V_{res} - |\mu_{os}|, \qquad \sigma = \sqrt{\sigma_{split}^2 + \sigma_{os}^2 + \sigma_n^2}, \qquad P_{fail} = \Phi\!\left( -\frac{V_m}{\sigma} \right).$$
 
-The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration, integrated from 1 kHz to $1 / (2 t_{decide})$, with $t_{decide}$ the decision time on 20 mV.
+The logarithm is evaluated as $\log \Phi$ directly, so that deep tails do not underflow. The offset sigma comes from 20 amplifiers with their own mismatch, each searched by bisection as in the offset bench, with both bitlines from VDDP and the difference lowering one of them. ngspice has no periodic noise analysis, so $\sigma_n$ is an estimate: the input-referred noise of the amplifier's tail and input pair, biased as at the start of integration with both inputs at VDDP, integrated from 1 kHz to $1 / (2 t_{decide})$, with $t_{decide}$ the decision time on 20 mV.
 
 The minimum cycle at 50% duty is found by bisection from 2 to 10 ns with the timing sweep's rule for the column bench, which takes four rules together: CE reaches G ($t_{low} \ge t_{CE\text{-}G}$), the old address lets go of its predecoder in time, SAE lasts for the decision on the restored level ($t_{high} \ge t_{high,min}(V_{hi})$), and $V_{split} - V_{res}$ is at least 150 mV. Each rule's own minimum is printed too, searched from 0.1 to 10 ns, and the model bench names the rule that sets the minimum in its log.
 
