@@ -25,7 +25,7 @@ XM2a x2   DLB  tail VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.45 ad=0.57 as=0.28 pd
 XM2b x2   DLB  tail VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.45 ad=0.57 as=0.28 pd=4.57 ps=2.28
 
 * latch pair, NMOS fingers of 1.5 um, because the kit's Vt mismatch of a 0.75 um
-* finger at L = 0.3 um is 1.8 times its area law; each device is two fingers,
+* finger at L = 0.3 um is 1.9 times its area law; each device is two fingers,
 * NMOS and PMOS of a finger on one poly line, so that both pairs are
 * common-centroid over the same two columns
 XM3a outn outp x1   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
