@@ -71,5 +71,5 @@ Each note records a design failure met while building the circuit, with its caus
 7. **Offset search biased by 5 mV on the schematic (ss_cold, first sa_sysoffset).** The first bench read Q at the end of a fixed window, and near the offset the latch had not resolved in time. The bench reads the sign of outp - outn, as saoffset does.
 8. **Write driver slower than its stated 0.5 ns (fs_hot, wdrv_write).** The 2 um stacks take 0.587 ns on the schematic and 0.600 ns extracted to pull 65 fF through the mux to 10% of VDDP. The comment now states 0.6 ns, and the own row holds 0.68 ns, a third of the write window of a 150 MHz cycle less the 1.3 ns wordline limit.
 9. **Per-bit data lines drawn across the whole slice (wdrv layout).** DT and DC first ran from edge to edge like the shared control lines, which would join them to the next slice's. They now stop 0.4 um short of both sides.
-10. **Offset sigma of 17.48 mV at ff_hot with the inputs at the precharge level (saoffset, 50 samples, extracted).** The offset bench had centred its inputs 125 mV below VDD, half the split that the plan aimed at, and CI ran it at tt alone. A read leaves both bitlines at VDDP and lowers one, and there the same bench gave 14.88 mV at tt, 12.12 at ss_cold, 17.48 at ff_hot, 12.16 at sf_cold and 14.40 at fs_hot. With both inputs at VDDP the input pair starts integration at about 60 uA/um, and a 10 mV gate step on one latch NMOS finger moved the offset by 4.9 mV at tt and 5.5 mV at ff_hot (schematic), more than the same step on an input finger (4.6 mV at tt). The kit's Vt mismatch of a 0.75 x 0.3 um finger is 1.9 times its area law, so the latch NMOS held 87% of the offset variance. Three schematic attempts followed (seeds 1 to 50, the bench's own loads). Latch NMOS fingers of 1.5 um alone gave 9.9 mV at ff_hot but slowed the 20 mV decision from 0.648 to 0.703 ns at fs_hot and from 0.643 to 0.739 ns at ss_cold, beyond what the drawn cell could hold within 0.95 ns, and were left out. A 1.2 um tail and SR input inverters of twice minimum added to them gave 9.9 mV and 0.583 ns. With the input pair at two 2 um fingers a side as well, the schematic gives 8.00 to 8.96 mV and 0.570 ns at ss_cold, which was taken. Drawn, the cell is 27.5 um tall and 1.30 times its schematic in decision time, and gives 9.31 mV at tt and 10.68 mV at ff_hot. Each slice now loads SAE with 10.21 fF (8.8 before), and the sense-enable pulse at tCYC fell from 1.008 to 0.988 ns at ss_cold.
+10. **Offset sigma of 17.48 mV at ff_hot with the inputs at the precharge level (saoffset, 50 samples, extracted).** The offset bench had centred its inputs 125 mV below VDD, half the split that the plan aimed at, and CI ran it at tt alone. A read leaves both bitlines at VDDP and lowers one, and there the same bench gave 14.88 mV at tt, 12.12 at ss_cold, 17.48 at ff_hot, 12.16 at sf_cold and 14.40 at fs_hot. With both inputs at VDDP the input pair starts integration at about 60 uA/um, and a 10 mV gate step on one latch NMOS finger moved the offset by 4.9 mV at tt and 5.5 mV at ff_hot (schematic), more than the same step on an input finger (4.6 mV at tt). The kit's Vt mismatch of a 0.75 x 0.3 um finger is 1.9 times its area law, so the latch NMOS held 87% of the offset variance. Three schematic attempts followed (seeds 1 to 50, the bench's own loads). Latch NMOS fingers of 1.5 um alone gave 9.9 mV at ff_hot but slowed the 20 mV decision from 0.648 to 0.703 ns at fs_hot and from 0.643 to 0.739 ns at ss_cold, beyond what the drawn cell could hold within 0.95 ns, and were left out. A 1.2 um tail and SR input inverters of twice minimum added to them gave 9.9 mV and 0.583 ns at ss_cold. With the input pair at two 2 um fingers a side as well, the schematic gives 8.00 to 8.96 mV and 0.570 ns at ss_cold, which was taken. Drawn, the cell is 27.5 um tall and 1.30 times its schematic in decision time, and gives 9.31 mV at tt and 10.68 mV at ff_hot. Each slice now loads SAE with 10.21 fF (8.8 before), and the sense-enable pulse at tCYC fell from 1.008 to 0.988 ns at ss_cold.
 11. **Systematic offset of -2.6 mV after the resize (ff_hot, sa_sysoffset).** The wider devices made the latch more sensitive to the wiring around it. SAE's metal3 trunk and the reset gates' poly crossed the outp track of the lower latch half but not its outn track, 0.026 fF more SAE on outp, which alone gave -4.4 mV at tt when every other pair of capacitors was made equal in the extraction. The trunk also passed over x2's metal1 jog where x1 and x2 cross, and not over x1's li, worth -0.9 mV. Both the trunk and the reset gates now run on past the lower outn track as dead ends, and metal2 ground shields the crossing from the trunk. The offset is +0.30 to +0.81 mV, from the remaining asymmetry of the x1 and x2 crossing.
