@@ -45,7 +45,7 @@ The sequencer has its own testbench (benches/seq_tb.sv), which checks every outp
 
 ## 4. Results
 
-The table below gives the worst figure of every row over the corners at which CI runs it. The figures come from the bank run of commit 51dab7e, `signoff sim signoff/sram128x32.toml decode race pattern wake leak saoffset power column cellmargin model model_decode`, which runs every bench of the bank at the corners, cycle times and samples of its rows, as `signoff run` does. The sequencer rows come from the CI run of commit 009c66b, since the RTL and the flow have not changed. The seven drawn cells (predec2to4, rowdrv8, precharge, colmux2, wdrv, senseamp and header) are simulated from their extraction in every bench that holds them, and the latches, clkgen, senstim and the sequencer are schematic. The column "Drawn cells held" names the drawn cells that each row's bench holds, all simulated from their extraction, where "decoder" means predec2to4 and rowdrv8. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, sa_offset_sigma, the model's agreement and the own rows; ff_hot for pd_leakage; tt for pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (spec/table.md in the run's folder) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
+The table below gives the worst figure of every row over the corners at which CI runs it. The figures come from the bank run of commit 51dab7e, `signoff sim signoff/sram128x32.toml decode race pattern wake leak saoffset power column cellmargin model model_decode`, which runs every bench of the bank at the corners, cycle times and samples of its rows, as `signoff run` does. The sequencer rows come from the CI run of commit 3d23787, which gave the same figures as that of commit 009c66b. The seven drawn cells (predec2to4, rowdrv8, precharge, colmux2, wdrv, senseamp and header) are simulated from their extraction in every bench that holds them, and the latches, clkgen, senstim and the sequencer are schematic. The column "Drawn cells held" names the drawn cells that each row's bench holds, all simulated from their extraction, where "decoder" means predec2to4 and rowdrv8. CI runs each row at the corners that the specification sets for it (every corner for wl_delay, the pattern, the split, the wake rows, sa_offset_sigma, the model's agreement and the own rows; ff_hot for pd_leakage; tt for pattern_tt and power_100m; ss_cold for the stretch rows; no corner for the sequencer rows, whose flow times the routed block at its own slow and fast Liberty), and its report (spec/table.md in the run's folder) holds the figure of every corner. The pattern and wake rows run at tclk_ns = 10 and the rows named "at tCYC" at the datasheet's minimum cycle of 3.75 ns.
 
 | Row | Limit | Worst value | Corner | Drawn cells held | Bench |
 |---|---|---|---|---|---|
@@ -99,24 +99,24 @@ Extraction adds 0.04 to 0.08 ns to the decode, mostly the wiring of the drawn ce
 
 The minimum cycle is stated at 3.75 ns. `make timing`, run whole once on the netlists of commit 51dab7e with every drawn cell extracted, found 3.5 ns at ss_cold, where 3.375 ns fails because the address latches reopen late and the previous row is still selected when EN rises, and the low time after a long high phase needs 1.769 ns at the crossing ss_cold_high, which a 3.5 ns cycle at 50% duty does not give. The datasheet (doc/datasheet.md, section 5) gives every timing parameter with its run.
 
-The CI run of commit 009c66b took 3,431 s of wall time on 8 cores, with the parts given in the table below. `make timing` ran beside it on the same machine, three ngspice runs at a time, so signoff found memory for six jobs and not seven, and every part ran slower than it would alone. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
+The CI run of commit 3d23787 (`.ci/run` on a clean clone with an empty HOME and 8 cores, alone on the machine) ended SIGNOFF PASS on all eight configurations with signoff/pending empty, and its figures are those of the bank run to the last digit. It took 2,897 s of wall time, with the parts given in the table below, which is over the 45 minutes (2,700 s) that CI is held to. The drawn cells' configurations run beside the bank's on one core each. One pattern run holds 3,543 kit instances once flattened with the schematic slices and header, and the merged extraction keeps the slices' device count within three dummy devices a sense amplifier.
 
 | Part | Wall time |
 |---|---|
-| build (`make clean all`) | 13 s |
-| signoff/sram128x32.toml, whole | 3,402 s |
-| of it, the spec check | 3,123 s |
-| of it, the planted faults | 277 s |
-| signoff/senseamp.toml, beside the bank | 63 s |
-| signoff/rowdrv8.toml, beside the bank | 44 s |
-| signoff/header.toml, beside the bank | 31 s |
-| signoff/predec2to4.toml, precharge.toml, colmux2.toml and wdrv.toml, beside the bank | 16 to 21 s each |
-| tests (`make test`, 305 passed) | 16 s |
-| whole of `.ci/run` | 3,431 s |
+| build (`make clean all`) | 17 s |
+| signoff/sram128x32.toml, whole | 2,866 s |
+| of it, the spec check | 2,662 s |
+| of it, the planted faults | 203 s |
+| signoff/senseamp.toml, beside the bank | 49 s |
+| signoff/rowdrv8.toml, beside the bank | 33 s |
+| signoff/header.toml, beside the bank | 29 s |
+| signoff/predec2to4.toml, precharge.toml, colmux2.toml and wdrv.toml, beside the bank | 12 to 16 s each |
+| tests (`make test`, 305 passed) | 14 s |
+| whole of `.ci/run` | 2,897 s |
 
-Two CI runs of the same drawn cells came before it, each alone on the machine with seven jobs: commit bb31f57 in 2,443 s and commit 98b4b90 in 2,557 s. Both failed the model bench, whose noise deck first looked for the sense amplifier's devices by their schematic names and then ended its window before the drawn amplifier had decided at fs_hot. Every other row passed in both (doc/design_notes.md, section 6). CI is held to 45 minutes (2,700 s) on 8 cores. Since those runs the offset bench runs at every corner and not at tt alone, four more sets of 50 samples. The five corners took 590 s of CPU and 82 s of wall time together in `signoff sim signoff/sram128x32.toml saoffset -j 8` (extracted cells, before the sense amplifier's resize).
+The spec check ends on the 150 MHz pattern at ss_cold, a run of 1,132 s. signoff starts runs in the order of the rows, and the specification lists that stretch row after the model and sequencer rows, so it starts only at 1,522 s, once the five 100 MHz pattern runs and the model runs have freed a job. The offset bench now runs at every corner, 250 samples of about 2.3 s each ahead of it in that order. The planted faults share the seven jobs, two each, so the model fault's five model_decode runs take three rounds (202 s). No cut was found that keeps every row, corner, sample and fault.
 
-Five planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the CI run of commit 009c66b, except the sense amplifier's, which comes from `signoff run signoff/senseamp.toml` on commit 51dab7e.
+Five planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below with their outcomes in the CI run of commit 3d23787.
 
 | Fault | Slip | Must fail | Outcome |
 |---|---|---|---|

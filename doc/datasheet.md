@@ -93,7 +93,7 @@ The corners of every run are given in the table below. VDDA equals VDD at every 
 | sf_cold | sf | 1.62 V | -40 C | nominal |
 | fs_hot | fs | 1.62 V | 105 C | nominal |
 
-The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the bank run of commit 51dab7e, `signoff sim signoff/sram128x32.toml decode race pattern wake leak saoffset power column cellmargin model model_decode`, which runs every bench of the bank at the corners, cycle times and samples of its rows, as `signoff run` does. The sequencer rows come from the CI run of commit 009c66b, since the RTL and the flow have not changed. The column "Drawn cells held" names the drawn cells that the row's bench holds, each simulated from its extraction ("decoder" is predec2to4 and rowdrv8), and the latches, clkgen, senstim and the sequencer are schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10, and the rows marked "at tCYC" at the minimum cycle of 3.75 ns.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners at which the row is run. The figures come from the bank run of commit 51dab7e, `signoff sim signoff/sram128x32.toml decode race pattern wake leak saoffset power column cellmargin model model_decode`, which runs every bench of the bank at the corners, cycle times and samples of its rows, as `signoff run` does. The sequencer rows come from the CI run of commit 3d23787, which gave the same figures as that of commit 009c66b. The column "Drawn cells held" names the drawn cells that the row's bench holds, each simulated from its extraction ("decoder" is predec2to4 and rowdrv8), and the latches, clkgen, senstim and the sequencer are schematic. Sign-off labels these figures "schematic" in its own table because the configuration is of kind models. The pattern and wake rows are run at tclk_ns = 10, and the rows marked "at tCYC" at the minimum cycle of 3.75 ns.
 
 | Row | Limit | Worst value | Corner | Drawn cells held | Bench |
 |---|---|---|---|---|---|
@@ -410,7 +410,7 @@ CI builds everything from source and runs `signoff run` on each configuration in
 | model_decode | every corner | model_decode_row63 |
 | seq_tb, seq_flow | no process corner | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route_violations |
 
-signoff/predec2to4.toml, signoff/rowdrv8.toml, signoff/precharge.toml, signoff/colmux2.toml, signoff/wdrv.toml, signoff/senseamp.toml and signoff/header.toml hold each drawn cell to DRC, LVS and its own rows on the extraction (section 8). The CI run of commit 009c66b (`.ci/run` on a clean clone with an empty HOME and 8 cores) ended SIGNOFF PASS on all eight configurations with signoff/pending empty and 305 tests passed, and took 3,431 s of wall time. `make timing` ran beside it, three ngspice runs at a time, so signoff ran six jobs and not seven. The spec check of the bank took 3,123 s and its planted faults 277 s, and the README (section 4) gives every part. CI is held to 45 minutes (2,700 s) on 8 cores. The offset bench has since moved from tt alone to every corner, and the bank run of commit 51dab7e met every row of the bank on the resized sense amplifier.
+signoff/predec2to4.toml, signoff/rowdrv8.toml, signoff/precharge.toml, signoff/colmux2.toml, signoff/wdrv.toml, signoff/senseamp.toml and signoff/header.toml hold each drawn cell to DRC, LVS and its own rows on the extraction (section 8). The CI run of commit 3d23787 (`.ci/run` on a clean clone with an empty HOME and 8 cores, alone on the machine) ended SIGNOFF PASS on all eight configurations with signoff/pending empty and 305 tests passed, and its figures are those of the bank run of commit 51dab7e to the last digit. It took 2,897 s of wall time, over the 45 minutes (2,700 s) that CI is held to, because the 150 MHz stretch pattern at ss_cold (1,132 s) starts only at 1,522 s in signoff's row order. The spec check took 2,662 s and its planted faults 203 s, and the README (section 4) gives every part.
 
 The planted faults are patches that sign-off applies to a copy of the project, and each must make its row fail. They are listed in the table below.
 
@@ -422,7 +422,7 @@ The planted faults are patches that sign-off applies to a copy of the project, a
 | model_en_driver_length | circuit, moves a model figure | the EN driver PMOS in clkgen is typed at l = 0.5 um in place of 0.15 um | model_decode_row63 |
 | seq_clamp_early | logic | CLAMP leaves out the ramping state and falls at the release edge | seq_bench |
 
-In the CI run of commit 009c66b every fault was caught. The decode fault gave a race margin of 40.2 ps (tt), 77.0 ps (ss_cold), 25.3 ps (ff_hot), 56.1 ps (sf_cold) and 64.9 ps (fs_hot), the rowdrv8 layout fault failed its LVS, the model fault gave a model_decode error of 31.1% (ff_hot) to 37.4% (sf_cold), and the logic fault gave 1270 failures in seq_tb. On the resized sense amplifier (`signoff run signoff/senseamp.toml`, commit 51dab7e) its layout fault passed LVS and gave a systematic offset of 10.04 mV (tt), 6.92 mV (ss_cold), 13.57 mV (ff_hot), 8.70 mV (sf_cold) and 8.11 mV (fs_hot).
+In the CI run of commit 3d23787 every fault was caught. The decode fault gave a race margin of 40.2 ps (tt), 77.0 ps (ss_cold), 25.3 ps (ff_hot), 56.1 ps (sf_cold) and 64.9 ps (fs_hot), the rowdrv8 layout fault failed its LVS, the model fault gave a model_decode error of 31.1% (ff_hot) to 37.4% (sf_cold), the logic fault gave 1270 failures in seq_tb, and the sense amplifier's layout fault passed LVS and gave a systematic offset of 10.04 mV (tt), 6.92 mV (ss_cold), 13.57 mV (ff_hot), 8.70 mV (sf_cold) and 8.11 mV (fs_hot).
 
 Each block's shortest bench was also run once outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, high and low passives against the transistors, and VDD and VDDA apart), with the drawn cells extracted (`make crossings`). The results are summarised in the table below from the design review (section 3, Crossings of the ranges), and every block met every row there. These runs came before the CE input latch was removed and before the column slice and header were drawn. After the CE change the decode bench, and the column bench at the minimum cycle of 3.75 ns with its idle-cycle and second-row checks, were run again at every crossing, and every row was met. After the drawing, the own benches of precharge, colmux2, wdrv, senseamp and header and the decode bench were run again at every crossing, and every row was met, with the header's on-resistance at 7.94 ohm against 8 ohm at ff, 105 C and 1.62 V and the precharge on margin at 54.8 ps against 50 ps at ff_hot_high_1v98 (doc/design_review.rst, section 3). After the sense amplifier's resize, its own benches, the offset bench from the precharge level with 50 samples and the decode bench were run again at every crossing (commit 51dab7e's netlists), and every row was met. The offset sigma was 7.77 to 10.69 mV, the decision on 20 mV at most 0.751 ns, the systematic offset +0.30 to +0.81 mV and the precharge on margin at least 54.8 ps. The offset sigma column of the table below is from that run, and the other columns from the first crossing run. The leakage and cell benches were not run again at the crossings after the drawing.
 
